@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""cal: the whole bistack-lna from power-down released, with the controller in d_cosim.
+
+One transient (benches/cal_tran.sp): the -25 dBm 2.44 GHz tone through 50 ohm, a clean 50 MHz
+bench clock, the power-on reset, pd released at T_PD with warm = 0, held started at vdd (finding
+L2). Then the small-signal deck (benches/cal_ac.sp): .ac at all 16 codes and .noise at the code
+the search chose. Prints the locked figures (code, best_code, loss_db, wake_us, gain_db, nf_db,
+s11_db) and beside them the plan's diagnostics: d's amplitude, det's slope, held - det when trk
+falls at k = 0, vg's error at the end of WAIT, the best code by the primary, and the trk/b order
+(finding C5). Exits non-zero when a simulation fails or a figure cannot be read.
+
+CAL_VVP and CAL_N_WAIT point the bench at another build of the controller; they serve only the
+recorded O4 run (`make o4-run`), which must show a wake over 2 us.
+"""
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import calbench as cb  # noqa: E402
+
+
+def search_samples(wave, vdd):
+    """det and held just before each stb rise of the search, and dec at each stb fall."""
+    t = wave["time"]
+    rises = cb.edges(t, wave["v(stb)"], vdd / 2, True)
+    falls = cb.edges(t, wave["v(stb)"], vdd / 2, False)
+    if len(rises) != 16 or len(falls) != 16:
+        raise cb.BenchError(f"the search strobed {len(rises)} times, not 16")
+    det = [cb.at(t, wave["v(xtop.det)"], r - 0.5e-9) for r in rises]
+    held = [cb.at(t, wave["v(xtop.held)"], r - 0.5e-9) for r in rises]
+    dec = [cb.at(t, wave["v(dec)"], f) > vdd / 2 for f in falls]
+    return rises, det, held, dec
+
+
+def slope_mv_per_db(det, gain):
+    """Least-squares slope of det (mV) against the code's gain (dB), over the 16 codes."""
+    n = len(det)
+    mx, my = sum(gain) / n, sum(det) / n
+    sxx = sum((g - mx) ** 2 for g in gain)
+    if sxx == 0:
+        raise cb.BenchError("the 16 codes have one gain: no slope")
+    return 1e3 * sum((g - mx) * (d - my) for g, d in zip(gain, det)) / sxx
+
+
+def main():
+    c = cb.corner()
+    vdd = c["vdd"]
+    n_wait = int(os.environ.get("CAL_N_WAIT", "16"))
+    vvp = pathlib.Path(os.environ.get("CAL_VVP", str(cb.VVP))).resolve()
+    t_end = cb.T_PD + (n_wait + 68) * cb.T_CLK + 0.45e-6
+    wave = cb.transient(c, warm=0, t_warm=1.0, t_off=100e-9, vvp=vvp, t_end=t_end)
+    t = wave["time"]
+
+    wake, t_done, env_final, _ = cb.wake_time(wave, cb.T_PD, t_end)
+    code = cb.code_at(wave, t_end - 1e-9, vdd)
+    rises, det, held, dec = search_samples(wave, vdd)
+
+    # held - det when trk falls at k = 0 (finding L2): the first fall of trk after WAIT,
+    # read just before it (tracking error) and 5 ns after (tracking error plus the margin step).
+    trk_falls = [f for f in cb.edges(t, wave["v(trk)"], vdd / 2, False) if f > cb.T_PD]
+    if not trk_falls:
+        raise cb.BenchError("trk never fell")
+    tf0 = trk_falls[0]
+    hd_before = cb.at(t, wave["v(xtop.held)"], tf0 - 1e-9) - cb.at(t, wave["v(xtop.det)"], tf0 - 1e-9)
+    hd_after = cb.at(t, wave["v(xtop.held)"], tf0 + 5e-9) - cb.at(t, wave["v(xtop.det)"], tf0 + 5e-9)
+
+    # vg's error at the end of WAIT (finding C1): the pad's DC level over the 10 ns before the
+    # first search slot (two cycles before the first stb rise) against its final level.
+    t_wait_end = rises[0] - 2 * cb.T_CLK
+    vg_wait = cb.mean_over(t, wave["v(rfin)"], t_wait_end - 10e-9, t_wait_end)
+    vg_final = cb.mean_over(t, wave["v(rfin)"], t_end - 100e-9, t_end)
+    vg_err_pct = 100 * (vg_wait - vg_final) / vg_final
+
+    # d's amplitude at the end of the run (finding B1).
+    _, d_env = cb.envelope([x for x in t if x > t_end - 50e-9],
+                           [v for x, v in zip(t, wave["v(xtop.d)"]) if x > t_end - 50e-9],
+                           1 / cb.F0)
+    d_amp = sum(d_env) / len(d_env)
+
+    order_bad = cb.order_violations(wave, rises[0] - 3 * cb.T_CLK, t_done - 1e-9, vdd)
+
+    gain, dmag, s11, nf = cb.small_signal(c, code)
+    best = max(range(16), key=lambda k: gain[k])
+    best_primary = max(range(16), key=lambda k: dmag[k])
+
+    figures = {
+        "code": code,
+        "best_code": best,
+        "loss_db": gain[best] - gain[code],
+        "wake_us": wake * 1e6,
+        "gain_db": gain[code],
+        "nf_db": nf,
+        "s11_db": s11[code],
+        "done_us": (t_done - cb.T_PD) * 1e6,
+        "best_code_primary": best_primary,
+        "d_amp_mv": d_amp * 1e3,
+        "out_amp_mv": env_final * 1e3,
+        "det_slope_mv_db": slope_mv_per_db(det, gain),
+        "held_minus_det_k0_mv": hd_before * 1e3,
+        "held_minus_det_k0_after_mv": hd_after * 1e3,
+        "vg_err_pct": vg_err_pct,
+        "trk_b_order_violations": order_bad,
+        "det_at_best_mv": det[best] * 1e3,
+        "held_final_mv": held[-1] * 1e3,
+        "wins": sum(dec[1:]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    for k in range(16):
+        print(f"gain_db_c{k} = {gain[k]:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except cb.BenchError as err:
+        print(f"cal: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,255 @@
+"""calbench: what the command benches cal and warm share.
+
+Each bench fills the deck templates beside this file (benches/cal_tran.sp, benches/cal_ac.sp)
+with the corner's header and netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), runs
+ngspice in $SIGNOFF_DIR, and reads back only what that run computed. Any failed run, missing
+file, unparsed value or missing edge raises BenchError, and the bench exits non-zero.
+
+Standard library only, so `python3 benches/cal.py` runs without the project's venv.
+"""
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+F0 = 2.44e9                    # the tone and the tank's target
+T_CLK = 20e-9                  # 50 MHz bench clock
+IREF = "100u"                  # bench reference current into iref (circuits/bias.spice)
+VVP = ROOT / "build" / "rtl" / "cal_ctrl_cosim.vvp"   # `make rtl`
+T_PD = 50e-9                   # pd falls here (clock edges at 10 ns + n * 20 ns)
+AC_INDEX_F0 = 40               # ac lin 81 2.40G 2.48G: point 40 is 2.44 GHz
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or its output cannot be read: the bench must not print a figure."""
+
+
+def corner():
+    """The corner signoff runs this bench at, from its environment."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "name": os.environ.get("SIGNOFF_CORNER", "?"),
+        }
+    except KeyError as missing:
+        raise BenchError(f"not run by signoff: {missing} is not set") from None
+
+
+def fill(template, **values):
+    """The template's text with every @NAME@ replaced; a marker left over is an error."""
+    text = (ROOT / "benches" / template).read_text()
+    for name, value in values.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise BenchError(f"{template}: markers not filled: {sorted(set(left))}")
+    return text
+
+
+def run_ngspice(deck_text, name, rundir, marker):
+    """Runs one deck in batch mode; returns its log. Fails on a non-zero exit, an error line,
+    or a missing end marker (a deck that stopped early)."""
+    deck = rundir / f"{name}.sp"
+    log = rundir / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as out:
+        rc = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir, stdout=out,
+                            stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+    text = log.read_text(errors="replace")
+    errors = [ln for ln in text.splitlines()
+              if re.search(r"\berror\b", ln, re.I) and "error(s)" not in ln.lower()]
+    if rc != 0 or errors or f"{marker} = 1" not in text:
+        detail = "; ".join(errors[:3]) or f"exit {rc}, no '{marker}' line"
+        raise BenchError(f"ngspice {name} failed ({detail}); see {log}")
+    return text
+
+
+def echoed(log, name):
+    """A value the deck echoed as 'name = number'."""
+    m = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if not m:
+        raise BenchError(f"the deck printed no value for {name}")
+    return float(m.group(1))
+
+
+def read_wave(path):
+    """wrdata output (single scale, vector names): {name: [values]}, with 'time'."""
+    lines = pathlib.Path(path).read_text().split("\n")
+    names = lines[0].split()
+    cols = {n: [] for n in names}
+    for ln in lines[1:]:
+        parts = ln.split()
+        if not parts:
+            continue
+        if len(parts) != len(names):
+            raise BenchError(f"{path}: a row has {len(parts)} columns, not {len(names)}")
+        for n, p in zip(names, parts):
+            cols[n].append(float(p))
+    if len(cols.get("time", [])) < 100:
+        raise BenchError(f"{path}: too few points")
+    return cols
+
+
+def edges(t, v, threshold, rising):
+    """Times at which v crosses threshold in the given direction (linear interpolation)."""
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1] - threshold, v[i] - threshold
+        if (rising and a < 0 <= b) or (not rising and a >= 0 > b):
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
+    return out
+
+
+def at(t, v, when):
+    """v at time when, by linear interpolation."""
+    if not t[0] <= when <= t[-1]:
+        raise BenchError(f"time {when:.3e} lies outside the run")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= when:
+            lo = mid
+        else:
+            hi = mid
+    f = (when - t[lo]) / (t[hi] - t[lo]) if t[hi] > t[lo] else 0.0
+    return v[lo] + f * (v[hi] - v[lo])
+
+
+def mean_over(t, v, t0, t1):
+    """Mean of v over [t0, t1] (samples on a uniform grid)."""
+    vals = [x for tt, x in zip(t, v) if t0 <= tt <= t1]
+    if not vals:
+        raise BenchError(f"no samples in [{t0:.3e}, {t1:.3e}]")
+    return sum(vals) / len(vals)
+
+
+def envelope(t, x, period):
+    """One value per RF cycle: half the peak-to-peak of x in each period (centre times)."""
+    centres, env = [], []
+    i, n = 0, len(t)
+    start = t[0]
+    while True:
+        stop = start + period
+        if stop > t[-1]:
+            break
+        lo, hi = math.inf, -math.inf
+        while i < n and t[i] < stop:
+            lo, hi = min(lo, x[i]), max(hi, x[i])
+            i += 1
+        if hi > lo:
+            centres.append(start + period / 2)
+            env.append((hi - lo) / 2)
+        start = stop
+    return centres, env
+
+
+def transient(c, warm, t_warm, t_off, vvp, t_end):
+    """Runs cal_tran.sp once (pd falls at T_PD; with warm, pd rises again at t_warm for t_off
+    and falls with warm = 1) and returns its waveform."""
+    if not pathlib.Path(vvp).is_file():
+        raise BenchError(f"{vvp} is missing: run `make rtl` first")
+    wave_file = c["dir"] / "cal_wave.txt"
+    deck = fill("cal_tran.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT,
+                T_PD=T_PD, T_WARM=t_warm, T_OFF=t_off, WARM=c["vdd"] * warm, IREF=IREF,
+                VVP=vvp, HELD0=c["vdd"], T_END=t_end, WAVE=wave_file)
+    run_ngspice(deck, "cal_tran", c["dir"], "cal_tran_finished")
+    return read_wave(wave_file)
+
+
+def wake_time(wave, t_pd, t_end):
+    """Wake as the plan defines it (finding O4): the later of the last time the envelope of
+    v(outp) - v(outn) lies outside +-1 dB of its final value and done's rise, less pd's fall.
+    The final value is the envelope's mean over the run's last 100 ns. Returns (wake_s,
+    t_done, final_envelope, t_last_outside)."""
+    t = wave["time"]
+    diff = [p - m for p, m in zip(wave["v(outp)"], wave["v(outn)"])]
+    tc, env = envelope(t, diff, 1.0 / F0)
+    final_vals = [e for c, e in zip(tc, env) if c >= t_end - 100e-9]
+    if not final_vals:
+        raise BenchError("no envelope in the last 100 ns")
+    final = sum(final_vals) / len(final_vals)
+    lo, hi = final * 10 ** (-1 / 20), final * 10 ** (1 / 20)
+    t_last_out = t_pd
+    for c, e in zip(tc, env):
+        if c > t_pd and not lo <= e <= hi:
+            t_last_out = c
+    vdd = max(wave["v(done)"])
+    rises = [x for x in edges(t, wave["v(done)"], vdd / 2, True) if x > t_pd]
+    if not rises:
+        raise BenchError("done never rose after pd fell")
+    t_done = rises[0]
+    return max(t_last_out, t_done) - t_pd, t_done, final, t_last_out
+
+
+def code_at(wave, when, vdd):
+    """The bank code on b3..b0 at a time."""
+    t = wave["time"]
+    bits = [at(t, wave[f"v(b{i})"], when) > vdd / 2 for i in (3, 2, 1, 0)]
+    return sum(int(bit) << (3 - i) for i, bit in enumerate(bits))
+
+
+def order_violations(wave, t_from, t_to, vdd):
+    """Finding C5: during the search every change of b must come while trk is low, at least a
+    quarter cycle after trk's last fall. Counts the changes of b that break that."""
+    t = wave["time"]
+    trk_falls = edges(t, wave["v(trk)"], vdd / 2, False)
+    changes = set()
+    for i in (3, 2, 1, 0):
+        v = wave[f"v(b{i})"]
+        changes.update(edges(t, v, vdd / 2, True) + edges(t, v, vdd / 2, False))
+    bad = 0
+    for c in sorted(x for x in changes if t_from < x < t_to):
+        before = [f for f in trk_falls if f < c]
+        if at(t, wave["v(trk)"], c) > vdd / 2 or not before or c - before[-1] < T_CLK / 4:
+            bad += 1
+    return bad
+
+
+def ac_codes_block(vdd):
+    """The .control lines that run .ac at each of the 16 codes and echo, per code, the gain
+    (available source voltage to |v(outp) - v(outn)|), |v(d)| and the worst |S11| in band."""
+    lines = []
+    for k in range(16):
+        bits = [(k >> s) & 1 for s in (3, 2, 1, 0)]
+        for name, bit in zip(("vb3", "vb2", "vb1", "vb0"), bits):
+            lines.append(f"alter {name} dc = {vdd * bit}")
+        lines += [
+            "ac lin 81 2.40G 2.48G",
+            f"let g0 = mag(v(outp)[{AC_INDEX_F0}] - v(outn)[{AC_INDEX_F0}]) / 0.5",
+            f"let d0 = mag(v(xtop.d)[{AC_INDEX_F0}])",
+            "let s11w = vecmax(mag(2 * v(src) - 1))",
+            f'echo "ac_gain_{k} = $&g0"',
+            f'echo "ac_d_{k} = $&d0"',
+            f'echo "ac_s11max_{k} = $&s11w"',
+        ]
+    return "\n".join(lines)
+
+
+def db20(x):
+    return 20 * math.log10(x)
+
+
+def small_signal(c, code):
+    """.ac at all 16 codes and .noise at `code`: per-code gain_db, |d|, worst S11 in band, and
+    the noise figure at the chosen code (source at 290 K)."""
+    bits = [(code >> s) & 1 for s in (3, 2, 1, 0)]
+    deck = fill("cal_ac.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT, IREF=IREF,
+                CODES=ac_codes_block(c["vdd"]),
+                B3=c["vdd"] * bits[0], B2=c["vdd"] * bits[1], B1=c["vdd"] * bits[2],
+                B0=c["vdd"] * bits[3])
+    log = run_ngspice(deck, "cal_ac", c["dir"], "cal_ac_finished")
+    gain = [db20(echoed(log, f"ac_gain_{k}")) for k in range(16)]
+    dmag = [echoed(log, f"ac_d_{k}") for k in range(16)]
+    s11 = [db20(echoed(log, f"ac_s11max_{k}")) for k in range(16)]
+    # NF = total output noise over the output noise of the 50 ohm source at T0 = 290 K, where
+    # the latter is 4 k T0 Rs |H_emf|^2 and H_emf = 0.5 * gain (EMF, not available, voltage).
+    on = echoed(log, "noise_out")
+    h_emf = 0.5 * 10 ** (gain[code] / 20)
+    src = 4 * 1.380649e-23 * 290.0 * 50.0 * h_emf ** 2
+    nf = 10 * math.log10(on ** 2 / src)
+    return gain, dmag, s11, nf

@@ -1,0 +1,99 @@
+* cmp_trip: the comparator's trip point with the real source impedances, at three common modes
+* inp = det through r_det with c_det to vss; inn = held, a floating c_hold. det ramps from
+* vcm - span/2 to vcm + span/2 over n_dec decisions; clk (stb) is high 20 ns of every 80 ns.
+.param r_det=2k c_det=1p c_hold=1p
+.param span=12m n_dec=60 t_per=80n t_hi=20n t_0=40n
+.param t_end={t_0 + n_dec*t_per}
+
+Vclk clk 0 pulse(0 {vdd} {t_0} 0.2n 0.2n {t_hi-0.2n} {t_per})
+
+* one comparator, source network and supply a common mode
+.subckt cmpbench vsup vss clk out params: vcm=1
+Vmeas vsup vd 0
+Vdet det vss pwl(0 {vcm-span/2} {t_0-10n} {vcm-span/2} {t_end} {vcm+span/2})
+Rdet det inp {r_det}
+Cdet inp vss {c_det}
+Vheld heldsrc vss {vcm}
+Rheld heldsrc inn 100G
+Chold inn vss {c_hold}
+Xc vd vss inp inn clk out comparator
+.ends cmpbench
+
+Vdd vdd 0 {vdd}
+Xcm1p0 vdd 0 clk out_cm1p0 cmpbench vcm=1.0
+Xcm0p75 vdd 0 clk out_cm0p75 cmpbench vcm=0.75
+Xcm1p4 vdd 0 clk out_cm1p4 cmpbench vcm=1.4
+
+.control
+set num_threads=1
+save vdd clk out_cm1p0 out_cm0p75 out_cm1p4 xcm1p0.inp xcm1p0.inn xcm0p75.inp xcm0p75.inn xcm1p4.inp xcm1p4.inn
+save v.xcm1p0.vmeas#branch v.xcm0p75.vmeas#branch v.xcm1p4.vmeas#branch
+tran 0.05n 4.84u
+linearize
+let tstep = 0.05n
+let tper = 80n
+let t0 = 40n
+let n = 60
+let tend = t0 + n*tper
+let vhalf = v(vdd)[0]/2
+let dv_cm1p0 = v(xcm1p0.inp) - v(xcm1p0.inn)
+let dv_cm0p75 = v(xcm0p75.inp) - v(xcm0p75.inn)
+let dv_cm1p4 = v(xcm1p4.inp) - v(xcm1p4.inn)
+let ib_cm1p0 = v.xcm1p0.vmeas#branch
+let ib_cm0p75 = v.xcm0p75.vmeas#branch
+let ib_cm1p4 = v.xcm1p4.vmeas#branch
+* per common mode (vectors on the linearized 0.05 ns grid, an index truncates): sample
+* inp - inn at each clk rise and out 19 ns later; the trip is the mean
+* of the last input decided 0 and the first decided 1; flips counts every change of out
+foreach cm cm1p0 cm0p75 cm1p4
+  let trip = 1000
+  let flips = 0
+  let last = -1
+  let prevdv = 0
+  let dvv = dv_$cm
+  let ovv = out_$cm
+  let ivv = ib_$cm
+  let k = 0
+  while k lt n
+    let tk = t0 + k*tper
+    let tq = tk + 19n
+    let ik = tk/tstep + 0.5
+    let iq = tq/tstep + 0.5
+    let dv = dvv[ik]
+    let vo = ovv[iq]
+    let bit = vo gt vhalf
+    if last eq 0
+      if bit eq 1
+        if flips eq 0
+          let trip = (dv + prevdv)/2
+        end
+      end
+    end
+    if last ge 0
+      if bit ne last
+        let flips = flips + 1
+      end
+    end
+    let last = bit
+    let prevdv = dv
+    let k = k + 1
+  end
+  let trip_mv_$cm = trip*1000
+  let flips_$cm = flips
+  let i0 = t0/tstep + 0.5
+  let i1 = tend/tstep + 0.5
+  let i_ua_$cm = mean(ivv[i0,i1])*1e6
+end
+* figures: the trip at a common mode of 1.0 V (trip_mv) and at 0.75 V and 1.4 V; out's changes
+* over the ramp (1 for a clean trip); the supply current at 12.5 MHz decisions, 1.0 V
+echo "trip_mv = $&trip_mv_cm1p0"
+echo "trip_mv_cm0p75 = $&trip_mv_cm0p75"
+echo "trip_mv_cm1p4 = $&trip_mv_cm1p4"
+echo "trip_flips = $&flips_cm1p0"
+echo "trip_flips_cm0p75 = $&flips_cm0p75"
+echo "trip_flips_cm1p4 = $&flips_cm1p4"
+echo "i_ua = $&i_ua_cm1p0"
+echo "i_ua_cm0p75 = $&i_ua_cm0p75"
+echo "i_ua_cm1p4 = $&i_ua_cm1p4"
+.endc
+.end

@@ -1,0 +1,80 @@
+th_step: track-and-hold settling, margin step over det's range, and droop
+* The hold is driven as in the loop: an ideal source at the detector's hold node (pk, stiff on
+* the 2 pF hold) through peakdet's own filter, R1 0.5 kOhm / C1 0.7 pF / R2 1 kOhm / Cf 1 pF, built
+* from the same kit devices as in circuits/peakdet.spice. trk is 0 / vdd logic with 0.2 ns edges.
+* Sequence (ns):
+*   0-60     track at 1.0 V; trk falls at 60: the step of held is margin_mv_1p0
+*   100      the source steps +10 mV while holding; 120-140 trk high for 20 ns (a code win):
+*            settle_ns is from trk's rise to held within 1 mV of the new det
+*   140-1440 hold: droop_mv over 1.3 us
+*   1500/1600/1700  track at 0.8 / 1.2 / 1.4 V, trk falls 60 ns later: margin_mv_0p8 ...
+*   1800-1900 track at 1.0 V, +10 mV step while tracking at 1850: settle_trk_ns
+*   1900-2000 track at 1.5 V (det's top at ff_hot with 0.3 V on d), trk falls at 1960: margin_mv_1p5
+
+vdd vdd 0 {vdd}
+vsrc pks 0 pwl(0 1.0 100n 1.0 100.1n 1.01 1500n 1.01 1500.1n 0.8 1600n 0.8 1600.1n 1.2
++ 1700n 1.2 1700.1n 1.4 1800n 1.4 1800.1n 1.0 1850n 1.0 1850.1n 1.01 1900n 1.01 1900.1n 1.5 2000n 1.5)
+* det's filter, as in peakdet
+XR1 pks n1 0 sky130_fd_pr__res_high_po_1p41 l=0.96
+XC1 n1 0 sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
+XR2 n1 det 0 sky130_fd_pr__res_high_po_0p69 l=1.0
+XCF det 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+vtrk trk 0 pwl(0 {vdd} 60n {vdd} 60.2n 0 120n 0 120.2n {vdd} 140n {vdd} 140.2n 0
++ 1500n 0 1500.2n {vdd} 1560n {vdd} 1560.2n 0 1600n 0 1600.2n {vdd} 1660n {vdd} 1660.2n 0
++ 1700n 0 1700.2n {vdd} 1760n {vdd} 1760.2n 0 1800n 0 1800.2n {vdd} 1900n {vdd} 1960n {vdd} 1960.2n 0 2000n 0)
+Xth vdd 0 det held trk trackhold
+
+.control
+set num_threads=1
+option reltol=1e-5 abstol=1e-13 vntol=1e-8
+save v(held) v(det) v(pks) v(trk)
+tran 20p 2000n 0 50p
+* held just before and 25 ns after each fall of trk
+meas tran h10a find v(held) at=59.5n > /dev/null
+meas tran h10b find v(held) at=85n > /dev/null
+meas tran h08a find v(held) at=1559.5n > /dev/null
+meas tran h08b find v(held) at=1585n > /dev/null
+meas tran h12a find v(held) at=1659.5n > /dev/null
+meas tran h12b find v(held) at=1685n > /dev/null
+meas tran h14a find v(held) at=1759.5n > /dev/null
+meas tran h14b find v(held) at=1785n > /dev/null
+meas tran h15a find v(held) at=1959.5n > /dev/null
+meas tran h15b find v(held) at=1985n > /dev/null
+* droop: from 10 ns after the fall at 140 ns to 1.3 us later
+meas tran hd0 find v(held) at=150n > /dev/null
+meas tran hd1 find v(held) at=1450n > /dev/null
+* code win: last time within the 20 ns track that held is more than 1 mV from the new level
+let e_win = (abs(v(held) - 1.01) gt 1m) * (time gt 120n) * (time lt 140n)
+let t_win = vecmax(time * e_win)
+meas tran h_end find v(held) at=139.9n > /dev/null
+* step while tracking
+let e_trk = (abs(v(held) - 1.01) gt 1m) * (time gt 1850n) * (time lt 1900n)
+let t_trk = vecmax(time * e_trk)
+
+let margin_mv_0p8 = (h08b - h08a) * 1000
+let margin_mv_1p0 = (h10b - h10a) * 1000
+let margin_mv_1p2 = (h12b - h12a) * 1000
+let margin_mv_1p4 = (h14b - h14a) * 1000
+let margin_mv_1p5 = (h15b - h15a) * 1000
+let held_err_0p8_mv = (h08a - 0.8) * 1000
+let held_err_1p4_mv = (h14a - 1.4) * 1000
+let held_err_1p5_mv = (h15a - 1.5) * 1000
+let droop_mv = (hd0 - hd1) * 1000
+let settle_ns = (t_win - 120n) * 1e9
+let win_err_mv = (h_end - 1.01) * 1000
+let settle_trk_ns = (t_trk - 1850n) * 1e9
+echo "margin_mv_0p8 = $&margin_mv_0p8"
+echo "margin_mv_1p0 = $&margin_mv_1p0"
+echo "margin_mv_1p2 = $&margin_mv_1p2"
+echo "margin_mv_1p4 = $&margin_mv_1p4"
+echo "margin_mv_1p5 = $&margin_mv_1p5"
+echo "track_err_mv_0p8 = $&held_err_0p8_mv"
+echo "track_err_mv_1p4 = $&held_err_1p4_mv"
+echo "track_err_mv_1p5 = $&held_err_1p5_mv"
+echo "droop_mv = $&droop_mv"
+echo "settle_ns = $&settle_ns"
+echo "win_err_mv = $&win_err_mv"
+echo "settle_trk_ns = $&settle_trk_ns"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""bistack-lna models: the equations behind the circuit's sizes."""

@@ -1,0 +1,153 @@
+// cal_ctrl: the calibration controller of bistack-lna.
+//
+// Implements the calibration protocol of the plan (architecture.md, "Calibration protocol"):
+//
+//   rst_n low (power-on): clears the state, best, the stored code and its valid bit, and the
+//     pd synchroniser (findings O5, L4).
+//   pd high: OFF, asynchronously (stb = trk = done = 0, b = B_OFF). pd is released through two
+//     flops, so a pulse of any length resets the search and none is missed (finding L3).
+//   WAIT: N_WAIT cycles with b = 0 and trk high, so held follows det while both settle (L2).
+//     Then, if warm = 1 and a stored code is valid: b <= stored, done = 1 (the warm path).
+//   SEARCH, k = 0..15, four cycles per code:
+//     cycle 0: trk falls at the rise; b <= k half a cycle later, on the falling edge (C5);
+//     cycle 1: settle;
+//     cycle 2: stb high: the comparator decides det > held (+ the hold's margin);
+//     cycle 3: stb low; if dec was 1, trk is high for this cycle and best <= k.
+//     For k = 0, trk stays high from WAIT through slot 0's cycle 3, and best <= 0.
+//   DONE: b <= best, done = 1; only now is the stored code written and marked valid (L3). A
+//     search cut by pd writes nothing.
+//
+// The b register is clocked on the falling edge; everything else on the rising edge. dec is the
+// comparator's SR-latch output: it is set at stb's rise (start of cycle 2) and is sampled here at
+// the rise that starts cycle 3, a full cycle later.
+`timescale 1ns / 1ps
+module cal_ctrl #(
+    parameter int unsigned N_WAIT = 16,       // WAIT length in clock cycles (plan: 16 = 0.32 us)
+    parameter logic [3:0]  B_OFF  = 4'b1111   // bank code while powered down: every switch on,
+                                              // so no switch drain sits at vdd (no off-leakage)
+) (
+    input  logic       clk,     // 50 MHz bench clock
+    input  logic       rst_n,   // power-on reset, active low, asynchronous
+    input  logic       pd,      // power-down, active high, asynchronous assert
+    input  logic       warm,    // 1: wake onto the stored code if one is valid
+    input  logic       dec,     // comparator decision: det > held
+    output logic [3:0] b,       // bank code
+    output logic       stb,     // comparator strobe
+    output logic       trk,     // track-and-hold: 1 = track
+    output logic       done     // calibration finished, b is final
+);
+
+    typedef enum logic [1:0] {S_OFF, S_WAIT, S_SEARCH, S_DONE} state_t;
+
+    // ---- pd synchroniser: asserts at once, releases after two rising edges ----------------
+    logic [1:0] pd_sync;
+    logic       pd_set;              // either pd or the power-on reset forces OFF at once
+    assign pd_set = pd | ~rst_n;
+    always_ff @(posedge clk or posedge pd_set) begin
+        if (pd_set) pd_sync <= 2'b11;
+        else        pd_sync <= {pd_sync[0], 1'b0};
+    end
+    logic off;                       // asynchronous-assert, synchronous-release OFF
+    assign off = pd_sync[1];
+
+    // ---- state machine (reset by off, which rst_n and pd both assert) ----------------------
+    state_t     state;
+    logic [4:0] wait_cnt;            // counts WAIT cycles (N_WAIT <= 31)
+    logic [3:0] k;                   // code under test
+    logic [1:0] cyc;                 // cycle within the code's slot
+    logic [3:0] best;                // best code of this search
+    logic [3:0] b_next;              // what b takes at the next falling edge
+    logic [3:0] stored;              // code of the last finished search (rst_n domain)
+    logic       valid;               // stored holds a finished search's code
+
+    always_ff @(posedge clk or posedge off) begin
+        if (off) begin
+            state    <= S_OFF;
+            wait_cnt <= '0;
+            k        <= '0;
+            cyc      <= '0;
+            best     <= '0;
+            stb      <= 1'b0;
+            trk      <= 1'b0;
+            done     <= 1'b0;
+            b_next   <= B_OFF;
+        end else begin
+            case (state)
+                S_OFF: begin                       // first edge after release
+                    state    <= S_WAIT;
+                    wait_cnt <= '0;
+                    trk      <= 1'b1;
+                    b_next   <= 4'd0;
+                end
+                S_WAIT: begin
+                    if (wait_cnt == 5'(N_WAIT - 1)) begin
+                        if (warm && valid) begin   // warm path: onto the stored code
+                            state  <= S_DONE;
+                            trk    <= 1'b0;
+                            b_next <= stored;
+                            done   <= 1'b1;
+                        end else begin             // slot 0, cycle 0: trk stays high for k = 0
+                            state  <= S_SEARCH;
+                            k      <= 4'd0;
+                            cyc    <= 2'd0;
+                            b_next <= 4'd0;
+                        end
+                    end else begin
+                        wait_cnt <= wait_cnt + 5'd1;
+                    end
+                end
+                S_SEARCH: begin
+                    cyc <= cyc + 2'd1;
+                    case (cyc)
+                        2'd1: stb <= 1'b1;         // entering cycle 2: decide
+                        2'd2: begin                // entering cycle 3: read the decision
+                            stb <= 1'b0;
+                            if (k == 4'd0) begin
+                                best <= 4'd0;      // trk is still high from WAIT
+                            end else if (dec) begin
+                                best <= k;
+                                trk  <= 1'b1;      // held re-tracks the winner's det
+                            end
+                        end
+                        2'd3: begin                // entering the next slot's cycle 0
+                            trk <= 1'b0;           // hold opens first; b moves half a cycle later
+                            if (k == 4'd15) begin
+                                state  <= S_DONE;
+                                b_next <= best;
+                                done   <= 1'b1;
+                            end else begin
+                                k      <= k + 4'd1;
+                                b_next <= k + 4'd1;
+                            end
+                        end
+                        default: ;
+                    endcase
+                end
+                S_DONE: ;                          // hold b, done until pd
+                default: state <= S_OFF;
+            endcase
+        end
+    end
+
+    // ---- bank code on the falling edge (C5) -------------------------------------------------
+    always_ff @(negedge clk or posedge off) begin
+        if (off) b <= B_OFF;
+        else     b <= b_next;
+    end
+
+    // ---- stored code: kept through pd, cleared only by rst_n --------------------------------
+    // Written on the edge that ends the last slot of a finished search (the edge that enters
+    // DONE), never by a warm wake and never by a search that pd cut short (off holds it off).
+    logic       search_ends;
+    assign search_ends = (state == S_SEARCH) && (cyc == 2'd3) && (k == 4'd15);
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stored <= '0;
+            valid  <= 1'b0;
+        end else if (search_ends) begin
+            stored <= best;
+            valid  <= 1'b1;
+        end
+    end
+
+endmodule
