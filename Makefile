@@ -3,14 +3,23 @@
 #   make test   what CI runs: pytest, then `signoff run` on each configuration, then the
 #               pending list
 SHELL   := /bin/bash
-PYTHON  ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+# the venv first on the PATH, so that signoff's fault commands find pytest too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL     := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all rtl cal supply warm test pytest signoff pending o4-run clean
+.PHONY: all rtl cal supply warm test pytest signoff pending o4-run clean distclean
 
 all: rtl
+
+# ---- the Python packages the project imports, in a venv ----------------------------------
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q numpy scipy scikit-rf pytest
 
 # ---- the controller, compiled for ngspice's Icarus interface (d_cosim, ivlng) -------------
 rtl: build/rtl/cal_ctrl_cosim.vvp
@@ -26,24 +35,28 @@ build/rtl/cal_ctrl_cosim_wait40.vvp: $(RTL)
 
 # ---- the main job -----------------------------------------------------------------------
 cal: rtl
-	signoff sim signoff/bistack_lna.toml cal --corner tt
+	signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0
 
 supply:
 	signoff sim signoff/bistack_lna.toml supply --corner tt
 
 # ---- recorded runs (make targets, results in docs/review.md) ------------------------------
 # O4: with a longer WAIT the cal bench's wake must read over 2 us, so the wake row would fail.
+# The run passes when the wake row is missed.
 o4-run: build/rtl/cal_ctrl_cosim_wait40.vvp
 	CAL_VVP=build/rtl/cal_ctrl_cosim_wait40.vvp CAL_N_WAIT=40 \
-	  signoff sim signoff/bistack_lna.toml cal --corner tt
+	  signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0 | tee build/o4-run.log || true
+	@grep -q "^row wake, missed" build/o4-run.log \
+	  && echo "o4-run: with WAIT = 40 cycles the wake row is missed, as it must be" \
+	  || { echo "o4-run: the wake row was not missed with WAIT = 40 cycles"; exit 1; }
 
 # ---- the tests (what CI runs) ------------------------------------------------------------
 test: rtl pytest signoff pending
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl $(PYTHON)
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
@@ -51,3 +64,6 @@ pending:
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV)

@@ -22,7 +22,7 @@
 // the rise that starts cycle 3, a full cycle later.
 `timescale 1ns / 1ps
 module cal_ctrl #(
-    parameter int unsigned N_WAIT = 16,       // WAIT length in clock cycles (plan: 16 = 0.32 us)
+    parameter int unsigned N_WAIT = 16,       // WAIT length in clock cycles (plan: 16 = 0.32 us), >= 2
     parameter logic [3:0]  B_OFF  = 4'b1111   // bank code while powered down: every switch on,
                                               // so no switch drain sits at vdd (no off-leakage)
 ) (
@@ -52,7 +52,8 @@ module cal_ctrl #(
 
     // ---- state machine (reset by off, which rst_n and pd both assert) ----------------------
     state_t     state;
-    logic [4:0] wait_cnt;            // counts WAIT cycles (N_WAIT <= 31)
+    localparam int unsigned WW = $clog2(N_WAIT);   // width of the WAIT counter
+    logic [WW-1:0] wait_cnt;         // counts WAIT cycles, 0 .. N_WAIT - 1
     logic [3:0] k;                   // code under test
     logic [1:0] cyc;                 // cycle within the code's slot
     logic [3:0] best;                // best code of this search
@@ -80,7 +81,7 @@ module cal_ctrl #(
                     b_next   <= 4'd0;
                 end
                 S_WAIT: begin
-                    if (wait_cnt == 5'(N_WAIT - 1)) begin
+                    if (wait_cnt == WW'(N_WAIT - 1)) begin
                         if (warm && valid) begin   // warm path: onto the stored code
                             state  <= S_DONE;
                             trk    <= 1'b0;
@@ -93,7 +94,7 @@ module cal_ctrl #(
                             b_next <= 4'd0;
                         end
                     end else begin
-                        wait_cnt <= wait_cnt + 5'd1;
+                        wait_cnt <= wait_cnt + 1'b1;
                     end
                 end
                 S_SEARCH: begin

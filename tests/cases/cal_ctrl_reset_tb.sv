@@ -8,7 +8,8 @@
 //   3. the search after it finishes on the peak code and stores it;
 //   4. a later warm wake applies the stored code without a search, within 0.46 us;
 //   5. every change of b during a search comes while trk is low, a quarter cycle or more after
-//      trk fell (C5).
+//      trk fell (C5);
+//   6. trk is high from WAIT's start through slot 0's cycle 3: (N_WAIT + 4) cycles (L2).
 // The analog is a behavioural stand-in: det(code) peaks at PEAK, held follows det while trk is
 // high, and dec = det > held + margin at stb's rise. Prints "failures = N" and
 // "unknown_outputs = N" and finishes.
@@ -52,6 +53,20 @@ module cal_ctrl_reset_tb;
     always @(negedge trk) trk_fell = $realtime;
     always @(b) if (checking && !pd && dut.state == dut.S_SEARCH)
         if (trk || ($realtime - trk_fell) < 5.0) fail("b changed with trk high or too soon");
+
+    // L2: after each release into a search, the first track window lasts WAIT plus the whole
+    // k = 0 slot (a warm wake onto a valid code has no search, and is not checked here)
+    localparam int N_WAIT = 16;
+    realtime trk_rose = 0;
+    logic armed = 0;
+    always @(negedge pd) armed = !(warm && dut.valid);
+    always @(posedge trk) if (armed) trk_rose = $realtime;
+    always @(negedge trk) if (armed && !pd) begin
+        armed = 0;
+        if ($realtime - trk_rose != (N_WAIT + 4) * 20.0)
+            fail($sformatf("first track window %0.1f ns, not %0d", $realtime - trk_rose,
+                           (N_WAIT + 4) * 20));
+    end
 
     task automatic expect_off(string when);
         if (stb !== 0 || trk !== 0 || done !== 0 || b !== 4'b1111)

@@ -25,3 +25,57 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
    Cause: `meas ... when ... cross=last` fails when the waveform never undershoots, and a failed
    measure voids the run. Fix: the last out-of-band time is taken from vector expressions
    (pd_step, tt).
+
+## RF path (first cut)
+
+5. **Gain and swing too high.** Symptom: the first cut (M1 360 um, no Q-spoiling resistor) gave
+   32.5 dB and 402 mV on d at an off-centre code, more when centred (lna_ac, tt), over the plan's
+   0.3 V swing on d (finding B1). Cause: an effective fT near 19 GHz and a tank Rp near 200 ohm.
+   Fix: M1 widened to 600 um (lower fT at the same 4.5 mA) and a 1 kOhm poly resistor across the
+   primary (Rq): 26.9 dB and 212 mV at tt (lna_ac, tt). It flattens the gain over the codes (1.8 dB
+   span at tt), so det moves less per code.
+6. **`m=` is ignored on the kit's poly resistors.** Symptom: res_high_po_1p41 l=3.14 m=4 measured
+   1001 ohm, not 250 (a DC check deck). Cause: the resistor is a nested subcircuit, which does not
+   pass m on. `m` works on the MIM and the FETs. Fix: no `m` on resistors; parallel resistors are
+   separate instances.
+7. **A series loss in the source coil debiased M1.** Symptom: about 0.4 mA less in M1 (lna_ac, tt).
+   Cause: Q 6 modelled as a series resistor dropped 12 mV of DC on M1's source. Fix: the loss is a
+   parallel 184 ohm across Lsrc, which has the same Q at f0 and no DC drop.
+8. **vbn carried 5.3 uA, not 10.** Symptom: the detector's bias contract (10 uA per W=2 L=1 unit)
+   missed (an operating point of the bias). Cause: the 1.5 um feed device ran low. Fix: 2.8 um: 10.3
+   uA.
+
+## Comparator (first cut)
+
+9. **Kickback made inp always win.** Symptom: out = 1 at inp - inn = -6 mV (a debug trip deck,
+   tt). Cause: the input pair's channel charge dipped both gates about 0.1 V at clk's rise; inp
+   refilled through its 2 kOhm source within the decision, held did not; a floating tail crept up in
+   reset and left -11 mV on held. Fix: 5 kOhm + 1 pF on each gate inside the comparator, and the
+   tail precharged to vdd in reset: trip point within 0.15 mV of zero (cmp_trip, tt).
+10. **Hysteresis from a NAND SR latch.** Symptom: out kept its last state at -5 to -6 mV. Cause: the
+    NAND latch loads the StrongARM's two outputs differently with its state. Fix: identical
+    inverter buffers on both outputs, then a NOR latch.
+11. **Latch mismatch above the pair's.** Symptom: offset sigma 1.92 mV against 1.22 mV from the
+    pair alone (an 8-seed mismatch copy of the trip deck, tt). Cause: 4/0.5 latch devices. Fix: 8/1
+    latch devices: 1.60 mV sigma, 3 sigma 4.8 mV, still over the 4.5 mV budget.
+
+## Whole circuit
+
+12. **The search never found a win: loss 1.68 dB at tt.** Symptom: code = 0, best_code = 7,
+    loss_db = 1.684, wins = 0 (`signoff sim signoff/bistack_lna.toml cal --corner tt`, first
+    comparator). At slot 0 det and held agreed at the decision (0.04 mV), but in cycle 3 (stb low,
+    the StrongARM resetting, trk still high) both rose about 21 mV, and held kept it when trk fell:
+    held - det settled at 21 mV, 1.2 dB at det's 17 mV/dB, above every later code. Cause: the
+    comparator's decision draws charge from its inputs through its 5 kOhm/1 pF networks and gives it
+    back at reset; the peak detector refills a dip fast (follower) but drains an excess only through
+    its 20 uA sink, so the pair of kicks is rectified into an upward shift of det, and held tracks
+    it in cycle 3, where the protocol tracks (k = 0 and every winning code). The comparator's own
+    benches, on ideal sources, could not show it. Fix: see the comparator's second cut below.
+
+## Controller
+
+13. **A longer WAIT came out shorter.** Symptom: built with N_WAIT = 40 for the O4 run, the
+    controller finished earlier (done 1.48 us after pd) than with 16 (1.64 us) (`make o4-run`,
+    tt). Cause: the WAIT counter was 5 bits wide, so N_WAIT - 1 = 39 wrapped to 7. Fix: the counter's
+    width is $clog2(N_WAIT), and tests/cases/cal_ctrl_reset_tb.sv now checks that the first track
+    window after a release is exactly (N_WAIT + 4) cycles (it fails on the old counter at 40).

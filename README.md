@@ -1,0 +1,63 @@
+# bistack-lna
+
+bistack-lna is a 2.44 GHz inductively degenerated cascode LNA on SKY130 for a duty-cycled
+short-range receiver, loaded by a 1-to-2 stacked-spiral transformer that drives a mixer
+differentially. It wakes from power-down, centres its tank with a 4-bit MIM bank by a 16-code
+maximum search (peak detector, track-and-hold, StrongARM comparator and a SystemVerilog
+controller), and gives at least 12 dB of gain within 2 us.
+
+```
+                       off-chip                 |  core: lna, capbank, bias          |  lumped coils, Q 6
+ 50 ohm, -25 dBm ---- Cdc ---- Lg (Q 30) ---- rfin -- Rg -- M1 gate                      vdd
+                                                |     M1 source -- Lsrc -- vss           |
+                                    bias: vg --Rb-+   M1 drain -- M2 (gate on vdd) -- d -- Lp ===k=== Ls1 -- outp -- 100 fF
+                                    (iref, pd)                                     |              ct --- vct
+                                                                                   |      Ls2 -- outn -- 100 fF
+                                          capbank b[3:0] ---------------------------+
+                                          peakdet(d) -> det (filtered) -+- trackhold(trk) -> held
+                                                                       +- comparator(stb): det > held -> dec
+ cal_ctrl (SystemVerilog, cosimulated in ngspice by d_cosim): clk 50 MHz, rst_n, pd, warm, dec -> b[3:0], stb, trk, done
+```
+
+## Results at typical
+
+The whole circuit as first-cut transistors with the controller in the loop, at tt (SKY130 tt,
+1.80 V, 27 C). Made by `make cal` and `make supply` (`signoff sim signoff/bistack_lna.toml cal
+--corner tt`, and `supply`), on the commit that carries this table; the run is recorded in
+docs/review.md. Schematic only: the core is not drawn yet.
+
+@RESULTS@
+
+Corners, mismatch, the drawn core and the model are not closed yet; every item not met or not built
+is listed in signoff/pending, which CI prints.
+
+## Commands
+
+On a new machine (this project's kind: the SKY130 kit under $PDK_ROOT, ngspice 45 with d_cosim,
+Icarus Verilog 13 and `signoff` on the PATH):
+
+    make cal         # the main job: the whole circuit at typical (wake, search, results)
+    make test        # the tests, what CI runs: pytest, `signoff run` on each configuration, signoff/pending
+
+`make test` makes a venv (.venv) with the Python packages the project imports (numpy, scipy,
+scikit-rf, pytest) the first time. `.ci/run` installs the system packages (make, patch,
+python3-venv) and calls `make test` on a clean build.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command (`signoff help`). `make test` runs
+`signoff run` whole on each configuration in signoff/. Only SIGNOFF PASS, its last line, is signed
+off; SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which
+is not a sign-off.
+
+## Layout of the project
+
+| path | what |
+|---|---|
+| circuits/ | one block a file: lna, bias, capbank, peakdet, trackhold, comparator; coils.spice (lumped coils); bistack_lna.spice (the top, with Rg) |
+| rtl/ | cal_ctrl.sv (the controller) and cal_ctrl_cosim.sv (its d_cosim wrapper) |
+| model/ | spiral.py: the stacked spiral's winding capacitance and self-resonance |
+| benches/ | plain ngspice decks; cal.py and warm.py are the command benches, with their deck templates |
+| signoff/ | bistack_lna.toml (the configuration), bistack_lna.limits.toml (the specification's locked limits, an equal copy), pending |
+| tests/ | pytest; tests/cases (own inputs), tests/faults (planted bugs as patches) |
+| docs/ | review.md (the review findings, their fixes and runs), failures.md (design failures met) |
