@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL     := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all rtl cal supply warm test pytest signoff pending o4-run clean distclean
+.PHONY: all rtl cal supply warm test pytest signoff pending o4-run case1-run clean distclean
 
 all: rtl
 
@@ -49,6 +49,16 @@ o4-run: build/rtl/cal_ctrl_cosim_wait40.vvp
 	@grep -q "^row wake, missed" build/o4-run.log \
 	  && echo "o4-run: with WAIT = 40 cycles the wake row is missed, as it must be" \
 	  || { echo "o4-run: the wake row was not missed with WAIT = 40 cycles"; exit 1; }
+
+# A second review's case 1: at ss_hot, with a 5 mV comparator offset in the adverse sense (det
+# reads 5 mV high, so a lower code can win) inserted in a copy of the top, the search must not
+# walk down: the cal_loss row must still be met.
+case1-run: rtl
+	CAL_VOS_MV=5 signoff sim signoff/bistack_lna.toml cal --corner ss_hot --samples 0 \
+	  | tee build/case1-run.log || true
+	@grep -q "^row cal_loss, met" build/case1-run.log \
+	  && echo "case1-run: with a 5 mV adverse offset at ss_hot the search holds (cal_loss met)" \
+	  || { echo "case1-run: cal_loss missed with a 5 mV adverse offset at ss_hot"; exit 1; }
 
 # ---- the tests (what CI runs) ------------------------------------------------------------
 test: rtl pytest signoff pending

@@ -10,7 +10,9 @@ falls at k = 0, vg's error at the end of WAIT, the best code by the primary, and
 (finding C5). Exits non-zero when a simulation fails or a figure cannot be read.
 
 CAL_VVP and CAL_N_WAIT point the bench at another build of the controller; they serve only the
-recorded O4 run (`make o4-run`), which must show a wake over 2 us.
+recorded O4 run (`make o4-run`), which must show a wake over 2 us. CAL_VOS_MV inserts an offset in
+series with the comparator's det input in a copy of the top; it serves only the recorded run of a
+second review's case 1 (`make case1-run`).
 """
 import os
 import pathlib
@@ -49,7 +51,8 @@ def main():
     n_wait = int(os.environ.get("CAL_N_WAIT", "16"))
     vvp = pathlib.Path(os.environ.get("CAL_VVP", str(cb.VVP))).resolve()
     t_end = cb.T_PD + (n_wait + 68) * cb.T_CLK + 0.45e-6
-    wave = cb.transient(c, warm=0, t_warm=1.0, t_off=100e-9, vvp=vvp, t_end=t_end)
+    vos_mv = float(os.environ.get("CAL_VOS_MV", "0"))
+    wave = cb.transient(c, warm=0, t_warm=1.0, t_off=100e-9, vvp=vvp, t_end=t_end, vos_mv=vos_mv)
     t = wave["time"]
 
     wake, t_done, env_final, _ = cb.wake_time(wave, cb.T_PD, t_end)

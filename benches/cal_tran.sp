@@ -4,7 +4,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/coils.spice
-.include @ROOT@/circuits/bistack_lna.spice
+.include @TOP@
 
 .param t_pd = @T_PD@
 .param t_warm = @T_WARM@

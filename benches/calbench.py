@@ -148,13 +148,32 @@ def envelope(t, x, period):
     return centres, env
 
 
-def transient(c, warm, t_warm, t_off, vvp, t_end):
+def top_with_offset(c, vos_mv):
+    """The top netlist, or (for a recorded run only) a copy of it in the run's folder with an
+    offset of vos_mv in series with the comparator's det input, standing for an adverse input
+    offset of the comparator (a second review's case 1). The product's netlist is unchanged."""
+    top = ROOT / "circuits" / "bistack_lna.spice"
+    if vos_mv == 0:
+        return top
+    text = top.read_text()
+    line = "Xcmp    vdd vss det held stb dec comparator"
+    if line not in text:
+        raise BenchError("the top's comparator line has changed: cannot insert the offset")
+    text = text.replace(line, f"Vos_case det det_os DC {vos_mv}m\n"
+                              "Xcmp    vdd vss det_os held stb dec comparator")
+    copy = c["dir"] / "bistack_lna_offset.spice"
+    copy.write_text(text)
+    return copy
+
+
+def transient(c, warm, t_warm, t_off, vvp, t_end, vos_mv=0.0):
     """Runs cal_tran.sp once (pd falls at T_PD; with warm, pd rises again at t_warm for t_off
     and falls with warm = 1) and returns its waveform."""
     if not pathlib.Path(vvp).is_file():
         raise BenchError(f"{vvp} is missing: run `make rtl` first")
     wave_file = c["dir"] / "cal_wave.txt"
     deck = fill("cal_tran.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT,
+                TOP=top_with_offset(c, vos_mv),
                 T_PD=T_PD, T_WARM=t_warm, T_OFF=t_off, WARM=c["vdd"] * warm, IREF=IREF,
                 VVP=vvp, HELD0=c["vdd"], T_END=t_end, WAVE=wave_file)
     run_ngspice(deck, "cal_tran", c["dir"], "cal_tran_finished")

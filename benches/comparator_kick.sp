@@ -1,54 +1,82 @@
-* cmp_kick: kickback of one decision onto the comparator's source impedances (finding O1)
-* inp = det + 5 mV through r_det with c_det to vss; inn = held, a floating c_hold, both at 1.0 V
-* common mode. One clk (stb) pulse of 20 ns at t_0; the next decision would come 80 ns later.
-.param r_det=2k c_det=1p c_hold=1p
-.param vcm=1.0 vin=5m t_0=40n t_hi=20n t_per=80n
+* cmp_kick: the comparator's kickback onto the real detector chain (findings O1, L1)
+* Two equal chains, peakdet -> det -> trackhold -> held, each with a comparator (inp = det,
+* inn = held): chain s is strobed as in the search, chain i never is (its clk stays low), so
+* (chain s - chain i) is the strobes' own effect, free of det's settling trend.
+* d = vdd + 0.2 V sin(2 pi 2.44 GHz t); vbn from the bias contract: 10 uA into a diode nfet 2/1.
+* trk high from the start; stb high 20 ns of every 80 ns from t_s0 (det settled, ~440 ns), n_stb
+* strobes; trk falls at the end of the last strobe's cycle 3 (20 ns after its fall), as when a
+* winning code is kept, and nothing strobes afterwards.
+.param a_rf=0.2 f_rf=2.44g
+.param t_s0=440n t_per=80n t_hi=20n n_stb=10
+.param t_trk={t_s0 + (n_stb-1)*t_per + t_hi + 20n}
 
 Vdd vdd 0 {vdd}
-Vclk clk 0 pwl(0 0 {t_0} 0 {t_0+0.2n} {vdd} {t_0+t_hi} {vdd} {t_0+t_hi+0.2n} 0)
-Vdet det 0 {vcm+vin}
-Rdet det inp {r_det}
-Cdet inp 0 {c_det}
-Vheld heldsrc 0 {vcm}
-* 100 GOhm only sets held's operating point; its time constant is 0.1 s
-Rheld heldsrc inn 100G
-Chold inn 0 {c_hold}
-Xc vdd 0 inp inn clk out comparator
+Vd d 0 sin({vdd} {a_rf} {f_rf})
+* bias contract: one diode, its gate shared by both detectors' sinks (a gate draws no current)
+Ib vdd vbn 10u
+XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* trk: high, falls once at t_trk; clk: n_stb strobes, then low
+Vtrk trk 0 pwl(0 {vdd} {t_trk} {vdd} {t_trk+0.2n} 0)
+Vclk clk 0 pulse(0 {vdd} {t_s0} 0.2n 0.2n {t_hi-0.2n} {t_per} {n_stb})
+
+* strobed chain
+Xpds vdd 0 d dets vbn peakdet
+Xths vdd 0 dets helds trk trackhold
+Xcs vdd 0 dets helds clk outs comparator
+* idle chain: the same, clk held low
+Xpdi vdd 0 d deti vbn peakdet
+Xthi vdd 0 deti heldi trk trackhold
+Xci vdd 0 deti heldi 0 outi comparator
 
 .control
 set num_threads=1
-save inp inn out
-tran 0.02n 130n
+save dets helds deti heldi outs clk trk
+tran 0.02n 1.3u
 linearize
 let tstep = 0.02n
-let t0 = 40n
-let tnext = 120n
-let i0 = t0/tstep - 25
-let i1 = tnext/tstep + 0.5
-let ip0 = inp[i0]
-let in0 = inn[i0]
-* worst excursion of each input from its level before the decision, from clk's rise to the
-* next decision, with its sign
-let dp = inp[i0,i1] - ip0
-let dn = inn[i0,i1] - in0
-let kp_lo = vecmin(dp)
-let kp_hi = vecmax(dp)
-let kn_lo = vecmin(dn)
-let kn_hi = vecmax(dn)
-let kick_inp_mv = kp_lo*1000
-if abs(kp_hi) gt abs(kp_lo)
-  let kick_inp_mv = kp_hi*1000
+let ts0 = 440n
+let tper = 80n
+let ttrk = ts0 + 9*tper + 40n
+* the strobes' effect on each node
+let ddet = dets - deti
+let dheld = helds - heldi
+* det's pump: the strobed det against the idle one, 1 ns before trk falls
+let ipre = (ttrk - 1n)/tstep + 0.5
+let det_pump_mv = ddet[ipre]*1000
+* held - det as the comparator will see it: 1 ns before trk falls, and 60 ns after
+let ipost = (ttrk + 60n)/tstep + 0.5
+let held_minus_det_mv = (helds[ipre] - dets[ipre])*1000
+let held_minus_det_60ns_mv = (helds[ipost] - dets[ipost])*1000
+* the same on the idle chain: the hold's own margin step, with no comparator activity
+let held_minus_det_idle_60ns_mv = (heldi[ipost] - deti[ipost])*1000
+* worst excursion of det and held during one decision (the 9th strobe, det settled), from
+* 0.5 ns before its rise to the next strobe's rise, against their level before it, with sign
+let ik0 = (ts0 + 8*tper - 0.5n)/tstep + 0.5
+let ik1 = (ts0 + 9*tper - 0.5n)/tstep + 0.5
+let kp = ddet[ik0,ik1] - ddet[ik0]
+let kn = dheld[ik0,ik1] - dheld[ik0]
+let kick_inp_mv = vecmin(kp)*1000
+if abs(vecmax(kp)) gt abs(vecmin(kp))
+  let kick_inp_mv = vecmax(kp)*1000
 end
-let kick_inn_mv = kn_lo*1000
-if abs(kn_hi) gt abs(kn_lo)
-  let kick_inn_mv = kn_hi*1000
+let kick_inn_mv = vecmin(kn)*1000
+if abs(vecmax(kn)) gt abs(vecmin(kn))
+  let kick_inn_mv = vecmax(kn)*1000
 end
-* what remains of inp - inn at the next decision, against its value before this one
-let kick_diff_mv = ((inp[i1] - inn[i1]) - (ip0 - in0))*1000
-let out_hi_v = out[(t0 + 15n)/tstep]
+* what one decision leaves on det - held (the next strobe sees it), against before it
+let kick_diff_mv = (kp[length(kp)-1] - kn[length(kn)-1])*1000
+* levels, and the comparator's answer at the last strobe (det < held + 0 there: any level)
+let det_mv = dets[ipre]*1000
+let ilast = (ts0 + 9*tper + 15n)/tstep + 0.5
+let out_last_v = outs[ilast]
+echo "det_pump_mv = $&det_pump_mv"
+echo "held_minus_det_mv = $&held_minus_det_mv"
+echo "held_minus_det_60ns_mv = $&held_minus_det_60ns_mv"
+echo "held_minus_det_idle_60ns_mv = $&held_minus_det_idle_60ns_mv"
 echo "kick_inp_mv = $&kick_inp_mv"
 echo "kick_inn_mv = $&kick_inn_mv"
 echo "kick_diff_mv = $&kick_diff_mv"
-echo "out_high_v = $&out_hi_v"
+echo "det_mv = $&det_mv"
+echo "out_last_v = $&out_last_v"
 .endc
 .end

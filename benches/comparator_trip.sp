@@ -1,7 +1,10 @@
 * cmp_trip: the comparator's trip point with the real source impedances, at three common modes
-* inp = det through r_det with c_det to vss; inn = held, a floating c_hold. det ramps from
-* vcm - span/2 to vcm + span/2 over n_dec decisions; clk (stb) is high 20 ns of every 80 ns.
-.param r_det=2k c_det=1p c_hold=1p
+* inp = det through r_det (the peak detector's 0.5 + 1 kOhm filter) with c_det to vss; inn = held,
+* a floating c_hold. det ramps from vcm - span/2 to vcm + span/2 over n_dec decisions; clk (stb) is
+* high 20 ns of every 80 ns. Common modes: 0.87 V (det at ss_cold), 1.0 V, 1.4 V (near ff_hot).
+* A fourth, idle comparator with clk low gives the input capacitance seen from inn (held) with
+* inp still, from an .ac after the transient.
+.param r_det=1.5k c_det=1p c_hold=1p
 .param span=12m n_dec=60 t_per=80n t_hi=20n t_0=40n
 .param t_end={t_0 + n_dec*t_per}
 
@@ -21,13 +24,17 @@ Xc vd vss inp inn clk out comparator
 
 Vdd vdd 0 {vdd}
 Xcm1p0 vdd 0 clk out_cm1p0 cmpbench vcm=1.0
-Xcm0p75 vdd 0 clk out_cm0p75 cmpbench vcm=0.75
+Xcm0p87 vdd 0 clk out_cm0p87 cmpbench vcm=0.87
 Xcm1p4 vdd 0 clk out_cm1p4 cmpbench vcm=1.4
+* input capacitance: inn driven by an ac source, inp and clk still, at 1.0 V
+Vcp cinp 0 1.0
+Vcn cinn 0 dc 1.0 ac 1
+Xcin vdd 0 cinp cinn 0 out_cin comparator
 
 .control
 set num_threads=1
-save vdd clk out_cm1p0 out_cm0p75 out_cm1p4 xcm1p0.inp xcm1p0.inn xcm0p75.inp xcm0p75.inn xcm1p4.inp xcm1p4.inn
-save v.xcm1p0.vmeas#branch v.xcm0p75.vmeas#branch v.xcm1p4.vmeas#branch
+save vdd clk out_cm1p0 out_cm0p87 out_cm1p4 xcm1p0.inp xcm1p0.inn xcm0p87.inp xcm0p87.inn xcm1p4.inp xcm1p4.inn
+save v.xcm1p0.vmeas#branch v.xcm0p87.vmeas#branch v.xcm1p4.vmeas#branch vcn#branch
 tran 0.05n 4.84u
 linearize
 let tstep = 0.05n
@@ -37,15 +44,15 @@ let n = 60
 let tend = t0 + n*tper
 let vhalf = v(vdd)[0]/2
 let dv_cm1p0 = v(xcm1p0.inp) - v(xcm1p0.inn)
-let dv_cm0p75 = v(xcm0p75.inp) - v(xcm0p75.inn)
+let dv_cm0p87 = v(xcm0p87.inp) - v(xcm0p87.inn)
 let dv_cm1p4 = v(xcm1p4.inp) - v(xcm1p4.inn)
 let ib_cm1p0 = v.xcm1p0.vmeas#branch
-let ib_cm0p75 = v.xcm0p75.vmeas#branch
+let ib_cm0p87 = v.xcm0p87.vmeas#branch
 let ib_cm1p4 = v.xcm1p4.vmeas#branch
 * per common mode (vectors on the linearized 0.05 ns grid, an index truncates): sample
 * inp - inn at each clk rise and out 19 ns later; the trip is the mean
 * of the last input decided 0 and the first decided 1; flips counts every change of out
-foreach cm cm1p0 cm0p75 cm1p4
+foreach cm cm1p0 cm0p87 cm1p4
   let trip = 1000
   let flips = 0
   let last = -1
@@ -84,16 +91,20 @@ foreach cm cm1p0 cm0p75 cm1p4
   let i1 = tend/tstep + 0.5
   let i_ua_$cm = mean(ivv[i0,i1])*1e6
 end
-* figures: the trip at a common mode of 1.0 V (trip_mv) and at 0.75 V and 1.4 V; out's changes
+* figures: the trip at a common mode of 1.0 V (trip_mv) and at 0.87 V and 1.4 V; out's changes
 * over the ramp (1 for a clean trip); the supply current at 12.5 MHz decisions, 1.0 V
 echo "trip_mv = $&trip_mv_cm1p0"
-echo "trip_mv_cm0p75 = $&trip_mv_cm0p75"
+echo "trip_mv_cm0p87 = $&trip_mv_cm0p87"
 echo "trip_mv_cm1p4 = $&trip_mv_cm1p4"
 echo "trip_flips = $&flips_cm1p0"
-echo "trip_flips_cm0p75 = $&flips_cm0p75"
+echo "trip_flips_cm0p87 = $&flips_cm0p87"
 echo "trip_flips_cm1p4 = $&flips_cm1p4"
 echo "i_ua = $&i_ua_cm1p0"
-echo "i_ua_cm0p75 = $&i_ua_cm0p75"
+echo "i_ua_cm0p87 = $&i_ua_cm0p87"
 echo "i_ua_cm1p4 = $&i_ua_cm1p4"
+* input capacitance from inn (held) with inp (det) still: the idle comparator at 1 MHz
+ac lin 1 1meg 1meg
+let cin_ff = -imag(vcn#branch)/(2*pi*1e6)*1e15
+echo "cin_ff = $&cin_ff"
 .endc
 .end

@@ -5,35 +5,44 @@
 * gave it back at reset; det's follower refills a dip at once but drains an excess only through
 * its 20 uA sink, so the pair was rectified into a ~21 mV upward shift of det and of a tracking
 * held. Here det and held see only the static gates of a differential pair (MP1, MP2); the
-* StrongARM's kickback lands on the preamp's resistive outputs (40 kOhm, refilled in a few ns)
-* and reaches det/held only through the pair's gate-drain overlap (~5 fF against 1 pF).
+* StrongARM's kickback lands on the preamp's resistive outputs (80 kOhm, refilled in a few ns)
+* and reaches det/held only through the pair's gate capacitance: a ~3 mV common-mode excursion
+* that returns, with a net pump on det of -0.05 mV over 10 strobes (cmp_kick, tt).
 * Preamp input pair nfet_01v8_lvt: input common mode 0.87 V (ss_cold) to 1.45 V (ff_hot); a
 * regular nfet has Vth ~0.67 V at ss -40 C, a pfet pair has no headroom at 1.45 V on 1.98 V.
 * Offset: kit A_VT(nfet_01v8_lvt) = 5.456 mV um per device, sigma(dVth) = 5.456*sqrt(2/(W*L)).
 .subckt comparator vdd vss inp inn clk out
 * ---- bias: reference current from vdd, no bias pin in the port list ----------------------------
 * Rref 250 um of high_po 0.35 (1 kOhm/um): ~250 kOhm, Iref = (vdd - Vgs) / Rref = 4.5 uA at tt;
-* the same poly type as the loads, so the loads' drop I*RL follows (vdd - Vgs) and not the poly
-* corner. 0.35 um wide: the narrowest, smallest area for 250 kOhm.
+* the same poly type and width as the loads, so the loads' drop I*RL follows (vdd - Vgs) and
+* not the poly corner. 0.35 um wide: the narrowest, smallest area for 250 kOhm.
 XRREF vdd nref vss sky130_fd_pr__res_high_po_0p35 l=250
-* reference diode: 4/1, the tail's unit at 1/5 of its width; L = 1 matches the tail's length
+* reference diode: 4/1, at 1/2.5 of the tail's width; L = 1 matches the tail's length
 XMREF nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- preamp ------------------------------------------------------------------------------------
-* tail: 5 x the reference, ~22 uA at tt (11 uA a side); 20/1 (4 fingers of 5 um) runs in weak
-* to moderate inversion, so it stays saturated at ~0.15 V when the pair's sources sit at 0.35 V
-* (input common mode 0.87 V, ss_cold)
-XMT ts nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=26.3 ps=26.3
-* input pair: W*L = 48 um2 gives sigma(dVth) 1.11 mV (3 sigma 3.3 mV, the rest of the 3.5-4.5 mV
-* for the loads and the StrongARM divided by the preamp's gain); W/L = 12 at 11 uA keeps the pair
-* near weak inversion (gm/Id ~ 25/V) for gain, and its Cgs partly bootstrapped by the common
-* source: ~0.1 pF seen from each input. Separate instances, so each draws its own mismatch.
-XMP1 pn inp ts vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=31.5 ps=31.5
-XMP2 pp inn ts vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=31.5 ps=31.5
-* loads: 82 um of high_po 0.69, ~40 kOhm: 0.44 V drop at 11 uA, a gain of ~10 (gm 0.26 mS), so the
-* StrongARM's offset counts one tenth; 0.69 um wide for 57 um2 of matching area each. The outputs
-* sit at vdd - 0.3..0.5 V, where the StrongARM's nfet pair has full overdrive. pp rises with inp.
-XRL1 vdd pn vss sky130_fd_pr__res_high_po_0p69 l=82
-XRL2 vdd pp vss sky130_fd_pr__res_high_po_0p69 l=82
+* tail: 2.5 x the reference, ~11.6 uA at tt (5.8 uA a side); 10/1 (2 fingers of 5 um) runs in weak
+* to moderate inversion, so it stays saturated at ~0.15 V when the pair's sources sit at 0.3 V
+* (input common mode 0.87 V, ss_cold). Low current: in weak inversion the gain is the loads' drop
+* over n*UT, whatever the current, and the pair's Cgs is set by W*L, not by the current.
+XMT ts nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
+* input pair: W*L = 40 um2 gives sigma(dVth) 1.22 mV (3 sigma 3.66 mV, the rest of the 4.5 mV for
+* the loads and the StrongARM divided by the preamp's gain). The input capacitance is set by W*L
+* (~3.5 fF/um2 seen from one input with the other held, gate-bulk plus half of Cgs plus Cgd with
+* its Miller gain): 0.14 pF, under the 0.2 pF that the hold's margin step tolerates; 24/2 gave
+* 1.11 mV but 0.17 pF, and a shorter, wider device only adds Miller (48/1: 0.20 pF). Measured
+* over 8 seeds at tt, 1.0 V: sigma 1.43 mV, 3 sigma 4.3 mV (loads at 0.69 x 165 um: 1.39 mV, so
+* the pair dominates; 3.5 mV would need W*L ~ 60 um2 and ~0.21 pF). L = 2 for
+* matching and low Cgd; W/L = 10 at 5.8 uA keeps the pair near weak inversion (gm/Id ~ 20/V).
+* Separate instances, so each draws its own mismatch.
+XMP1 pn inp ts vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.5
+XMP2 pp inn ts vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=22.3 ps=33.5
+* loads: 80 um of high_po 0.35, ~80 kOhm: 0.46 V drop at 5.8 uA, a gain of ~8.6 differential
+* (gm 0.115 mS a side), so the StrongARM's offset counts about one ninth. The outputs sit at
+* vdd - 0.35..0.55 V, where the StrongARM's nfet pair has full overdrive; 80 kOhm times ~30 fF
+* (StrongARM gate, Cgd, wire) is 2.4 ns, so a kick on pp/pn is gone long before the next
+* decision. pp rises with inp.
+XRL1 vdd pn vss sky130_fd_pr__res_high_po_0p35 l=80
+XRL2 vdd pp vss sky130_fd_pr__res_high_po_0p35 l=80
 * ---- StrongARM ---------------------------------------------------------------------------------
 * tail switch: wide and short, the pair's current comes on at once at clk's rise
 XM0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

@@ -79,3 +79,25 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     tt). Cause: the WAIT counter was 5 bits wide, so N_WAIT - 1 = 39 wrapped to 7. Fix: the counter's
     width is $clog2(N_WAIT), and tests/cases/cal_ctrl_reset_tb.sv now checks that the first track
     window after a release is exactly (N_WAIT + 4) cycles (it fails on the old counter at 40).
+    Fixed by the comparator's second cut (a continuous preamplifier whose static gates take no
+    switching charge from det or held): det moves -0.05 mV over ten strobes against an idle copy,
+    held - det 0.005 mV before trk falls (cmp_kick, tt); the search then chose code 4 against a
+    best of 7, loss 0.39 dB (`signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0`).
+
+## Comparator (second cut) and the hold around it
+
+14. **Input capacitance against offset.** Symptom: a wider, shorter preamp pair raised the input
+    capacitance instead of lowering it: 24/2 gave 0.17 pF and 48/1 0.20 pF (.op/.ac of scratch
+    copies of the trip deck, tt). Cause: the capacitance goes with W*L, plus Cgd's Miller part, which
+    grows with W and the gain. Fix: 20/2 lvt, 0.143 pF (cin_ff, cmp_trip), 3 sigma offset 4.3 mV
+    over 8 seeds at tt (a mismatch copy of the trip deck).
+15. **The preamp's input diluted the hold's margin.** Symptom: the margin as the comparator sees it
+    fell to 4.85 mV at ss_hot and 5.38 mV at tt (cmp_kick), under the 5.23 mV budget of offset,
+    pedestal, droop, ripple and kickback. Cause: the preamp's 0.143 pF joined the hold's total
+    capacitance, which divides the margin step. Fix: the margin pair's difference raised from 3.81 to
+    4.32 fF (Cm2 1.53 x 4.47 um, perimeter kept): 5.61 mV at ss_hot (cmp_kick, ss_hot).
+16. **Hold settling missed 15 ns at ss_cold with the comparator's load.** Symptom: th_step with the
+    real comparator on det and held gave 15.4 ns at ss_cold (th_step, ss_cold); the block bench had
+    had the hold alone. Cause: the preamp's 0.14 pF on held, against the switch's on-resistance at
+    1.62 V and -40 C. Fix: switch nfet 4 -> 5 um and pfet 6 -> 8 um (dummies at half): 13.9 ns at
+    ss_cold, 13.7 ns at ss_hot (th_step).
