@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL     := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all rtl cal supply warm test pytest signoff pending o4-run case1-run clean distclean
+.PHONY: all rtl cal supply warm test pytest signoff pending o4-run case1-run l3-run clean distclean
 
 all: rtl
 
@@ -59,6 +59,13 @@ case1-run: rtl
 	@grep -q "^row cal_loss, met" build/case1-run.log \
 	  && echo "case1-run: with a 5 mV adverse offset at ss_hot the search holds (cal_loss met)" \
 	  || { echo "case1-run: cal_loss missed with a 5 mV adverse offset at ss_hot"; exit 1; }
+
+# L3: a 5 ns pd pulse at k = 7 in the cosimulated whole circuit: the search stops and restarts.
+l3-run: rtl
+	signoff sim signoff/bistack_lna.toml pdpulse --corner tt | tee build/l3-run.log
+	@grep -q "strobes_after=16" build/l3-run.log && grep -q "done_before_pulse=0" build/l3-run.log \
+	  && echo "l3-run: the pulse stopped the search and a whole new search followed" \
+	  || { echo "l3-run: the pd pulse did not restart the search"; exit 1; }
 
 # ---- the tests (what CI runs) ------------------------------------------------------------
 test: rtl pytest signoff pending

@@ -2,44 +2,49 @@
 * inp = det through r_det (the peak detector's 0.5 + 1 kOhm filter) with c_det to vss; inn = held,
 * a floating c_hold. det ramps from vcm - span/2 to vcm + span/2 over n_dec decisions; clk (stb) is
 * high 20 ns of every 80 ns. Common modes: 0.87 V (det at ss_cold), 1.0 V, 1.4 V (near ff_hot).
-* A fourth, idle comparator with clk low gives the input capacitance seen from inn (held) with
-* inp still, from an .ac after the transient.
+* The first strobe (at t_0 - t_per) wakes the comparator's preamp, as the k = 0 strobe of a search
+* does, and is not judged; held tracks its source until after it (trk high through slot 0's cycle
+* 3 in the search) and floats from then on. A fourth comparator with clk held high (preamp
+* enabled) gives the input capacitance seen from inn (held) with inp still, from an .ac.
 .param r_det=1.5k c_det=1p c_hold=1p
-.param span=12m n_dec=60 t_per=80n t_hi=20n t_0=40n
+.param span=12m n_dec=60 t_per=80n t_hi=20n t_0=120n
 .param t_end={t_0 + n_dec*t_per}
 
-Vclk clk 0 pulse(0 {vdd} {t_0} 0.2n 0.2n {t_hi-0.2n} {t_per})
+Vclk clk 0 pulse(0 {vdd} {t_0 - t_per} 0.2n 0.2n {t_hi-0.2n} {t_per})
+* held tracks until 30 ns before the first judged decision (ideal bench switch standing for trk)
+Vtrk trkc 0 pwl(0 1 {t_0 - 30n} 1 {t_0 - 29.9n} 0)
+.model trk_sw sw vt=0.5 vh=0 ron=1k roff=1e15
 
 * one comparator, source network and supply a common mode
-.subckt cmpbench vsup vss clk out params: vcm=1
+.subckt cmpbench vsup vss clk trkc out params: vcm=1
 Vmeas vsup vd 0
 Vdet det vss pwl(0 {vcm-span/2} {t_0-10n} {vcm-span/2} {t_end} {vcm+span/2})
 Rdet det inp {r_det}
 Cdet inp vss {c_det}
 Vheld heldsrc vss {vcm}
-Rheld heldsrc inn 100G
+Sheld heldsrc inn trkc 0 trk_sw
 Chold inn vss {c_hold}
 Xc vd vss inp inn clk out comparator
 .ends cmpbench
 
 Vdd vdd 0 {vdd}
-Xcm1p0 vdd 0 clk out_cm1p0 cmpbench vcm=1.0
-Xcm0p87 vdd 0 clk out_cm0p87 cmpbench vcm=0.87
-Xcm1p4 vdd 0 clk out_cm1p4 cmpbench vcm=1.4
+Xcm1p0 vdd 0 clk trkc out_cm1p0 cmpbench vcm=1.0
+Xcm0p87 vdd 0 clk trkc out_cm0p87 cmpbench vcm=0.87
+Xcm1p4 vdd 0 clk trkc out_cm1p4 cmpbench vcm=1.4
 * input capacitance: inn driven by an ac source, inp and clk still, at 1.0 V
 Vcp cinp 0 1.0
 Vcn cinn 0 dc 1.0 ac 1
-Xcin vdd 0 cinp cinn 0 out_cin comparator
+Xcin vdd 0 cinp cinn vdd out_cin comparator
 
 .control
 set num_threads=1
 save vdd clk out_cm1p0 out_cm0p87 out_cm1p4 xcm1p0.inp xcm1p0.inn xcm0p87.inp xcm0p87.inn xcm1p4.inp xcm1p4.inn
 save v.xcm1p0.vmeas#branch v.xcm0p87.vmeas#branch v.xcm1p4.vmeas#branch vcn#branch
-tran 0.05n 4.84u
+tran 0.05n 4.92u
 linearize
 let tstep = 0.05n
 let tper = 80n
-let t0 = 40n
+let t0 = 120n
 let n = 60
 let tend = t0 + n*tper
 let vhalf = v(vdd)[0]/2
@@ -102,7 +107,7 @@ echo "trip_flips_cm1p4 = $&flips_cm1p4"
 echo "i_ua = $&i_ua_cm1p0"
 echo "i_ua_cm0p87 = $&i_ua_cm0p87"
 echo "i_ua_cm1p4 = $&i_ua_cm1p4"
-* input capacitance from inn (held) with inp (det) still: the idle comparator at 1 MHz
+* input capacitance from inn (held) with inp (det) still, preamp enabled (clk high), at 1 MHz
 ac lin 1 1meg 1meg
 let cin_ff = -imag(vcn#branch)/(2*pi*1e6)*1e15
 echo "cin_ff = $&cin_ff"

@@ -13,10 +13,30 @@
 * Offset: kit A_VT(nfet_01v8_lvt) = 5.456 mV um per device, sigma(dVth) = 5.456*sqrt(2/(W*L)).
 .subckt comparator vdd vss inp inn clk out
 * ---- bias: reference current from vdd, no bias pin in the port list ----------------------------
+* The preamp runs only while strobes come, so that it draws nothing powered down (the port list
+* has no pd; the powered-down budget leaves the comparator a fraction of a uA). clk high charges
+* en to vdd at once (XMCH); en leaks through XRLK into XCE, tau = 300 kOhm x 1 pF = 0.3 us, so it
+* stays above 1.2 V over the 60 ns between strobes and falls through the inverter's threshold
+* about 0.2 us after the last one. The first strobe of a search (k = 0, whose decision the
+* controller never uses: best <= 0 there) wakes the preamp, 80 ns before k = 1 is decided.
+XMCI clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMCJ clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* charge switch: 2/0.15 fills 1 pF in a few ns of the 20 ns strobe
+XMCH en clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* enable store: 1 pF MIM (22.2 x 22.2) and 300 kOhm of high_po 0.35 to vss (6 uA while enabled)
+XCE en vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XRLK en vss vss sky130_fd_pr__res_high_po_0p35 l=300
+* enb = not en: minimum inverter, drives the reference's two switches
+XMEI enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMEJ enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* reference switch 2/0.15 in series with Rref (its ~1 kOhm on-resistance is nothing against
+* 250 kOhm), and a pull-down that holds the mirror's gate at vss while disabled (tail off)
+XMEN nsup enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOFF nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Rref 250 um of high_po 0.35 (1 kOhm/um): ~250 kOhm, Iref = (vdd - Vgs) / Rref = 4.5 uA at tt;
 * the same poly type and width as the loads, so the loads' drop I*RL follows (vdd - Vgs) and
 * not the poly corner. 0.35 um wide: the narrowest, smallest area for 250 kOhm.
-XRREF vdd nref vss sky130_fd_pr__res_high_po_0p35 l=250
+XRREF nsup nref vss sky130_fd_pr__res_high_po_0p35 l=250
 * reference diode: 4/1, at 1/2.5 of the tail's width; L = 1 matches the tail's length
 XMREF nref nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- preamp ------------------------------------------------------------------------------------

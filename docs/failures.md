@@ -101,3 +101,11 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     had the hold alone. Cause: the preamp's 0.14 pF on held, against the switch's on-resistance at
     1.62 V and -40 C. Fix: switch nfet 4 -> 5 um and pfet 6 -> 8 um (dummies at half): 13.9 ns at
     ss_cold, 13.7 ns at ss_hot (th_step).
+17. **The preamp broke the powered-down current.** Symptom: idd_pd 21.8 uA at ff_hot, limit 5 uA
+    (`signoff run signoff/bistack_lna.toml`, ff_hot; 0.57 uA with the first comparator). Cause: the
+    preamp's resistor reference and tail ran from vdd whatever pd said, and the plan's comparator
+    has no pd pin. Fix: the preamp runs only while strobes come (a strobe charges an enable node
+    that leaks away in 0.3 us): 0.75 uA at ff_hot (supply, ff_hot). Its wake at the k = 0 strobe,
+    whose decision the controller does not use, draws about 32 fC from det and held; the trip bench
+    now wakes it before the judged decisions, and the cost at k = 0 stays on signoff/pending
+    (k0_wake_margin).
