@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL     := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all rtl cal supply warm test pytest signoff pending o4-run case1-run l3-run clean distclean
+.PHONY: all rtl cal supply warm test pytest signoff pending o4-run o2-run case1-run l3-run clean distclean
 
 all: rtl
 
@@ -56,9 +56,18 @@ o4-run: build/rtl/cal_ctrl_cosim_wait40.vvp
 case1-run: rtl
 	CAL_VOS_MV=5 signoff sim signoff/bistack_lna.toml cal --corner ss_hot --samples 0 \
 	  | tee build/case1-run.log || true
-	@grep -q "^row cal_loss, met" build/case1-run.log \
-	  && echo "case1-run: with a 5 mV adverse offset at ss_hot the search holds (cal_loss met)" \
-	  || { echo "case1-run: cal_loss missed with a 5 mV adverse offset at ss_hot"; exit 1; }
+	@loss=$$(grep -o "loss_db=[-0-9.e+]*" build/case1-run.log | head -1 | cut -d= -f2); \
+	  [ -n "$$loss" ] || { echo "case1-run: the cal bench printed no loss_db"; exit 1; }; \
+	  if awk "BEGIN{exit !($$loss <= 1)}"; then \
+	    echo "case1-run: with a 5 mV adverse offset at ss_hot loss_db = $$loss, within 1 dB"; \
+	  else echo "case1-run: loss_db = $$loss over 1 dB with a 5 mV adverse offset"; exit 1; fi
+
+# O2: the cal bench with 8 mismatch seeds at ss_hot, the weakest corner (cal_loss must hold).
+o2-run: rtl
+	signoff sim signoff/bistack_lna.toml cal --corner ss_hot --samples 8 | tee build/o2-run.log
+	@grep -q "^row cal_loss, met" build/o2-run.log \
+	  && echo "o2-run: cal_loss met over 8 mismatch seeds at ss_hot" \
+	  || { echo "o2-run: cal_loss missed over 8 mismatch seeds at ss_hot"; exit 1; }
 
 # L3: a 5 ns pd pulse at k = 7 in the cosimulated whole circuit: the search stops and restarts.
 l3-run: rtl

@@ -150,8 +150,9 @@ def envelope(t, x, period):
 
 def top_with_offset(c, vos_mv):
     """The top netlist, or (for a recorded run only) a copy of it in the run's folder with an
-    offset of vos_mv in series with the comparator's det input, standing for an adverse input
-    offset of the comparator (a second review's case 1). The product's netlist is unchanged."""
+    offset of vos_mv in series with the comparator's det input, standing for an input offset of
+    the comparator; positive vos_mv is the adverse sense, in which a lower code can win (a second
+    review's case 1). The product's netlist is unchanged."""
     top = ROOT / "circuits" / "bistack_lna.spice"
     if vos_mv == 0:
         return top
@@ -159,7 +160,8 @@ def top_with_offset(c, vos_mv):
     line = "Xcmp    vdd vss det held stb dec comparator"
     if line not in text:
         raise BenchError("the top's comparator line has changed: cannot insert the offset")
-    text = text.replace(line, f"Vos_case det det_os DC {vos_mv}m\n"
+    # v(det_os) - v(det) = vos_mv: the comparator sees det raised by vos_mv
+    text = text.replace(line, f"Vos_case det_os det DC {vos_mv}m\n"
                               "Xcmp    vdd vss det_os held stb dec comparator")
     copy = c["dir"] / "bistack_lna_offset.spice"
     copy.write_text(text)

@@ -21,12 +21,27 @@ controller), and gives at least 12 dB of gain within 2 us.
 
 ## Results at typical
 
-The whole circuit as first-cut transistors with the controller in the loop, at tt (SKY130 tt,
-1.80 V, 27 C). Made by `make cal` and `make supply` (`signoff sim signoff/bistack_lna.toml cal
---corner tt`, and `supply`), on the commit that carries this table; the run is recorded in
-docs/review.md. Schematic only: the core is not drawn yet.
+The whole circuit as first-cut transistors with the controller in the loop. The tt column is
+SKY130 tt, 1.80 V, 27 C, from `signoff run signoff/bistack_lna.toml` (run A of docs/review.md,
+2026-12-25, the commit that carries this table); `make cal` prints the same cal figures at tt.
+Schematic netlists only: the core is not drawn yet.
 
-@RESULTS@
+| row (specification) | limit | tt | worst of the four corners |
+|---|---|---|---|
+| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.70 dB | 25.79 dB (ff_hot) |
+| noise figure, calibrated code | <= 5.5 dB | 2.30 dB | 2.97 dB (ss_hot) |
+| S11, 2.40-2.48 GHz | <= -7 dB | -16.0 dB | -13.9 dB (ss_cold) |
+| search loss against the best code | <= 1 dB | 0.19 dB (code 5, best 7); 8 mismatch samples 0.06-0.40 dB | 0.56 dB (ff_hot, code 7, best 12) |
+| wake-up with calibration | <= 2 us | 1.652 us | 1.652 us |
+| active supply current | <= 7 mA (tt) | 4.66 mA | |
+| powered-down current, reference off | <= 5 uA (ff_hot) | | 0.75 uA (ff_hot) |
+| warm wake onto the stored code (stretch) | <= 1 us | 0.372 us | 0.372 us |
+| input P1dB from the model (stretch) | >= -22 dBm | not built yet | |
+
+d swings 209 mV at -25 dBm at tt (189-220 mV over corners). The worst-corner column and the
+mismatch samples are from the same `signoff run` (docs/review.md, run A); the search loss at
+ss_cold, ss_hot and ff_hot is the cal bench's loss_db at those corners, which the locked row does
+not judge (it judges the 8 samples at tt).
 
 Corners, mismatch, the drawn core and the model are not closed yet; every item not met or not built
 is listed in signoff/pending, which CI prints.
@@ -38,6 +53,10 @@ Icarus Verilog 13 and `signoff` on the PATH):
 
     make cal         # the main job: the whole circuit at typical (wake, search, results)
     make test        # the tests, what CI runs: pytest, `signoff run` on each configuration, signoff/pending
+
+Recorded runs, longer than CI needs, with their results in docs/review.md: `make o4-run` (a longer
+WAIT must fail the wake row), `make o2-run` (8 mismatch seeds at ss_hot), `make case1-run` (an
+adverse comparator offset at ss_hot), `make l3-run` (a 5 ns pd pulse in mid-search).
 
 `make test` makes a venv (.venv) with the Python packages the project imports (numpy, scipy,
 scikit-rf, pytest) the first time. `.ci/run` installs the system packages (make, patch,
