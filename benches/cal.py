@@ -115,8 +115,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except cb.BenchError as err:
-        print(f"cal: {err}", file=sys.stderr)
-        sys.exit(1)
+    cb.run_bench("cal", main)

@@ -12,6 +12,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 F0 = 2.44e9                    # the tone and the tank's target
@@ -24,6 +25,15 @@ AC_INDEX_F0 = 40               # ac lin 81 2.40G 2.48G: point 40 is 2.44 GHz
 
 class BenchError(RuntimeError):
     """A simulation failed or its output cannot be read: the bench must not print a figure."""
+
+
+def run_bench(name, main):
+    """Runs a command bench's main(); a BenchError ends it with its message and exit status 1."""
+    try:
+        main()
+    except BenchError as err:
+        print(f"{name}: {err}", file=sys.stderr)
+        sys.exit(1)
 
 
 def corner():
