@@ -33,4 +33,10 @@ XCgc gc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * the gain sits near 27 dB (B1); its noise is ~2% of the source's at the output (.noise: ~0.1 dB).
 * Its +14% at the res-high (slow) corners partly offsets the slow gm.
 XRq d vdd vss sky130_fd_pr__res_high_po_1p41 l=3.14
+* estimated wire loads (until drawn): the tank node's run from M2's drain to the transformer's
+* met4 primary, the bank and the detector (about 150 um of wide met3/met4 at ~0.15 fF/um);
+* M1's gate from the pad, and its source to the source coil's pad
+Cw_d d vss 25f    ; estimated wire load
+Cw_g g vss 15f    ; estimated wire load
+Cw_s s vss 10f    ; estimated wire load
 .ends lna

@@ -29,4 +29,7 @@ XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
 * settling. Source impedance seen by the comparator at det: Cf (1 pF) behind 1.5 kOhm.
 XR2 n1 out vss sky130_fd_pr__res_high_po_0p69 l=1.0
 XCF out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* estimated wire load (until drawn): det's run to the comparator and the hold, equal to held's
+* (circuits/trackhold.spice), so the comparator's inputs stay matched
+Cw_out out vss 3f   ; estimated wire load
 .ends peakdet

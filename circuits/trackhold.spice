@@ -54,4 +54,7 @@ XMI3P x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * about 5.5 and 6.1 mV. (A single 3.6 fF MIM moved +-14% with the cap corner; docs/failures.md.)
 XCM1 out x2 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 XCM2 out x1 sky130_fd_pr__cap_mim_m3_1 w=1.53 l=4.47
+* estimated wire load (until drawn): held's run to the comparator, equal to det's
+* (circuits/peakdet.spice)
+Cw_out out vss 3f   ; estimated wire load
 .ends trackhold

@@ -28,20 +28,22 @@ Schematic netlists only: the core is not drawn yet.
 
 | row (specification) | limit | tt | worst of the four corners |
 |---|---|---|---|
-| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.70 dB | 25.79 dB (ff_hot) |
-| noise figure, calibrated code | <= 5.5 dB | 2.30 dB | 2.97 dB (ss_hot) |
-| S11, 2.40-2.48 GHz | <= -7 dB | -16.0 dB | -13.9 dB (ss_cold) |
-| search loss against the best code | <= 1 dB | 0.19 dB (code 5, best 7); 8 mismatch samples 0.06-0.40 dB | 0.56 dB (ff_hot, code 7, best 12) |
-| wake-up with calibration | <= 2 us | 1.652 us | 1.652 us |
+| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.48 dB | 25.98 dB (ff_hot) |
+| noise figure, calibrated code | <= 5.5 dB | 2.30 dB | 2.99 dB (ss_hot) |
+| S11, 2.40-2.48 GHz | <= -7 dB | -17.3 dB | -15.0 dB (ss_cold) |
+| search loss against the best code | <= 1 dB | 0.43 dB (code 3, best 6); 8 mismatch samples 0.07-0.43 dB | 0.43 dB (tt); ff_hot 0.40 dB |
+| wake-up with calibration | <= 2 us | 1.651 us | 1.653 us |
 | active supply current | <= 7 mA (tt) | 4.66 mA | |
 | powered-down current, reference off | <= 5 uA (ff_hot) | | 0.75 uA (ff_hot) |
 | warm wake onto the stored code (stretch) | <= 1 us | 0.372 us | 0.372 us |
 | input P1dB from the model (stretch) | >= -22 dBm | not built yet | |
 
-d swings 209 mV at -25 dBm at tt (189-220 mV over corners). The worst-corner column and the
+d swings 205 mV at -25 dBm at tt (192-222 mV over corners). The worst-corner column and the
 mismatch samples are from the same `signoff run` (docs/review.md, run A); the search loss at
 ss_cold, ss_hot and ff_hot is the cal bench's loss_db at those corners, which the locked row does
-not judge (it judges the 8 samples at tt).
+not judge (it judges the 8 samples at tt). The search stops up to one hold margin (about 0.3 dB of
+det) below the peak: that is the price of the margin that keeps comparator offset from walking it
+down (doc/design_review.rst).
 
 Corners, mismatch, the drawn core and the model are not closed yet; every item not met or not built
 is listed in signoff/pending, which CI prints.
