@@ -19,11 +19,17 @@ the 1 dB limit, while the mismatch runs at tt, where code 15 costs little, pass.
 What the design does: the track-and-hold's margin (circuits/trackhold.spice, a pair of
 equal-perimeter MIMs driven in antiphase from trk's complement) is sized to exceed the
 comparator's 3 sigma offset budget of 4.5 mV plus the pedestal spread, droop, ripple and kickback
-residue (about 0.7 mV) at every corner: 5.44-5.51 mV at ss_hot, 6.1 mV at tt, 6.7-7.0 mV at
-ff_hot (th_step). It scales with vdd, so its least value falls at the weakest corner. The
-comparator's preamplifier keeps its measured 3 sigma offset under the 4.5 mV budget.
+residue (about 0.7 mV) at every corner. As the comparator sees it, with the detector, the hold
+and the comparator as transistors (cmp_kick), it is 5.60 mV at ss_hot, 5.62 mV at ss_cold,
+6.20 mV at tt and 7.03 mV at ff_hot; it scales with vdd, so its least value falls at the weakest
+corners. The comparator's preamplifier gave a 3 sigma offset of 4.3 mV over 8 seeds at tt, inside
+the budget. The price is on the other side: the search stops up to one margin (about 0.3 dB of
+det) below the peak.
 
-How it is checked: the project's row hold_margin (signoff/bistack_lna.toml) holds the least
-margin over det's range to at least 5.2 mV at every corner, and `make case1-run` runs the whole
+How it is checked: the project's row hold_margin (signoff/bistack_lna.toml) holds the margin as
+the comparator sees it (cmp_kick, at det's level for 0.2 V on d) to at least 5.2 mV at every
+corner (th_step shows the hold alone over det = 0.8-1.5 V), and `make case1-run` runs the whole
 circuit at ss_hot with a 5 mV offset inserted in the adverse sense in a copy of the top; the
-cal_loss row must still be met there. The result of that run is recorded in docs/review.md.
+search's loss must stay within 1 dB there. Both were run on 2026-12-25 (docs/review.md, run A and
+the recorded runs): hold_margin met at every corner; with the offset at ss_hot the search chose
+code 1 against a best of 2, a loss of 0.07 dB.
