@@ -29,6 +29,15 @@ XRLK en vss vss sky130_fd_pr__res_high_po_0p35 l=300
 * enb = not en: minimum inverter, drives the reference's two switches
 XMEI enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMEJ enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* wake charge: turning the pair on draws ~32 fC from each input, common mode (the pair's source
+* falls ~0.3 V under its gates' Cgs). At the k = 0 strobe the hold is tracking det, and det's
+* detector refills a dip only slowly at low temperature, so held is left low when trk falls
+* (finding L2). en2, a clean copy of the enable that rises once per wake, gives each input the
+* same charge back through an equal MIM (2.8 x 2.8 um, about 18 fF: 18 fF x 1.8 V = 32 fC).
+XMEK en2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMEL en2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XCKP inp en2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+XCKN inn en2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 * reference switch 2/0.15 in series with Rref (its ~1 kOhm on-resistance is nothing against
 * 250 kOhm), and a pull-down that holds the mirror's gate at vss while disabled (tail off)
 XMEN nsup enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -11,7 +11,7 @@
 *   droop over 1.3 us               0.01 mV (th_step droop_mv, 0.005 at ss_hot)
 *   residual ripple at det          0.06 mV (pd_step ripple_mv, worst ff_hot)
 *   kickback residue                0.30 mV (cmp_kick: the preamp leaves ~0.05 mV; 0.3 kept)
-*   sum                             5.23 mV  <=  margin, about 5.5 mV at ss_hot (project row
+*   sum                             5.23 mV  <=  margin, 5.45 mV at ss_hot (project row
 *                                                hold_margin: at least 5.2 mV at every corner)
 *   upper side: margin + pedestal must stay under det's change for 0.5 dB: 5.92 mV at 0.15 V on
 *   d (pd_step slope 11.85 mV/dB at ss_hot), 6.8 mV at the 0.2 V that d swings there in the whole

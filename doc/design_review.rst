@@ -20,8 +20,8 @@ What the design does: the track-and-hold's margin (circuits/trackhold.spice, a p
 equal-perimeter MIMs driven in antiphase from trk's complement) is sized to exceed the
 comparator's 3 sigma offset budget of 4.5 mV plus the pedestal spread, droop, ripple and kickback
 residue (about 0.7 mV) at every corner. As the comparator sees it, with the detector, the hold
-and the comparator as transistors (cmp_kick), it is 5.60 mV at ss_hot, 5.62 mV at ss_cold,
-6.20 mV at tt and 7.03 mV at ff_hot; it scales with vdd, so its least value falls at the weakest
+and the comparator as transistors (cmp_kick), it is 5.45 mV at ss_hot, 5.47 mV at ss_cold,
+6.04 mV at tt and 6.85 mV at ff_hot; it scales with vdd, so its least value falls at the weakest
 corners. The comparator's preamplifier gave a 3 sigma offset of 4.3 mV over 8 seeds at tt, inside
 the budget. The price is on the other side: the search stops up to one margin (about 0.3 dB of
 det) below the peak.

@@ -28,17 +28,17 @@ Schematic netlists only: the core is not drawn yet.
 
 | row (specification) | limit | tt | worst of the four corners |
 |---|---|---|---|
-| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.48 dB | 25.98 dB (ff_hot) |
-| noise figure, calibrated code | <= 5.5 dB | 2.30 dB | 2.99 dB (ss_hot) |
-| S11, 2.40-2.48 GHz | <= -7 dB | -17.3 dB | -15.0 dB (ss_cold) |
-| search loss against the best code | <= 1 dB | 0.43 dB (code 3, best 6); 8 mismatch samples 0.07-0.43 dB | 0.43 dB (tt); ff_hot 0.40 dB |
-| wake-up with calibration | <= 2 us | 1.651 us | 1.653 us |
+| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.69 dB | 25.98 dB (ff_hot) |
+| noise figure, calibrated code | <= 5.5 dB | 2.31 dB | 2.98 dB (ss_hot) |
+| S11, 2.40-2.48 GHz | <= -7 dB | -17.4 dB | -15.0 dB (ss_cold) |
+| search loss against the best code | <= 1 dB | 0.22 dB (code 4, best 6); 8 mismatch samples 0.07-0.42 dB | 0.40 dB (ff_hot, code 7, best 11) |
+| wake-up with calibration | <= 2 us | 1.652 us | 1.652 us |
 | active supply current | <= 7 mA (tt) | 4.66 mA | |
-| powered-down current, reference off | <= 5 uA (ff_hot) | | 0.75 uA (ff_hot) |
+| powered-down current, reference off | <= 5 uA (ff_hot) | | 0.79 uA (ff_hot) |
 | warm wake onto the stored code (stretch) | <= 1 us | 0.372 us | 0.372 us |
 | input P1dB from the model (stretch) | >= -22 dBm | not built yet | |
 
-d swings 205 mV at -25 dBm at tt (192-222 mV over corners). The worst-corner column and the
+d swings 209 mV at -25 dBm at tt (192-219 mV over corners). The worst-corner column and the
 mismatch samples are from the same `signoff run` (docs/review.md, run A); the search loss at
 ss_cold, ss_hot and ff_hot is the cal bench's loss_db at those corners, which the locked row does
 not judge (it judges the 8 samples at tt). The search stops up to one hold margin (about 0.3 dB of

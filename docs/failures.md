@@ -109,3 +109,12 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     whose decision the controller does not use, draws about 32 fC from det and held; the trip bench
     now wakes it before the judged decisions, and the cost at k = 0 stays on signoff/pending
     (k0_wake_margin).
+18. **Finding L2 missed at ss_cold: held left low at k = 0.** Symptom: held - det when trk falls at
+    k = 0 was -1.26 mV at ss_cold and -0.81 mV at ss_hot (limit 1 mV), and the k = 1 decision saw
+    2.8-2.9 mV of margin instead of 5.6 mV (`signoff run`, cal at each corner). Cause: the preamp's
+    wake at the k = 0 strobe draws about 32 fC from each input (its pair's source falls under the
+    gates' Cgs); det's detector refills that slowly in the cold, and held tracks det 40 ns before
+    trk falls. Fix (attempt 2): an equal MIM from a clean copy of the enable to each input gives the
+    charge back at the wake (2.8 um square: -0.73 mV at ss_cold; 3.8 um square: -0.26 mV at ss_cold,
+    -0.32 mV at ss_hot, -0.09 mV at tt; `signoff sim ... cal --corner ss_cold --samples 0`). The
+    k = 1 decision still sees 4.2 mV at ss_hot (signoff/pending, k0_wake_margin).
