@@ -24,7 +24,7 @@ vtrk trk 0 pwl(0 {vdd} 60n {vdd} 60.2n 0 120n 0 120.2n {vdd} 140n {vdd} 140.2n 0
 + 1500n 0 1500.2n {vdd} 1560n {vdd} 1560.2n 0 1600n 0 1600.2n {vdd} 1660n {vdd} 1660.2n 0
 + 1700n 0 1700.2n {vdd} 1760n {vdd} 1760.2n 0 1800n 0 1800.2n {vdd} 1900n {vdd} 1960n {vdd} 1960.2n 0 2000n 0)
 Xth vdd 0 det held trk trackhold
-* the real load on det and held: the comparator, idle (clk low), whose preamp input adds 0.14 pF
+* the real load on det and held: the comparator, idle (clk low), whose input adds 0.17 pF
 Xcmp vdd 0 det held 0 cmp_out comparator
 
 .control

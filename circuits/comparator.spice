@@ -57,7 +57,8 @@ XMT ts nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.2
 * input pair: W*L = 40 um2 gives sigma(dVth) 1.22 mV (3 sigma 3.66 mV, the rest of the 4.5 mV for
 * the loads and the StrongARM divided by the preamp's gain). The input capacitance is set by W*L
 * (~3.5 fF/um2 seen from one input with the other held, gate-bulk plus half of Cgs plus Cgd with
-* its Miller gain): 0.14 pF, under the 0.2 pF that the hold's margin step tolerates; 24/2 gave
+* its Miller gain): 0.14 pF (0.17 pF with the wake-charge MIMs below, cin_ff in cmp_trip), under the
+* 0.2 pF that the hold's margin step tolerates; 24/2 gave
 * 1.11 mV but 0.17 pF, and a shorter, wider device only adds Miller (48/1: 0.20 pF). Measured
 * over 8 seeds at tt, 1.0 V: sigma 1.43 mV, 3 sigma 4.3 mV (loads at 0.69 x 165 um: 1.39 mV, so
 * the pair dominates; 3.5 mV would need W*L ~ 60 um2 and ~0.21 pF). L = 2 for

@@ -18,7 +18,7 @@
 *   circuit (cal). The window is narrow at the weakest corner.
 .subckt trackhold vdd vss in out trk
 * switch nfet: lvt for conduction at low det (0.87 V at ss_cold, pd_step); L=0.35 is lvt's
-* minimum; W=5 so that Ron * (Chold + the comparator's 0.14 pF) stays under 2 ns at ss_cold
+* minimum; W=5 so that Ron * (Chold + the comparator's 0.17 pF) stays under 2 ns at ss_cold
 * beside the filter's 3.4 ns Elmore delay (W=2 took 19.5 ns at ss_hot; W=4 took 15.4 ns at
 * ss_cold once the comparator's input was on out).
 XMN in trk out vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -48,7 +48,7 @@ XMI3P x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * from x1 (falls). Equal perimeters (w + l = 6 um), so the MIM edge term (dw = 0.15 +- 0.095 um)
 * cancels: Cm1 - Cm2 = 2 fF/um2 * (3.0^2 - 1.53 * 4.47) = 2 * 2.161 = 4.32 fF whatever dw, and the
 * area term scales with Chold. margin = vdd * (Cm1 - Cm2) / Ctot, where Ctot is the hold (1 pF),
-* the switch and dummies, and the comparator's preamp input (0.143 pF, circuits/comparator.spice).
+* the switch and dummies, and the comparator's input (0.17 pF with its wake-charge MIMs, circuits/comparator.spice).
 * 1.53 x 4.47 (4.32 fF) replaces 1.62 x 4.38 (3.81 fF) since the preamp's input joined Ctot: the
 * whole chain gave 4.85 mV at ss_hot and 5.38 mV at tt with 3.81 fF (cmp_kick), so 4.32 fF gives
 * about 5.5 and 6.1 mV. (A single 3.6 fF MIM moved +-14% with the cap corner; docs/failures.md.)

@@ -45,8 +45,11 @@ not judge (it judges the 8 samples at tt). The search stops up to one hold margi
 det) below the peak: that is the price of the margin that keeps comparator offset from walking it
 down (doc/design_review.rst).
 
-Corners, mismatch, the drawn core and the model are not closed yet; every item not met or not built
-is listed in signoff/pending, which CI prints.
+Every row that the transistors judge is met at the four corners and over the 8 mismatch samples,
+on schematic netlists. Not built yet: the drawn and extracted core, the Python model (gain against
+code, noise, P1dB), the controller's self-checking bench and its OpenROAD flow, and the circuit,
+layout and logic faults. Every item not met or not built is listed in signoff/pending, which CI
+prints.
 
 ## Commands
 
@@ -82,3 +85,4 @@ is not a sign-off.
 | signoff/ | bistack_lna.toml (the configuration), bistack_lna.limits.toml (the specification's locked limits, an equal copy), pending |
 | tests/ | pytest; tests/cases (own inputs), tests/faults (planted bugs as patches) |
 | docs/ | review.md (the review findings, their fixes and runs), failures.md (design failures met) |
+| doc/ | design_review.rst: cases of later reviews of the plan that held, and what the design does about them |
