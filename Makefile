@@ -52,7 +52,7 @@ o4-run: build/rtl/cal_ctrl_cosim_wait40.vvp
 
 # A second review's case 1: at ss_hot, with a 5 mV comparator offset in the adverse sense (det
 # reads 5 mV high, so a lower code can win) inserted in a copy of the top, the search must not
-# walk down: the cal_loss row must still be met.
+# walk down: the search's loss_db must stay within the cal_loss limit of 1 dB.
 case1-run: rtl
 	CAL_VOS_MV=5 signoff sim signoff/bistack_lna.toml cal --corner ss_hot --samples 0 \
 	  | tee build/case1-run.log || true

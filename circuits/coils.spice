@@ -42,8 +42,8 @@ RLs a b 184
 *   ratio (M_p1 + M_p2)/Lp = 2k = 1.8.
 *   Secondary self-resonance: f_self_resonance(2 x 2.21 nH x (1 + 0.9) = 8.40 nH, 7.574, 12,672)
 *   = 5.60 GHz alone; with the 100 fF mixer loads (50 fF across s1-s2) 4.55 GHz by hand, 4.42 GHz
-*   in xfmr_ac (the open primary's coupling included),
-*   above 1.5 f0 = 3.66 GHz (C4). The xfmr_ac bench prints it.
+*   in benches/xfmr_ac.sp (the open primary's coupling included),
+*   above 1.5 f0 = 3.66 GHz (C4). That deck, bench xfmr_srf, prints it.
 *   Each winding Q 6 at f0: R = 15.33e9 x 2.21e-9 / 6 = 5.65 ohm.
 .subckt xfmr p1 p2 s1 ct s2 sub
 Lp p1 np 2.21n
