@@ -10,16 +10,19 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL     := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
+PDK_ROOT ?= /opt/pdk
+GDS     := $(addprefix build/layout/,lna.gds capbank.gds bias.gds core.gds)
 
-.PHONY: all rtl cal supply warm test pytest signoff pending o4-run o2-run case1-run l3-run clean distclean
+.PHONY: all rtl layout cal supply warm test pytest signoff pending o4-run o2-run case1-run l3-run \
+        d1-run d2-run crossings-run clean distclean
 
-all: rtl
+all: rtl layout
 
 # ---- the Python packages the project imports, in a venv ----------------------------------
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
-	$(PYTHON) -m pip install -q numpy scipy scikit-rf pytest
+	$(PYTHON) -m pip install -q numpy scipy scikit-rf pytest klayout
 
 # ---- the controller, compiled for ngspice's Icarus interface (d_cosim, ivlng) -------------
 rtl: build/rtl/cal_ctrl_cosim.vvp
@@ -33,8 +36,18 @@ build/rtl/cal_ctrl_cosim_wait40.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -P cal_ctrl_cosim.N_WAIT=40 -o $@ $(RTL)
 
+# ---- the drawn core: lna, capbank, bias and their floorplan (layout/core.tcl), never committed ----
+layout: $(GDS)
+
+$(GDS) &: layout/core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > core.log 2>&1
+	@for f in $(GDS); do [ -s $$f ] || { echo "layout: $$f was not written (build/layout/core.log)"; exit 1; }; done
+	@grep "^run" build/layout/core.log
+
 # ---- the main job -----------------------------------------------------------------------
-cal: rtl
+cal: rtl layout
 	signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0
 
 supply:
@@ -76,13 +89,42 @@ l3-run: rtl
 	  && echo "l3-run: the pulse stopped the search and a whole new search followed" \
 	  || { echo "l3-run: the pd pulse did not restart the search"; exit 1; }
 
+# D1: at ff_hot, the corner of least det slope, with 4.5 mV of comparator offset against the win
+# (det reads 4.5 mV low) and the fixed MIM stepped by half an LSB (15 fF) down, not at all, and
+# up: the search's loss must stay within the cal_loss limit of 1 dB each time.
+d1-run: rtl layout
+	@mkdir -p build
+	@for step in -15 0 15; do \
+	  CAL_VOS_MV=-4.5 CAL_DCFIX_FF=$$step signoff sim signoff/bistack_lna.toml cal --corner ff_hot \
+	    --samples 0 --out build/d1-run.$$step > build/d1-run.$$step.log 2>&1 & \
+	done; wait
+	@fail=0; for step in -15 0 15; do \
+	  line=$$(grep "^cal ff_hot:" build/d1-run.$$step.log); \
+	  loss=$$(echo "$$line" | grep -o "loss_db=[-0-9.e+]*" | cut -d= -f2); \
+	  [ -n "$$loss" ] || { echo "d1-run: no loss_db with a step of $$step fF (build/d1-run.$$step.log)"; exit 1; }; \
+	  echo "d1-run: step $$step fF: $$(echo "$$line" | grep -o "code=[0-9]*, best_code=[0-9]*, loss_db=[-0-9.e+]*")"; \
+	  awk "BEGIN{exit !($$loss <= 1)}" || fail=1; \
+	done; [ $$fail = 0 ] && echo "d1-run: loss within 1 dB at every step" \
+	  || { echo "d1-run: loss over 1 dB at a step"; exit 1; }
+
+# D2: one cal run at tt with a bond wire of 2 nH and 0.2 ohm on each of vdd and vss, so that the
+# tank's return closes through the core's decap; prints every row's figure and the best code.
+d2-run: rtl layout
+	CAL_BOND=2,0.2 signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0 | tee build/d2-run.log
+	@grep -q "^cal tt: code=" build/d2-run.log || { echo "d2-run: the cal bench printed no figures"; exit 1; }
+
+# The crossings (runs/crossings.toml): each block's shortest bench at ss -40 C with nominal poly
+# and MIMs, ff at 1.62 V, ss with poly and MIMs low and ff with them high, held to the block rows.
+crossings-run: rtl layout
+	signoff run runs/crossings.toml | tee build/crossings-run.log
+
 # ---- the tests (what CI runs) ------------------------------------------------------------
-test: rtl pytest signoff pending
+test: rtl layout pytest signoff pending
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl $(PYTHON)
+signoff: rtl layout $(PYTHON)
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:

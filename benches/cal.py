@@ -10,9 +10,8 @@ falls at k = 0, vg's error at the end of WAIT, the best code by the primary, and
 (finding C5). Exits non-zero when a simulation fails or a figure cannot be read.
 
 CAL_VVP and CAL_N_WAIT point the bench at another build of the controller; they serve only the
-recorded O4 run (`make o4-run`), which must show a wake over 2 us. CAL_VOS_MV inserts an offset in
-series with the comparator's det input in a copy of the top; it serves only the recorded run of a
-second review's case 1 (`make case1-run`).
+recorded O4 run (`make o4-run`), which must show a wake over 2 us. CAL_VOS_MV, CAL_DCFIX_FF and
+CAL_BOND change a copy of the bench for the recorded runs only (calbench.recorded_run).
 """
 import os
 import pathlib
@@ -50,9 +49,8 @@ def main():
     vdd = c["vdd"]
     n_wait = int(os.environ.get("CAL_N_WAIT", "16"))
     vvp = pathlib.Path(os.environ.get("CAL_VVP", str(cb.VVP))).resolve()
-    t_end = cb.T_PD + (n_wait + 68) * cb.T_CLK + 0.45e-6
-    vos_mv = float(os.environ.get("CAL_VOS_MV", "0"))
-    wave = cb.transient(c, warm=0, t_warm=1.0, t_off=100e-9, vvp=vvp, t_end=t_end, vos_mv=vos_mv)
+    t_end = cb.T_PD + (n_wait + 68) * cb.T_CLK + 0.25e-6   # done, then 0.2 us for the final envelope
+    wave = cb.transient(c, warm=0, t_warm=1.0, t_off=100e-9, vvp=vvp, t_end=t_end)
     t = wave["time"]
 
     wake, t_done, env_final, _ = cb.wake_time(wave, cb.T_PD, t_end)
@@ -67,6 +65,9 @@ def main():
     tf0 = trk_falls[0]
     hd_before = cb.at(t, wave["v(xtop.held)"], tf0 - 1e-9) - cb.at(t, wave["v(xtop.det)"], tf0 - 1e-9)
     hd_after = cb.at(t, wave["v(xtop.held)"], tf0 + 5e-9) - cb.at(t, wave["v(xtop.det)"], tf0 + 5e-9)
+    # the margin that the k = 1 decision sees: held at its strobe against det as held tracked it
+    # when trk fell (code 0); the steady margin is cmp_kick's held_minus_det_60ns_mv
+    k1_margin = held[1] - cb.at(t, wave["v(xtop.det)"], tf0 - 1e-9)
 
     # vg's error at the end of WAIT (finding C1): the pad's DC level over the 10 ns before the
     # first search slot (two cycles before the first stb rise) against its final level.
@@ -102,6 +103,7 @@ def main():
         "det_slope_mv_db": slope_mv_per_db(det, gain),
         "held_minus_det_k0_mv": hd_before * 1e3,
         "held_minus_det_k0_after_mv": hd_after * 1e3,
+        "k1_margin_mv": k1_margin * 1e3,
         "vg_err_pct": vg_err_pct,
         "trk_b_order_violations": order_bad,
         "det_at_best_mv": det[best] * 1e3,

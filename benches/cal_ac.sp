@@ -5,10 +5,9 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/coils.spice
-.include @ROOT@/circuits/bistack_lna.spice
+.include @TOP@
 .options sparse
-Vdd   vdd 0 {vdd}
-Vss   vss 0 0
+@SUPPLIES@
 Vct   vct 0 0.8
 * the source resistance at 290 K, whatever the corner, so that NF is against T0 (plan: Benches)
 Vsrc  emf 0 DC 0 AC 1
@@ -28,6 +27,11 @@ Vb0   b0  0 0
 
 .control
 set num_threads=1
+* Rb carries no DC (M1's gate draws none): a drop across it is an operating point that ngspice
+* left unbalanced, and the small-signal runs would sit on a wrong bias
+op
+let rb_drop = (v(iref) - v(rfin))*1e3
+echo "rb_drop_mv = $&rb_drop"
 @CODES@
 alter vb3 dc = @B3@
 alter vb2 dc = @B2@

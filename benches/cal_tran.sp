@@ -9,8 +9,7 @@
 .param t_pd = @T_PD@
 .param t_warm = @T_WARM@
 * ---- supplies and the mixer's gate bias ----------------------------------------------------
-Vdd   vdd 0 {vdd}
-Vss   vss 0 0
+@SUPPLIES@
 Vct   vct 0 0.8
 * ---- source: -25 dBm available into 50 ohm = 35.57 mV EMF amplitude (17.78 mV available) ------
 Vsrc  emf 0 DC 0 SIN(0 35.57m 2.44G 0 0 0)

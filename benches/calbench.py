@@ -158,34 +158,59 @@ def envelope(t, x, period):
     return centres, env
 
 
-def top_with_offset(c, vos_mv):
-    """The top netlist, or (for a recorded run only) a copy of it in the run's folder with an
-    offset of vos_mv in series with the comparator's det input, standing for an input offset of
-    the comparator; positive vos_mv is the adverse sense, in which a lower code can win (a second
-    review's case 1). The product's netlist is unchanged."""
+def recorded_run():
+    """What a recorded run (a make target, never CI) changes in a copy of the bench, from the
+    environment: CAL_VOS_MV, an offset in series with the comparator's det input (positive: det
+    reads high, the adverse sense of a second review's case 1; negative: against a win, finding
+    D1); CAL_DCFIX_FF, capacitance added on d beside the bank's fixed MIM (D1's half-LSB steps);
+    CAL_BOND = "L_nH,R_ohm", a bond wire on each of vdd and vss (D2)."""
+    try:
+        bond = os.environ.get("CAL_BOND", "")
+        return {"vos_mv": float(os.environ.get("CAL_VOS_MV", "0")),
+                "dcfix_ff": float(os.environ.get("CAL_DCFIX_FF", "0")),
+                "bond": tuple(float(x) for x in bond.split(",")) if bond else ()}
+    except ValueError as err:
+        raise BenchError(f"a recorded run's setting cannot be read: {err}") from None
+
+
+def top_copy(c, run):
+    """The top netlist, or for a recorded run a copy of it in the run's folder with the offset
+    and the capacitance step inserted. The product's netlist is unchanged."""
     top = ROOT / "circuits" / "bistack_lna.spice"
-    if vos_mv == 0:
+    if not run["vos_mv"] and not run["dcfix_ff"]:
         return top
     text = top.read_text()
-    line = "Xcmp    vdd vss det held stb dec comparator"
-    if line not in text:
-        raise BenchError("the top's comparator line has changed: cannot insert the offset")
-    # v(det_os) - v(det) = vos_mv: the comparator sees det raised by vos_mv
-    text = text.replace(line, f"Vos_case det_os det DC {vos_mv}m\n"
-                              "Xcmp    vdd vss det_os held stb dec comparator")
-    copy = c["dir"] / "bistack_lna_offset.spice"
+    for line, new in (
+            ("Xcmp    vdd vss det held stb pd dec comparator",
+             f"Vos_run det_os det DC {run['vos_mv']}m\n"
+             "Xcmp    vdd vss det_os held stb pd dec comparator"),
+            ("Xbank   vdd vss d b3 b2 b1 b0    capbank",
+             f"Cstep_run d vss {run['dcfix_ff']}f\nXbank   vdd vss d b3 b2 b1 b0    capbank")):
+        if line not in text:
+            raise BenchError(f"the top has no line '{line}': cannot make the recorded run's copy")
+        text = text.replace(line, new)
+    copy = c["dir"] / "bistack_lna_run.spice"
     copy.write_text(text)
     return copy
 
 
-def transient(c, warm, t_warm, t_off, vvp, t_end, vos_mv=0.0):
+def supplies(run):
+    """The bench's vdd and vss: ideal at the top's pins, or through a bond wire each."""
+    if not run["bond"]:
+        return "Vdd   vdd 0 {vdd}\nVss   vss 0 0"
+    l_nh, r_ohm = run["bond"]
+    return (f"Vdd   vdd_pin 0 {{vdd}}\nLbw_dd vdd_pin vdd_b {l_nh}n\nRbw_dd vdd_b vdd {r_ohm}\n"
+            f"Vss   vss_pin 0 0\nLbw_ss vss_pin vss_b {l_nh}n\nRbw_ss vss_b vss {r_ohm}")
+
+
+def transient(c, warm, t_warm, t_off, vvp, t_end):
     """Runs cal_tran.sp once (pd falls at T_PD; with warm, pd rises again at t_warm for t_off
     and falls with warm = 1) and returns its waveform."""
     if not pathlib.Path(vvp).is_file():
         raise BenchError(f"{vvp} is missing: run `make rtl` first")
     wave_file = c["dir"] / "cal_wave.txt"
     deck = fill("cal_tran.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT,
-                TOP=top_with_offset(c, vos_mv),
+                TOP=top_copy(c, recorded_run()), SUPPLIES=supplies(recorded_run()),
                 T_PD=T_PD, T_WARM=t_warm, T_OFF=t_off, WARM=c["vdd"] * warm, IREF=IREF,
                 VVP=vvp, HELD0=c["vdd"], T_END=t_end, WAVE=wave_file)
     run_ngspice(deck, "cal_tran", c["dir"], "cal_tran_finished")
@@ -269,11 +294,17 @@ def small_signal(c, code):
     """.ac at all 16 codes and .noise at `code`: per-code gain_db, |d|, worst S11 in band, and
     the noise figure at the chosen code (source at 290 K)."""
     bits = [(code >> s) & 1 for s in (3, 2, 1, 0)]
+    run = recorded_run()
     deck = fill("cal_ac.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT, IREF=IREF,
+                TOP=top_copy(c, run), SUPPLIES=supplies(run),
                 CODES=ac_codes_block(c["vdd"]),
                 B3=c["vdd"] * bits[0], B2=c["vdd"] * bits[1], B1=c["vdd"] * bits[2],
                 B0=c["vdd"] * bits[3])
     log = run_ngspice(deck, "cal_ac", c["dir"], "cal_ac_finished")
+    rb_drop = echoed(log, "rb_drop_mv")
+    if abs(rb_drop) > 1.0:
+        raise BenchError(f"the operating point puts {rb_drop:.2f} mV across Rb, which carries no DC:"
+                         " ngspice's .op is unbalanced")
     gain = [db20(echoed(log, f"ac_gain_{k}")) for k in range(16)]
     dmag = [echoed(log, f"ac_d_{k}") for k in range(16)]
     s11 = [db20(echoed(log, f"ac_s11max_{k}")) for k in range(16)]

@@ -21,12 +21,12 @@ Vclk clk 0 pulse(0 {vdd} {t_s0} 0.2n 0.2n {t_hi-0.2n} {t_per} {n_stb})
 
 * strobed chain
 Xpds vdd 0 d dets vbn peakdet
-Xths vdd 0 dets helds trk trackhold
-Xcs vdd 0 dets helds clk outs comparator
+Xths vdd 0 dets helds trk vbn trackhold
+Xcs vdd 0 dets helds clk 0 outs comparator
 * idle chain: the same, clk held low
 Xpdi vdd 0 d deti vbn peakdet
-Xthi vdd 0 deti heldi trk trackhold
-Xci vdd 0 deti heldi 0 outi comparator
+Xthi vdd 0 deti heldi trk vbn trackhold
+Xci vdd 0 deti heldi 0 0 outi comparator
 
 .control
 set num_threads=1

@@ -2,10 +2,10 @@
 * inp = det through r_det (the peak detector's 0.5 + 1 kOhm filter) with c_det to vss; inn = held,
 * a floating c_hold. det ramps from vcm - span/2 to vcm + span/2 over n_dec decisions; clk (stb) is
 * high 20 ns of every 80 ns. Common modes: 0.87 V (det at ss_cold), 1.0 V, 1.4 V (near ff_hot).
-* The first strobe (at t_0 - t_per) wakes the comparator's preamp, as the k = 0 strobe of a search
-* does, and is not judged; held tracks its source until after it (trk high through slot 0's cycle
-* 3 in the search) and floats from then on. A fourth comparator with clk held high (preamp
-* enabled) gives the input capacitance seen from inn (held) with inp still, from an .ac.
+* pd is low throughout. The first strobe (at t_0 - t_per) stands for the search's k = 0 strobe,
+* whose decision is not used, and is not judged; held tracks its source until after it (trk high
+* through slot 0's cycle 3 in the search) and floats from then on. A fourth comparator with clk
+* held high gives the input capacitance seen from inn (held) with inp still, from an .ac.
 .param r_det=1.5k c_det=1p c_hold=1p
 .param span=12m n_dec=60 t_per=80n t_hi=20n t_0=120n
 .param t_end={t_0 + n_dec*t_per}
@@ -24,7 +24,7 @@ Cdet inp vss {c_det}
 Vheld heldsrc vss {vcm}
 Sheld heldsrc inn trkc 0 trk_sw
 Chold inn vss {c_hold}
-Xc vd vss inp inn clk out comparator
+Xc vd vss inp inn clk vss out comparator
 .ends cmpbench
 
 Vdd vdd 0 {vdd}
@@ -34,7 +34,7 @@ Xcm1p4 vdd 0 clk trkc out_cm1p4 cmpbench vcm=1.4
 * input capacitance: inn driven by an ac source, inp and clk still, at 1.0 V
 Vcp cinp 0 1.0
 Vcn cinn 0 dc 1.0 ac 1
-Xcin vdd 0 cinp cinn vdd out_cin comparator
+Xcin vdd 0 cinp cinn vdd 0 out_cin comparator
 
 .control
 set num_threads=1

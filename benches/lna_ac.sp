@@ -1,43 +1,33 @@
-* lna_ac: the RF path of bistack-lna (gain, S11, swing on d, NF, gain at all 16 codes)
+* lna_ac: the RF path of bistack-lna at a fixed code (gain, S11, swing on d, NF, gain at 16 codes)
+* The whole top (pad, runs, Rg, core, coils), powered up with the bank at a fixed code and the
+* calibration blocks idle; the source EMF is the AC input, so the available voltage is 0.5.
 .param code=8
 .include $ROOT/circuits/coils.spice
+.include $ROOT/circuits/bistack_lna.spice
 
 Vdd vdd 0 {vdd}
-* bench reference, fed from vdd, into the pin (4.5 mA in M1 at tt)
-Iref vdd iref dc 100u
+Vss vss 0 0
+Vct vct 0 0.8
+Iref vdd iref dc 100u                             ; bench reference, fed from vdd
 Vpd pd 0 0
+Vstb stb 0 0
+Vtrk trk 0 0
 Vb3 b3 0 {vdd*floor(code/8)}
 Vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vb0 b0 0 {vdd*(code-2*floor(code/2))}
-
-* 50 ohm source: EMF 1 V AC (available voltage 0.5 V); noise at 290 K whatever the corner
 Vsrc emf 0 dc 0 ac 1
-Rs emf src 50 temp=16.85
+Rs emf src 50 temp=16.85                          ; the source at 290 K whatever the corner
 Xlg src rfin gate_coil
-* estimated wire load: pad and ESD on rfin
-Cpad rfin 0 100f
-Xbias vdd 0 iref pd rfin vbn bias
-* M1's gate resistance from the planned fingers (lna.spice): 48.2 x 5 / 0.15 / 12 / 120 = 1.12 ohm
-Rg rfin g 1.12
-Xlna vdd 0 g s d lna
-Xls s 0 src_coil
-Xbank vdd 0 d b3 b2 b1 b0 capbank
-* estimated load: peak detector follower gate
-Cdet d 0 20f
-* primary d -> vdd through a 0 V probe for M1/M2's DC current
-Vim vdd ptop 0
-Xt d ptop outp vct outn 0 xfmr
-Vct vct 0 0.8
-* mixer gate loads
-Cmp outp 0 100f
-Cmn outn 0 100f
+Xtop vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk dec bistack_lna
+Cmp outp vss 100f                                 ; mixer gate loads
+Cmn outn vss 100f
 
 .control
 set num_threads=1
 op
 let idd_ma = -i(vdd)*1e3
-let id_m1_ma = i(vim)*1e3
+let id_m1_ma = l.xtop.xls.ls#branch*1e3
 let vg_v = v(rfin)
 let vddv = v(vdd)
 set vddv = "$&vddv"
@@ -48,7 +38,7 @@ echo "vg_v = $&vg_v"
 ac lin 301 2.3e9 2.6e9
 let gdb = db(mag(v(outp)-v(outn))/0.5)
 let s11db = db(mag(2*v(src)-1))
-let dmv = mag(v(d))*35.6
+let dmv = mag(v(xtop.d))*35.6
 meas ac gain_db find gdb at=2.44e9
 meas ac s11_db max s11db from=2.40e9 to=2.48e9
 meas ac d_amp_mv find dmv at=2.44e9
@@ -86,5 +76,6 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   destroy
 end
 echo "best_code = $cbest"
+echo "gain_best_db = $gbest"
 .endc
 .end

@@ -25,7 +25,7 @@ bin in 0 v = {vdd} + v(amp) * sin(6.283185307e0 * 2.44e9 * time)
 Xpd vddpd 0 in det vbn peakdet
 * the hold on det as in the loop: trk high from the release to the end of slot 0
 vtrk trk 0 pwl(0 0 20n 0 20.2n {vdd} 420n {vdd} 420.2n 0)
-Xth vdd 0 det held trk trackhold
+Xth vdd 0 det held trk vbn trackhold
 
 .ic v(xpd.pk)={vdd} v(xpd.n1)={vdd} v(det)={vdd} v(held)={vdd}
 

@@ -6,7 +6,7 @@ th_step: track-and-hold settling, margin step over det's range, and droop
 *   0-60     track at 1.0 V; trk falls at 60: the step of held is margin_mv_1p0
 *   100      the source steps +10 mV while holding; 120-140 trk high for 20 ns (a code win):
 *            settle_ns is from trk's rise to held within 1 mV of the new det
-*   140-1440 hold: droop_mv over 1.3 us
+*   140-1440 hold: droop_mv from 200 ns (the margin's rail settled) to 1440 ns
 *   1500/1600/1700  track at 0.8 / 1.2 / 1.4 V, trk falls 60 ns later: margin_mv_0p8 ...
 *   1800-1900 track at 1.0 V, +10 mV step while tracking at 1850: settle_trk_ns
 *   1900-2000 track at 1.5 V (det's top at ff_hot with 0.3 V on d), trk falls at 1960: margin_mv_1p5
@@ -23,29 +23,32 @@ XCF det 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 vtrk trk 0 pwl(0 {vdd} 60n {vdd} 60.2n 0 120n 0 120.2n {vdd} 140n {vdd} 140.2n 0
 + 1500n 0 1500.2n {vdd} 1560n {vdd} 1560.2n 0 1600n 0 1600.2n {vdd} 1660n {vdd} 1660.2n 0
 + 1700n 0 1700.2n {vdd} 1760n {vdd} 1760.2n 0 1800n 0 1800.2n {vdd} 1900n {vdd} 1960n {vdd} 1960.2n 0 2000n 0)
-Xth vdd 0 det held trk trackhold
-* the real load on det and held: the comparator, idle (clk low), whose input adds 0.17 pF
-Xcmp vdd 0 det held 0 cmp_out comparator
+* vbn as the bias block builds it: 10 uA into a diode-connected nfet 2/1 (the margin's rail)
+ib vdd vbn 10u
+XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xth vdd 0 det held trk vbn trackhold
+* the real load on det and held: the comparator, powered up and idle (clk low), 0.14 pF
+Xcmp vdd 0 det held 0 0 cmp_out comparator
 
 .control
 set num_threads=1
 option reltol=1e-5 abstol=1e-13 vntol=1e-8
-save v(held) v(det) v(pks) v(trk)
+save v(held) v(det) v(pks) v(trk) v(xth.vml)
 tran 20p 2000n 0 50p
 * held just before and 25 ns after each fall of trk
 meas tran h10a find v(held) at=59.5n > /dev/null
-meas tran h10b find v(held) at=85n > /dev/null
+meas tran h10b find v(held) at=99n > /dev/null
 meas tran h08a find v(held) at=1559.5n > /dev/null
-meas tran h08b find v(held) at=1585n > /dev/null
+meas tran h08b find v(held) at=1599n > /dev/null
 meas tran h12a find v(held) at=1659.5n > /dev/null
-meas tran h12b find v(held) at=1685n > /dev/null
+meas tran h12b find v(held) at=1699n > /dev/null
 meas tran h14a find v(held) at=1759.5n > /dev/null
-meas tran h14b find v(held) at=1785n > /dev/null
+meas tran h14b find v(held) at=1799n > /dev/null
 meas tran h15a find v(held) at=1959.5n > /dev/null
-meas tran h15b find v(held) at=1985n > /dev/null
-* droop: from 10 ns after the fall at 140 ns to 1.3 us later
-meas tran hd0 find v(held) at=150n > /dev/null
-meas tran hd1 find v(held) at=1450n > /dev/null
+meas tran h15b find v(held) at=1999n > /dev/null
+* droop: from 60 ns after the fall at 140 ns, when the margin's rail has settled, to 1440 ns
+meas tran hd0 find v(held) at=200n > /dev/null
+meas tran hd1 find v(held) at=1440n > /dev/null
 * code win: last time within the 20 ns track that held is more than 1 mV from the new level
 let e_win = (abs(v(held) - 1.01) gt 1m) * (time gt 120n) * (time lt 140n)
 let t_win = vecmax(time * e_win)

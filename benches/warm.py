@@ -18,9 +18,9 @@ T_OFF = 100e-9
 def main():
     c = cb.corner()
     vdd = c["vdd"]
-    t_warm = cb.T_PD + (16 + 68) * cb.T_CLK + 0.2e-6       # the cold search is done by then
+    t_warm = cb.T_PD + (16 + 68) * cb.T_CLK + 0.1e-6       # the cold search is done by then
     t_wake = t_warm + T_OFF                                  # pd falls again, warm = 1
-    t_end = t_wake + (16 + 4) * cb.T_CLK + 0.4e-6
+    t_end = t_wake + (16 + 4) * cb.T_CLK + 0.25e-6
     wave = cb.transient(c, warm=1, t_warm=t_warm, t_off=T_OFF, vvp=cb.VVP, t_end=t_end)
     wake, t_done, _, _ = cb.wake_time(wave, t_wake, t_end)
     stored = cb.code_at(wave, t_warm - 1e-9, vdd)

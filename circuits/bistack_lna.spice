@@ -1,28 +1,50 @@
-* bistack_lna: the top of the IP. Not a cell: decks .include it (and circuits/coils.spice), and
-* signoff supplies the six leaf blocks (lna, bias, capbank, peakdet, trackhold, comparator).
-*
-* rfin is the pad: the off-chip gate coil (with its DC block) and the 50 ohm source are the
-* bench's. The source coil and the transformer are the lumped models of circuits/coils.spice,
-* reattached here to the core (lna, capbank, bias), as they will be to the extracted core.
-*
-* Rg, M1's gate resistance (finding B2). The kit's nfet_01v8 has rgatemod = 0 and a C-only
-* extraction keeps each gate as one node, so no bench sees it unless it is written here. From the
-* planned fingers of M1 (circuits/lna.spice: 120 fingers of 5 um at L 0.15 um, poly contacted at
-* both ends; R_sheet 48.2 ohm/sq, the kit's magic tech file sky130A.tech, allpolynonres):
-*     Rg = R_sheet * W_finger / L / (3 for one-side contact, 12 for both) / fingers
-*        = 48.2 * 5 / 0.15 / 12 / 120 = 1.12 ohm
-* benches/lna_rg.sp shows NF and S11 with and without it (B2).
+* bistack_lna: the top of the IP, never a cell; decks .include it with circuits/coils.spice.
+* It joins the drawn core (lna, capbank, bias), the lumped coils, the detector, hold and comparator,
+* with what no cell draws: the rfin pad and its ESD diodes, M1's gate resistance, and the metal
+* runs between the cells, whose lengths the floorplan of layout/core.tcl prints.
+
+* rfin pad: 60 x 60 um of metal5 over field, 3600 um2 x 6.32 aF/um2 + 240 um x 38.85 aF/um
+* (sky130A.tech, allm5) = 32 fF, an estimate; one ESD diode to each rail, 10 x 2 um of junction
+* each (about 20 fF apiece at the pad's 0.9 V), behind their series resistance (2 ohm, an
+* estimate of contacts and diffusion). Without it ngspice's operating point, reached by gmin
+* stepping, left 2.3 uA unbalanced at rfin and M1 at 3.4 mA instead of 4.4 (docs/failures.md).
+.subckt rfpad pad vdd vss
+Cpad pad vss 32f                                                 ; pad estimate
+Resd pad esd 2                                                   ; diodes' series R, estimate
+XDn vss esd sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24       ; ESD to vss
+XDp esd vdd sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=24       ; ESD to vdd
+.ends rfpad
+
+* run: a straight metal5 run of len x w um over field (sky130A.tech: 29 mOhm/sq, 6.32 aF/um2 and
+* 38.85 aF/um of edge), with the straight bar's self-inductance 0.2 nH/mm x (ln(2 len / w) + 0.5);
+* half its capacitance at each end.
+.subckt run a b vss params: len=100 w=5
+C1 a vss {len*(w*6.32e-18 + 2*38.85e-18)/2}
+R1 a m {0.029*len/w}
+L1 m b {0.2e-12*len*(ln(2*len/w) + 0.5)}
+C2 b vss {len*(w*6.32e-18 + 2*38.85e-18)/2}
+.ends run
 
 .subckt bistack_lna vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk dec
 * ---- RF path --------------------------------------------------------------------------------
-Rg      rfin g      1.12                         ; M1's gate resistance, planned fingers (B2)
-Xlna    vdd vss g s d            lna             ; cascode M1/M2, d = tank (primary) node
-Xls     s vss                    src_coil        ; source degeneration, lumped Q 6
-Xt      d vdd outp vct outn vss  xfmr            ; 1:2 stacked-spiral transformer, lumped Q 6
-Xbank   vdd vss d b3 b2 b1 b0    capbank         ; 4-bit MIM bank centring the tank
-Xbias   vdd vss iref pd rfin vbn bias            ; mirror; vg (through Rb) onto the pad node
+Xpad    rfin vdd vss             rfpad
+Xr_g    rfin gr vss              run len=51.8 w=5    ; pad to M1's gates
+* Rg, M1's gate resistance: the kit's nfet has rgatemod = 0 and a C-only extraction keeps the
+* gate one node. The drawn M1, 120 fingers of 5 um at L 0.15, each contacted at one end:
+*   Rg = R_sheet W / L / 3 / nf + R_contact / nf = 48.2 x 5 / 0.15 / 3 / 120 + 152 / 120
+Rg      gr g                     5.73
+Xlna    vdd vss g sl dl          lna                ; cascode M1/M2
+Xr_s    sl s vss                 run len=42 w=10    ; M1's sources to the source coil
+Xls     s vss                    src_coil           ; source degeneration, lumped Q 6
+Xr_d1   dl d vss                 run len=64.3 w=8   ; M2's drains to the bank
+Xbank   vdd vss d b3 b2 b1 b0    capbank            ; 4-bit bank and the vdd-vss decap
+Xr_d2   d p1 vss                 run len=79.6 w=8    ; bank to the primary
+Xt      p1 p2 outp vct outn vss  xfmr               ; 1:2 stacked-spiral transformer, lumped Q 6
+Xr_ret  p2 vdd vss               run len=86 w=10    ; the primary's return to the bank's decap
+Xbias   vdd vss iref pd vg vbn   bias               ; mirror; vg through Rb onto the pad
+Xr_vg   vg rfin vss              run len=39.6 w=1    ; bias to the pad (DC)
 * ---- calibration sensing ------------------------------------------------------------------
-Xpk     vdd vss d det vbn        peakdet         ; follower peak detector on the primary
-Xth     vdd vss det held trk     trackhold       ; keeps the best detector level, plus margin
-Xcmp    vdd vss det held stb dec comparator      ; dec = 1 when det > held at stb's rise
+Xpk     vdd vss d det vbn        peakdet            ; follower peak detector on the primary
+Xth     vdd vss det held trk vbn trackhold          ; keeps the best detector level, plus margin
+Xcmp    vdd vss det held stb pd dec comparator      ; dec = 1 when det > held at stb's rise
 .ends bistack_lna

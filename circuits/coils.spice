@@ -4,23 +4,26 @@
 
 * gate_coil a b: a = source side (50 ohm), b = rfin.
 *   Cdc 6.8 pF, board C0G DC block in series with Lg (it also sits on M1's gate node for the bias
-*   RC, C1: Rb 7.5 kohm x (6.8 pF + ~0.52 pF) = 55 ns <= 64 ns). Its -9.6 ohm reactance is taken up
-*   by Lg. Lg resonates with Cpad + Cgs(M1) and Lsrc at f0 (Im(Zin) = 1.5 ohm at tt, lna_ac).
-*   Lg 7.0 nH, Q 30: R = 15.33e9 x 7.0e-9 / 30 = 3.58 ohm
+*   RC, C1: Rb 7.5 kohm x (6.8 pF + ~0.55 pF) = 55 ns <= 64 ns). Its -9.6 ohm reactance is taken up
+*   by Lg. Lg resonates with the pad and its ESD diodes (the top), Cgs(M1) and the drawn gate's
+*   wiring, and Lsrc at f0: tuned on the extracted core with the top's pad and Rg (Im(Zin) within
+*   +-3 ohm of 0 at tt between 5.4 and 5.8 nH, lna_ac).
+*   Lg 5.6 nH, Q 30: R = 15.33e9 x 5.6e-9 / 30 = 2.86 ohm
 .subckt gate_coil a b
 Cdc a n1 6.8p
-Lg n1 n2 7.0n
-RLg n2 b 3.58
+Lg n1 n2 5.6n
+RLg n2 b 2.86
 .ends gate_coil
 
 * src_coil a b: Lsrc, Q 6, a = M1's source, b = vss.
 *   Loss as a parallel R = Q w0 L (same Q at f0 as a series R, but no DC drop: M1 carries
 *   4.5 mA and a series 5 ohm would debias it by ~20 mV).
-*   Lsrc 2.0 nH sets Re(Zin) ~ 50 ohm as seen through the pad and DC block (51.8 ohm at tt)
-*   Rp = 6 x 15.33e9 x 2.0e-9 = 184 ohm
+*   Lsrc 1.6 nH: Re(Zin) seen through the pad and DC block stays near 61 ohm from 1.6 to 2.0 nH
+*   (lna_ac, tt), so the least degeneration that keeps it there: 0.9 dB more gain than 2.0 nH.
+*   Rp = 6 x 15.33e9 x 1.6e-9 = 147 ohm
 .subckt src_coil a b
-Ls a b 2.0n
-RLs a b 184
+Ls a b 1.6n
+RLs a b 147
 .ends src_coil
 
 * xfmr p1 p2 s1 ct s2 sub: 1:2 stacked-spiral transformer (Zolfaghari, Chan, Razavi, section III).

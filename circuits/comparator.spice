@@ -11,37 +11,14 @@
 * Preamp input pair nfet_01v8_lvt: input common mode 0.87 V (ss_cold) to 1.45 V (ff_hot); a
 * regular nfet has Vth ~0.67 V at ss -40 C, a pfet pair has no headroom at 1.45 V on 1.98 V.
 * Offset: kit A_VT(nfet_01v8_lvt) = 5.456 mV um per device, sigma(dVth) = 5.456*sqrt(2/(W*L)).
-.subckt comparator vdd vss inp inn clk out
-* ---- bias: reference current from vdd, no bias pin in the port list ----------------------------
-* The preamp runs only while strobes come, so that it draws nothing powered down (the port list
-* has no pd; the powered-down budget leaves the comparator a fraction of a uA). clk high charges
-* en to vdd at once (XMCH); en leaks through XRLK into XCE, tau = 300 kOhm x 1 pF = 0.3 us, so it
-* stays above 1.2 V over the 60 ns between strobes and falls through the inverter's threshold
-* about 0.2 us after the last one. The first strobe of a search (k = 0, whose decision the
-* controller never uses: best <= 0 there) wakes the preamp, 80 ns before k = 1 is decided.
-XMCI clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMCJ clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* charge switch: 2/0.15 fills 1 pF in a few ns of the 20 ns strobe
-XMCH en clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* enable store: 1 pF MIM (22.2 x 22.2) and 300 kOhm of high_po 0.35 to vss (6 uA while enabled)
-XCE en vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XRLK en vss vss sky130_fd_pr__res_high_po_0p35 l=300
-* enb = not en: minimum inverter, drives the reference's two switches
-XMEI enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMEJ enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* wake charge: turning the pair on draws ~32 fC from each input, common mode (the pair's source
-* falls ~0.3 V under its gates' Cgs). At the k = 0 strobe the hold is tracking det, and det's
-* detector refills a dip only slowly at low temperature, so held is left low when trk falls
-* (finding L2). en2, a clean copy of the enable that rises once per wake, gives each input the
-* same charge back through an equal MIM (2.8 x 2.8 um, about 18 fF: 18 fF x 1.8 V = 32 fC).
-XMEK en2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMEL en2 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XCKP inp en2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-XCKN inn en2 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+.subckt comparator vdd vss inp inn clk pd out
+* ---- bias: reference current from vdd, off while pd is high ---------------------------------
+* The preamp and its reference run from pd's release, so their turn-on charge has settled on det
+* and held during the controller's WAIT, before the first decision; powered down they draw nothing.
 * reference switch 2/0.15 in series with Rref (its ~1 kOhm on-resistance is nothing against
-* 250 kOhm), and a pull-down that holds the mirror's gate at vss while disabled (tail off)
-XMEN nsup enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOFF nref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 250 kOhm), and a pull-down that holds the mirror's gate at vss while powered down (tail off)
+XMEN nsup pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOFF nref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Rref 250 um of high_po 0.35 (1 kOhm/um): ~250 kOhm, Iref = (vdd - Vgs) / Rref = 4.5 uA at tt;
 * the same poly type and width as the loads, so the loads' drop I*RL follows (vdd - Vgs) and
 * not the poly corner. 0.35 um wide: the narrowest, smallest area for 250 kOhm.
@@ -57,8 +34,8 @@ XMT ts nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.2
 * input pair: W*L = 40 um2 gives sigma(dVth) 1.22 mV (3 sigma 3.66 mV, the rest of the 4.5 mV for
 * the loads and the StrongARM divided by the preamp's gain). The input capacitance is set by W*L
 * (~3.5 fF/um2 seen from one input with the other held, gate-bulk plus half of Cgs plus Cgd with
-* its Miller gain): 0.14 pF (0.17 pF with the wake-charge MIMs below, cin_ff in cmp_trip), under the
-* 0.2 pF that the hold's margin step tolerates; 24/2 gave
+* its Miller gain): 0.14 pF (cin_ff in cmp_trip), under the 0.2 pF that the hold's margin
+* step tolerates; 24/2 gave
 * 1.11 mV but 0.17 pF, and a shorter, wider device only adds Miller (48/1: 0.20 pF). Measured
 * over 8 seeds at tt, 1.0 V: sigma 1.43 mV, 3 sigma 4.3 mV (loads at 0.69 x 165 um: 1.39 mV, so
 * the pair dominates; 3.5 mV would need W*L ~ 60 um2 and ~0.21 pF). L = 2 for

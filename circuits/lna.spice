@@ -7,12 +7,12 @@
 * M1: 120 fingers x 5 um, L 0.15 um (W 600 um) at 4.5 mA (7.5 uA/um). The wide device lowers
 * the effective fT (Cgg ~0.42 pF, gm ~70 mS at tt) so that the derived gain (fT/f0) Rp n / Rs
 * lands near 27 dB, keeps Q_in = 1/(2 w0 Rs (Cgs + Cpad)) ~1.4 (gate swing for P1dB, B1) and
-* shortens the gate coil (7 nH: its loss is < 0.3 dB of NF).
-* Gate resistance (B2), poly contacted on both ends of every finger:
-*   Rg = R_sheet_poly * W_finger / L / 12 / fingers
-*      = 48.2 ohm/sq * 5 / 0.15 / 12 / 120 = 1.12 ohm
-*   R_sheet_poly = 48.2 ohm/sq: $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech,
-*   "resist (allpolynonres)/active 48200" (milliohm/sq, typical). One-side contact: 4.46 ohm.
+* shortens the gate coil (5.6 nH: its loss is < 0.3 dB of NF).
+* Gate resistance: the kit's generator contacts each 0.15 um finger at one end, alternating, so
+*   Rg = R_sheet W_finger / L / 3 / fingers + R_contact / fingers
+*      = 48.2 x 5 / 0.15 / 3 / 120 + 152 / 120 = 5.73 ohm   (in the top; tests/test_rg.py reads
+*   the fingers and their contacts from the built layout). R_sheet 48.2 ohm/sq and R_contact
+*   152 ohm: $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech.
 * Diffusion: nf even, nf/2 shared drain strips and nf/2+1 source strips of 0.29 um x 5 um;
 * perimeters count the strip ends (2 x 0.29 um) and the two outer source edges.
 .subckt lna vdd vss g s d
@@ -28,15 +28,9 @@ XM2 d gc n1 vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
 XRgc vdd gc vss sky130_fd_pr__res_high_po_0p35 l=9.5
 * decoupling MIM 29 x 29 um = 1.7 pF: 38 ohm at 2.44 GHz, well under the gate's own impedance
 XCgc gc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
-* Rq, tank load: 1.41 um poly, 1.0 kohm from d to vdd (no DC current: d sits at vdd). Brings the
+* Rq, tank load: 1.41 um poly, 1.6 kohm from d to vdd (no DC current: d sits at vdd). Brings the
 * tank's Rp down so that d swings ~0.21 V at -25 dBm at tt (budget 0.15-0.3 V over corners) and
 * the gain sits near 27 dB (B1); its noise is ~2% of the source's at the output (.noise: ~0.1 dB).
 * Its +14% at the res-high (slow) corners partly offsets the slow gm.
-XRq d vdd vss sky130_fd_pr__res_high_po_1p41 l=3.14
-* estimated wire loads (until drawn): the tank node's run from M2's drain to the transformer's
-* met4 primary, the bank and the detector (about 150 um of wide met3/met4 at ~0.15 fF/um);
-* M1's gate from the pad, and its source to the source coil's pad
-Cw_d d vss 25f    ; estimated wire load
-Cw_g g vss 15f    ; estimated wire load
-Cw_s s vss 10f    ; estimated wire load
+XRq d vdd vss sky130_fd_pr__res_high_po_1p41 l=5.5
 .ends lna

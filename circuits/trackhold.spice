@@ -1,22 +1,13 @@
 * trackhold: transmission-gate track-and-hold of det, with an explicit positive margin.
 * trk high: the gate conducts and out (held) follows in (det). trk falls: the gate opens, then a
 * delayed pair of edges drives two margin capacitors and pushes out UP by
-*   margin = vdd * (Cm1 - Cm2) / Ctot   (as the comparator sees it, with its preamp's input on
-*   out: cmp_kick's held_minus_det_60ns_mv; th_step has the hold alone)
-* so a later code must beat the held level by that margin (O3). Half-size dummies take back the
-* switch's own channel charge, so the pedestal stays a few tenths of a mV and never sets the sign.
-* Margin budget at ss_hot (vdd 1.62 V, 0.15 V on d, det = 0.93 V):
-*   3 sigma comparator offset       4.50 mV (budget; 4.3 mV measured over 8 seeds at tt)
-*   pedestal spread over det range  0.36 mV (th_step ss_hot, 0.8-1.5 V: 5.44-5.81 mV)
-*   droop over 1.3 us               0.01 mV (th_step droop_mv, 0.005 at ss_hot)
-*   residual ripple at det          0.06 mV (pd_step ripple_mv, worst ff_hot)
-*   kickback residue                0.30 mV (cmp_kick: the preamp leaves ~0.05 mV; 0.3 kept)
-*   sum                             5.23 mV  <=  margin, 5.45 mV at ss_hot (project row
-*                                                hold_margin: at least 5.2 mV at every corner)
-*   upper side: margin + pedestal must stay under det's change for 0.5 dB: 5.92 mV at 0.15 V on
-*   d (pd_step slope 11.85 mV/dB at ss_hot), 6.8 mV at the 0.2 V that d swings there in the whole
-*   circuit (cal). The window is narrow at the weakest corner.
-.subckt trackhold vdd vss in out trk
+*   margin = vm (Cm1 - Cm2) / Ctot,  vm = I Rm = 1.2 V at tt, whatever vdd
+* so a later code must beat the held level by that margin. The drivers swing between vdd and
+* vml = vdd - vm, where I is a copy of the bias block's 10 uA (vbn) and Rm a poly resistor: the
+* margin does not scale with vdd, and is least where the poly is low (ff_hot), the corner of least
+* det slope. Half-size dummies take back the switch's own channel charge, so the pedestal stays a
+* few tenths of a mV and never sets the sign. The margin budget: doc/design_review.rst, D1.
+.subckt trackhold vdd vss in out trk vbn
 * switch nfet: lvt for conduction at low det (0.87 V at ss_cold, pd_step); L=0.35 is lvt's
 * minimum; W=5 so that Ron * (Chold + the comparator's 0.17 pF) stays under 2 ns at ss_cold
 * beside the filter's 3.4 ns Elmore delay (W=2 took 19.5 ns at ss_hot; W=4 took 15.4 ns at
@@ -38,22 +29,27 @@ XMIP trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 * hold capacitor: 1 pF MIM (22.2 x 22.2 um), EQUAL to peakdet's Cf (O1); 1 pF keeps kT/C
 * (64 uV) and the gate's charge small, and R2 * (Cf + Chold) = 2 ns.
 XCH out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* margin drivers: two more inverters delay trk's edges past the switch's opening; x1 falls and x2
-* rises after the gate is off, so all their charge lands on Chold.
-XMI2N x1 trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* margin rail: vml = vdd - I Rm. Six 2/1 sink units mirror vbn's 10 uA (60 uA); Rm 20 kOhm
+* (high_po 0.35, 21.3 um) gives vm = 1.2 V at tt and leaves the sink 0.25 V at ss (vdd 1.62 V,
+* poly high). Rm x Cml = 10 ns: the charge that a falling driver dumps into vml (~25 fC) is gone
+* long before the decision, 40 ns after trk falls. Powered down (vbn at vss) no current flows.
+XMSM vml vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.48 as=4.06 pd=14.9 ps=17.4
+XRM vdd vml vss sky130_fd_pr__res_high_po_0p35 l=21.3
+XCML vml vdd sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* margin drivers: two more inverters, between vdd and vml, delay trk's edges past the switch's
+* opening; x1 falls and x2 rises after the gate is off, so all their charge lands on Chold.
+* lvt nfets: their sources sit at vml, up to 1 V above the substrate, with 1.2 V of drive.
+XMI2N x1 trkb vml vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMI2P x1 trkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI3N x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMI3N x2 x1 vml vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 XMI3P x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* margin capacitor pair, top plates on out: Cm1 (3.0 x 3.0) from x2 (rises), Cm2 (1.53 x 4.47)
-* from x1 (falls). Equal perimeters (w + l = 6 um), so the MIM edge term (dw = 0.15 +- 0.095 um)
-* cancels: Cm1 - Cm2 = 2 fF/um2 * (3.0^2 - 1.53 * 4.47) = 2 * 2.161 = 4.32 fF whatever dw, and the
-* area term scales with Chold. margin = vdd * (Cm1 - Cm2) / Ctot, where Ctot is the hold (1 pF),
-* the switch and dummies, and the comparator's input (0.17 pF with its wake-charge MIMs, circuits/comparator.spice).
-* 1.53 x 4.47 (4.32 fF) replaces 1.62 x 4.38 (3.81 fF) since the preamp's input joined Ctot: the
-* whole chain gave 4.85 mV at ss_hot and 5.38 mV at tt with 3.81 fF (cmp_kick), so 4.32 fF gives
-* about 5.5 and 6.1 mV. (A single 3.6 fF MIM moved +-14% with the cap corner; docs/failures.md.)
-XCM1 out x2 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
-XCM2 out x1 sky130_fd_pr__cap_mim_m3_1 w=1.53 l=4.47
+* margin capacitor pair, top plates on out: Cm1 (4.0 x 4.0) from x2 (rises), Cm2 (2.246 x 5.754)
+* from x1 (falls). Equal perimeters (w + l = 8 um), so the MIM edge term cancels: Cm1 - Cm2 =
+* 2 fF/um2 x (16 - 12.92) = 6.15 fF whatever dw; with Ctot ~1.26 pF (hold, switch, dummies and
+* the comparator's 0.14 pF input) and vm 1.2 V: about 5.9 mV at ff_hot and 5.25 mV at the least
+* crossing (ss with poly low), over the 5.2 mV that offset, pedestal and kickback need.
+XCM1 out x2 sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
+XCM2 out x1 sky130_fd_pr__cap_mim_m3_1 w=2.246 l=5.754
 * estimated wire load (until drawn): held's run to the comparator, equal to det's
 * (circuits/peakdet.spice)
 Cw_out out vss 3f   ; estimated wire load

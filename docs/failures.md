@@ -118,3 +118,47 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     charge back at the wake (2.8 um square: -0.73 mV at ss_cold; 3.8 um square: -0.26 mV at ss_cold,
     -0.32 mV at ss_hot, -0.09 mV at tt; `signoff sim ... cal --corner ss_cold --samples 0`). The
     k = 1 decision still sees 4.2 mV at ss_hot (signoff/pending, k0_wake_margin).
+
+## Corner closure and the drawn core (issue 6)
+
+19. **The comparator's wake left the k = 1 decision short of margin.** Symptom: 4.2 mV of hold
+    margin at the k = 1 decision at ss_hot against 5.45 mV in steady state (`signoff run`, cal,
+    earlier landing). Cause: the preamp woke on the k = 0 strobe; its turn-on charge was given back
+    by fixed MIMs, not exactly. Fix: the comparator has a pd pin; its preamp and reference run from
+    pd's release and settle during WAIT; the strobe-activity enable and the MIMs are gone. cal's
+    k1_margin_mv (held at the k = 1 strobe against det when trk fell) is now 5.8 to 7.5 mV, at or
+    above the steady margin (cal, four corners).
+20. **The hold's margin followed vdd** (finding D1): 5.45 mV at ss_hot, 6.85 mV at ff_hot, where
+    det's slope is least. Fix: the margin drivers swing between vdd and vml = vdd - I Rm, with I a
+    copy of the bias's 10 uA (vbn): 5.50 (ff_hot) to 6.21 mV (ss_hot) (cmp_kick), vdd no longer in it.
+21. **The margin missed 5.2 mV at a crossing.** Symptom: 4.91 mV at ss with poly and MIMs low,
+    7.10 mV at ff with them high (`make crossings-run`, hold_margin). Cause: I Rm follows the poly
+    corner (+-15%); at the specification's corners the mirror's current moves against it, at the
+    crossings it need not. Fix: Cm1 - Cm2 from 5.75 to 6.15 fF (Cm2 2.246 x 5.754 um): 5.28 mV at
+    that crossing, 5.90 to 6.67 mV at the four corners (cmp_kick); and Rq from 1.0 to 1.6 kOhm
+    (l 5.5 um), for 7% more swing on d and a steeper det at ff_hot, where the margin's upper side
+    is tightest.
+22. **The margin's rail bump read as droop.** Symptom: th_step's droop_mv 0.82 mV over 1.3 us at
+    tt (was 0.005). Cause: the falling driver dumps ~25 fC into vml (0.5 pF), which recovers through
+    Rm in ~10 ns; held follows through Cm2 for the first ~60 ns after trk falls, 0.02-0.08 mV of it
+    left at the decision 40 ns later. Fix: droop is measured from 60 ns after the fall, the margin
+    at the decision's time (40 ns): droop 0.006-0.009 mV (th_step, four corners).
+23. **ngspice's operating point put M1 at 3.4 mA, not 4.4.** Symptom: 17 mV across Rb, which carries
+    no DC, and 2.3 uA entering the pad node with nowhere to leave (op of lna_ac on the extracted core,
+    tt); the schematic top read 19% more or less current in the same mirror from deck to deck.
+    Cause: with the pad's ESD diodes on rfin, ngspice reaches the operating point by gmin stepping
+    and stops on an unbalanced solution at that node (three 0 V probes at rfin gave three different
+    currents; neither reltol, abstol, gmin nor source stepping mended it). Fix: the diodes' series
+    resistance (2 ohm, an estimate) in the pad model gives the balanced solution; cal_ac prints Rb's
+    drop and fails over 1 mV.
+24. **Extraction moved the tank below code 0.** Symptom: best code 0 at tt and the ss corners, 3 at
+    ff_hot (lna_ac, extracted core, 21 um fixed MIM). Cause: about 0.2 pF of wiring on d (the
+    lna's d to n1 42 fF, the bank's plate parasitics 64 fF, the runs). Fix: fixed MIM 18.3 um:
+    best code 7 (tt), 3 (ss_cold, ss_hot), 12 (ff_hot); 17.5 um gave 9/5/15, 16 um 13/8/15 (lna_ac).
+25. **The input match moved with the drawn gate.** Symptom: Im(Zin) +12 to +19 ohm at 2.44 GHz
+    with Lg 6.6 nH (lna_ac, extracted). Cause: the drawn gate's wiring adds ~0.12 pF on g. Fix: Lg
+    5.6 nH: S11 -29.5 dB at tt, -19.8 dB at ff_hot (lna_ac).
+26. **M1's gate resistance was planned at both ends.** Symptom: Rg 1.12 ohm in the top (finding
+    D3). Cause: the kit's generator contacts a 0.15 um finger at one end only. Fix: Rg = 5.73 ohm,
+    recomputed from the built layout by tests/test_rg.py; it costs 0.39 dB of NF at tt and 0.44 dB
+    at ss_hot, NF 2.48 and 3.28 dB (lna_rg, extracted core).
