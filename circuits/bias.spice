@@ -6,9 +6,10 @@
 *         Rb is drawn here, with the core.
 *   vbn   gate of a diode nfet W=2 L=1 carrying 10 uA: a sink of the same W/L mirrors 10 uA
 * Current: 102 uA (iref) + ~10 uA (nfet to pfet) + ~10 uA (vbn) = ~0.12 mA of the 0.2 mA budget.
-* C1: Rb = 7.5 kohm; on M1's gate node hang the board DC block 6.8 pF (in series with the gate
-* coil, see coils.spice gate_coil), M1's Cgg ~0.42 pF and the pad ~0.1 pF:
-* 7.5 kohm x 7.32 pF = 55 ns <= WAIT/5 = 64 ns.
+* C1: Rb = 6.2 kohm; on M1's gate node hang the board DC block 6.8 pF (in series with the gate
+* coil, see coils.spice gate_coil), M1's Cgg and its drawn wiring ~0.55 pF, the pad and ESD
+* ~0.07 pF: 6.2 kohm x 7.4 pF = 46 ns at tt, 52 ns with the poly high (ss), <= WAIT/5 = 64 ns.
+* 7.5 kohm gave 65 ns at ss_hot on the extracted core and a 0.98% error at the end of WAIT.
 .subckt bias vdd vss iref pd vg vbn
 * MB1, reference diode for M1: 3 fingers x 5 um, L 0.15: M1's finger, 600/15 = 40:1;
 * 102 uA x 40 x (M1's higher Vds, ~1.1 V against ~0.55 V here) gives 4.5 mA in M1 at tt
@@ -17,9 +18,9 @@ XMB1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
 * decoupling of the mirror node: 20 x 20 um MIM = 0.85 pF shorts the diode's and mirror's noise
 * at RF before Rb (1/gm ~ 1 kohm: 1 ns settling)
 XCnb iref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* Rb, 7.5 kohm poly: large against the gate node's ~200 ohm for < 0.2 dB of noise, and small
-* enough for C1 (55 ns); l from 325 ohm/sq body + ~680 ohm heads at w = 0.35
-XRb iref vg vss sky130_fd_pr__res_high_po_0p35 l=6.6
+* Rb, 6.2 kohm poly: large against the gate node's ~200 ohm for < 0.2 dB of noise, and small
+* enough for C1 (46 ns); l from 325 ohm/sq body + ~680 ohm heads at w = 0.35
+XRb iref vg vss sky130_fd_pr__res_high_po_0p35 l=5.2
 * MN2, W 2.8 um against MB1's 15 um: 10 uA into the pfet diode (narrow-width Vth makes it more than 1/10; set by run)
 XMN2 np iref vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1
 + ad=0.81 as=0.81 pd=6.18 ps=6.18

@@ -4,7 +4,7 @@
 
 * gate_coil a b: a = source side (50 ohm), b = rfin.
 *   Cdc 6.8 pF, board C0G DC block in series with Lg (it also sits on M1's gate node for the bias
-*   RC, C1: Rb 7.5 kohm x (6.8 pF + ~0.55 pF) = 55 ns <= 64 ns). Its -9.6 ohm reactance is taken up
+*   RC, C1: Rb 6.2 kohm x (6.8 pF + ~0.6 pF) = 46 ns <= 64 ns). Its -9.6 ohm reactance is taken up
 *   by Lg. Lg resonates with the pad and its ESD diodes (the top), Cgs(M1) and the drawn gate's
 *   wiring, and Lsrc at f0: tuned on the extracted core with the top's pad and Rg (Im(Zin) within
 *   +-3 ohm of 0 at tt between 5.4 and 5.8 nH, lna_ac).

@@ -371,7 +371,7 @@ proc draw_bias {} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 XMB1 w 5 l 0.15 nf 3
     place XMB1 1.5 3.535
-    dev XRb 1.5 13.585 res_high_po_0p35 l 6.6
+    dev XRb 1.5 12.885 res_high_po_0p35 l 5.2
     # switches and inverter in one column; equal-width guard rings share their top/bottom sides
     foreach {n y t w} {XMS1 1.535 nfet 1  XMS2 4.105 nfet 1  XMI1 6.385 nfet 0.42
                        XMI2 9.705 pfet 0.84  XMS3 12.285 pfet 1} {
@@ -413,6 +413,7 @@ proc draw_bias {} {
     r metal1 5.0 0.645 7.245 0.875
     # vg: Rb's far end to the left edge
     r metal1 0 18.5 1.625 18.8
+    r metal1 1.375 16.9 1.625 18.8          ;# up from Rb's end (Rb 1.4 um shorter than its slot)
     # switch column: sources west to the vss trunk (rings tied there); pd through the gate pads
     r metal1 3.1 0 3.4 6.52
     foreach y {1.55 4.1 6.385} {
