@@ -9,7 +9,7 @@
 * few tenths of a mV and never sets the sign. The margin budget: doc/design_review.rst, D1.
 .subckt trackhold vdd vss in out trk vbn
 * switch nfet: lvt for conduction at low det (0.87 V at ss_cold, pd_step); L=0.35 is lvt's
-* minimum; W=5 so that Ron * (Chold + the comparator's 0.17 pF) stays under 2 ns at ss_cold
+* minimum; W=5 so that Ron * (Chold + the comparator's 0.14 pF) stays under 2 ns at ss_cold
 * beside the filter's 3.4 ns Elmore delay (W=2 took 19.5 ns at ss_hot; W=4 took 15.4 ns at
 * ss_cold once the comparator's input was on out).
 XMN in trk out vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -31,8 +31,9 @@ XMIP trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 XCH out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * margin rail: vml = vdd - I Rm. Six 2/1 sink units mirror vbn's 10 uA (60 uA); Rm 20 kOhm
 * (high_po 0.35, 21.3 um) gives vm = 1.2 V at tt and leaves the sink 0.25 V at ss (vdd 1.62 V,
-* poly high). Rm x Cml = 10 ns: the charge that a falling driver dumps into vml (~25 fC) is gone
-* long before the decision, 40 ns after trk falls. Powered down (vbn at vss) no current flows.
+* poly high). Rm x Cml = 10 ns: of the charge that a falling driver dumps into vml (~25 fC), 0.02
+* to 0.08 mV is left on held at the decision, 40 ns after trk falls (th_step). Powered down (vbn
+* at vss) no current flows.
 XMSM vml vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.48 as=4.06 pd=14.9 ps=17.4
 XRM vdd vml vss sky130_fd_pr__res_high_po_0p35 l=21.3
 XCML vml vdd sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5

@@ -21,27 +21,28 @@ controller), and gives at least 12 dB of gain within 2 us.
 
 ## Results
 
-The whole circuit with the controller in the loop, from `signoff run signoff/bistack_lna.toml`
-(run B of doc/design_review.rst, 2026-12-25, the commit that carries this table). lna, capbank and
+The whole circuit with the controller in the loop, from `signoff run signoff/bistack_lna.toml` in
+the clean-clone run of `.ci/run` on commit 428e134 (run B of doc/design_review.rst, 2026-12-25;
+the documents were brought up to it afterwards). lna, capbank and
 bias are **extracted** from layout/core.tcl (C only) with the coils, the pad, Rg and the runs
 between the cells from the top netlist; the detector, hold and comparator are still schematic
 (signoff's values.csv calls every row "schematic" for that reason). tt is SKY130 tt, 1.80 V, 27 C.
 
 | row (specification) | limit | tt | worst of the four corners | netlist |
 |---|---|---|---|---|
-| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.94 dB | 26.15 dB (ff_hot) | core extracted |
-| noise figure, calibrated code | <= 5.5 dB | 2.45 dB | 3.21 dB (ss_hot) | core extracted |
-| S11, 2.40-2.48 GHz | <= -7 dB | -20.7 dB | -19.2 dB (ff_hot) | core extracted |
-| search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0.04-0.35 dB | 0.61 dB (ss_hot) | core extracted |
+| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.92 dB | 26.29 dB (ff_hot) | core extracted |
+| noise figure, calibrated code | <= 5.5 dB | 2.47 dB | 3.23 dB (ss_hot) | core extracted |
+| S11, 2.40-2.48 GHz | <= -7 dB | -20.9 dB | -19.7 dB (ff_hot) | core extracted |
+| search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0.04-0.36 dB | 0.61 dB (ss_hot) | core extracted |
 | wake-up with calibration | <= 2 us | 1.651 us | 1.652 us (ss) | core extracted |
-| active supply current | <= 7 mA (tt) | 4.69 mA | | core extracted |
+| active supply current | <= 7 mA (tt) | 4.67 mA | | core extracted |
 | powered-down current, reference off | <= 5 uA (ff_hot) | | 0.61 uA (ff_hot) | core extracted |
 | warm wake onto the stored code (stretch) | <= 1 us | 0.372 us | 0.372 us | core extracted |
 | input P1dB from the model (stretch) | >= -22 dBm | not built yet | | |
 
 Best code of the 16: 7 at tt, 3 at ss_cold and ss_hot, 12 at ff_hot (project row bank_centre,
-2 to 13). d swings 221 mV at -25 dBm at tt (200-246 mV over the corners). The drawn core alone
-(`signoff run signoff/core.toml`, SIGNOFF PASS): DRC clean in KLayout and Magic, LVS match and
+2 to 13). d swings 220 mV at -25 dBm at tt (204-245 mV over the corners). The drawn core alone
+(`signoff run signoff/core.toml` in the same run, SIGNOFF PASS): DRC clean in KLayout and Magic, LVS match and
 extraction for the three cells; lna peak gain into its lumped tank 27.5-28.6 dB, bank half-span
 18.6-20.7%, bank Q 33-54, M1's current through the bias into a replica finger 4.7-6.0 mA. The
 recorded runs (`make d1-run`, `make d2-run`, `make crossings-run`) and the review findings are in

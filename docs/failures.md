@@ -126,8 +126,8 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     earlier landing). Cause: the preamp woke on the k = 0 strobe; its turn-on charge was given back
     by fixed MIMs, not exactly. Fix: the comparator has a pd pin; its preamp and reference run from
     pd's release and settle during WAIT; the strobe-activity enable and the MIMs are gone. cal's
-    k1_margin_mv (held at the k = 1 strobe against det when trk fell) is now 6.37 (ss_cold) to
-    8.05 mV (ff_hot), within 0.2 mV of cmp_kick's steady margin or above it (run B of
+    k1_margin_mv (held at the k = 1 strobe against det when trk fell) is now 6.34 (ss_cold) to
+    8.09 mV (ff_hot), within 0.2 mV of cmp_kick's steady margin or above it (run B of
     doc/design_review.rst).
 20. **The hold's margin followed vdd** (finding D1): 5.45 mV at ss_hot, 6.85 mV at ff_hot, where
     det's slope is least. Fix: the margin drivers swing between vdd and vml = vdd - I Rm, with I a
@@ -162,7 +162,7 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
 26. **M1's gate resistance was planned at both ends.** Symptom: Rg 1.12 ohm in the top (finding
     D3). Cause: the kit's generator contacts a 0.15 um finger at one end only. Fix: Rg = 5.73 ohm,
     recomputed from the built layout by tests/test_rg.py; it costs 0.39 dB of NF at tt and 0.44 dB
-    at ss_hot, NF 2.48 and 3.28 dB (lna_rg, extracted core).
+    at ss_hot, NF 2.50 and 3.30 dB (lna_rg, extracted core, Rb 6.2 kOhm).
 27. **vg missed C1's 1% at the end of WAIT at ss_hot.** Symptom: -0.98% at ss_hot and down to
     -1.13% over its mismatch samples (cal's vg_err_pct, run of 2026-12-25 before this fix). Cause:
     the pad, its ESD diodes and the drawn gate's wiring add ~0.2 pF to the gate node, and the poly
