@@ -180,12 +180,15 @@ def top_copy(c, run):
     if not run["vos_mv"] and not run["dcfix_ff"]:
         return top
     text = top.read_text()
-    for line, new in (
-            ("Xcmp    vdd vss det held stb pd dec comparator",
-             f"Vos_run det_os det DC {run['vos_mv']}m\n"
-             "Xcmp    vdd vss det_os held stb pd dec comparator"),
-            ("Xbank   vdd vss d b3 b2 b1 b0    capbank",
-             f"Cstep_run d vss {run['dcfix_ff']}f\nXbank   vdd vss d b3 b2 b1 b0    capbank")):
+    edits = []
+    if run["vos_mv"]:
+        edits.append(("Xcmp    vdd vss det held stb pd dec comparator",
+                      f"Vos_run det_os det DC {run['vos_mv']}m\n"
+                      "Xcmp    vdd vss det_os held stb pd dec comparator"))
+    if run["dcfix_ff"]:
+        edits.append(("Xbank   vdd vss d b3 b2 b1 b0    capbank",
+                      f"Cstep_run d vss {run['dcfix_ff']}f\nXbank   vdd vss d b3 b2 b1 b0    capbank"))
+    for line, new in edits:
         if line not in text:
             raise BenchError(f"the top has no line '{line}': cannot make the recorded run's copy")
         text = text.replace(line, new)
@@ -209,8 +212,9 @@ def transient(c, warm, t_warm, t_off, vvp, t_end):
     if not pathlib.Path(vvp).is_file():
         raise BenchError(f"{vvp} is missing: run `make rtl` first")
     wave_file = c["dir"] / "cal_wave.txt"
+    run = recorded_run()
     deck = fill("cal_tran.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT,
-                TOP=top_copy(c, recorded_run()), SUPPLIES=supplies(recorded_run()),
+                TOP=top_copy(c, run), SUPPLIES=supplies(run),
                 T_PD=T_PD, T_WARM=t_warm, T_OFF=t_off, WARM=c["vdd"] * warm, IREF=IREF,
                 VVP=vvp, HELD0=c["vdd"], T_END=t_end, WAVE=wave_file)
     run_ngspice(deck, "cal_tran", c["dir"], "cal_tran_finished")
