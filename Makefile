@@ -1,7 +1,8 @@
-# bistack-lna: the main job, the tests, and the recorded runs.
-#   make cal    the whole circuit at typical: wake, search and results (signoff sim, tt)
-#   make test   what CI runs: pytest, then `signoff run` on each configuration, then the
-#               pending list
+# bistack-lna: the main job, the tests, the recorded runs and the datasheet.
+#   make cal        the whole circuit at typical: wake, search and results (signoff sim, tt)
+#   make test       what CI runs: pytest, then `signoff run` on each configuration, then the
+#                   pending list
+#   make datasheet  doc/img/ and the datasheet's table from a `make test` and a `make b1-run`
 SHELL   := /bin/bash
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
@@ -13,8 +14,8 @@ RTL     := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 PDK_ROOT ?= /opt/pdk
 GDS     := $(addprefix build/layout/,lna.gds capbank.gds bias.gds core.gds)
 
-.PHONY: all rtl layout cal supply warm test pytest signoff pending o4-run o2-run case1-run l3-run \
-        d1-run d2-run crossings-run clean distclean
+.PHONY: all rtl layout cal supply warm test pytest signoff pending flow o4-run o2-run case1-run l3-run \
+        d1-run d2-run crossings-run b1-run range-run datasheet clean distclean
 
 all: rtl layout
 
@@ -22,7 +23,7 @@ all: rtl layout
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
-	$(PYTHON) -m pip install -q numpy scipy scikit-rf pytest klayout
+	$(PYTHON) -m pip install -q numpy scipy scikit-rf pytest klayout matplotlib
 
 # ---- the controller, compiled for ngspice's Icarus interface (d_cosim, ivlng) -------------
 rtl: build/rtl/cal_ctrl_cosim.vvp
@@ -53,7 +54,11 @@ cal: rtl layout
 supply:
 	signoff sim signoff/bistack_lna.toml supply --corner tt
 
-# ---- recorded runs (make targets, results in docs/review.md) ------------------------------
+# ---- the controller through the stock OpenROAD flow (ORFS, sky130hd), in build/flow -------
+flow:
+	python3 flow/run.py
+
+# ---- recorded runs (make targets, results in doc/design_review.rst) ------------------------
 # O4: with a longer WAIT the cal bench's wake must read over 2 us, so the wake row would fail.
 # The run passes when the wake row is missed.
 o4-run: build/rtl/cal_ctrl_cosim_wait40.vvp
@@ -117,6 +122,46 @@ d2-run: rtl layout
 # and MIMs, ff at 1.62 V, ss with poly and MIMs low and ff with them high, held to the block rows.
 crossings-run: rtl layout
 	signoff run runs/crossings.toml | tee build/crossings-run.log
+
+# B1: the whole circuit as transistors at its best code from -35 to -5 dBm at tt and ff_hot
+# (runs/b1.toml, benches/power_sweep.py), beside the model's input P1dB at the same corner.
+b1-run: rtl layout $(PYTHON)
+	@mkdir -p build
+	@for c in tt ff_hot; do \
+	  signoff sim runs/b1.toml power_sweep --corner $$c --out build/b1-run.$$c > build/b1-run.$$c.log 2>&1 & \
+	  signoff sim signoff/bistack_lna.toml model --corner $$c --out build/b1-model.$$c \
+	    > build/b1-model.$$c.log 2>&1 & \
+	done; wait
+	@for c in tt ff_hot; do \
+	  t=$$(grep "^power_sweep $$c:" build/b1-run.$$c.log | grep -o "p1db_dbm=[-0-9.e+]*"); \
+	  m=$$(grep "^model $$c:" build/b1-model.$$c.log | grep -o "p1db_dbm=[-0-9.e+]*"); \
+	  [ -n "$$t" ] && [ -n "$$m" ] \
+	    || { echo "b1-run: no P1dB at $$c (build/b1-run.$$c.log, build/b1-model.$$c.log)"; exit 1; }; \
+	  echo "b1-run $$c: input P1dB of the transistors $${t#*=} dBm, of the model $${m#*=} dBm"; \
+	  grep "^power_sweep $$c:" build/b1-run.$$c.log; \
+	done
+
+# The tone range: the cal bench at tt with the tone at -35, -25, -15 and -10 dBm; the search's
+# loss against the best code is printed for each (the datasheet gives the range within 1 dB).
+range-run: rtl layout
+	@mkdir -p build
+	@for p in -35 -25 -15 -10; do \
+	  CAL_PIN_DBM=$$p signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0 \
+	    --out build/range-run.$$p > build/range-run.$$p.log 2>&1 & \
+	done; wait
+	@fail=0; for p in -35 -25 -15 -10; do \
+	  line=$$(grep "^cal tt:" build/range-run.$$p.log); \
+	  fig=$$(echo "$$line" | grep -o "code=[0-9]*, best_code=[0-9]*, loss_db=[-0-9.e+]*"); \
+	  if [ -n "$$fig" ]; then echo "range-run $$p dBm: $$fig"; \
+	  else echo "range-run $$p dBm: no result: $${line:-no line} (build/range-run.$$p.log)"; fail=1; fi; \
+	done; [ $$fail = 0 ] || { echo "range-run: a tone power gave no result"; exit 1; }
+
+# ---- the datasheet's plots and table, from `make test`'s signoff run and `make b1-run` -----
+SIGNOFF_RUN ?= build/signoff
+RUN_LABEL   ?= the last `make test` and `make b1-run` in this tree
+datasheet: $(PYTHON) layout
+	$(PYTHON) doc/datasheet.py --run $(SIGNOFF_RUN) --b1 build --gds build/layout/core.gds \
+	  --label "$(RUN_LABEL)"
 
 # ---- the tests (what CI runs) ------------------------------------------------------------
 test: rtl layout pytest signoff pending

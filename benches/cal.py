@@ -1,17 +1,14 @@
 #!/usr/bin/env python3
-"""cal: the whole bistack-lna from power-down released, with the controller in d_cosim.
+"""cal: cold wake and search of the whole circuit at one corner.
 
-One transient (benches/cal_tran.sp): the -25 dBm 2.44 GHz tone through 50 ohm, a clean 50 MHz
-bench clock, the power-on reset, pd released at T_PD with warm = 0, held started at vdd (finding
-L2). Then the small-signal deck (benches/cal_ac.sp): .ac at all 16 codes and .noise at the code
-the search chose. Prints the locked figures (code, best_code, loss_db, wake_us, gain_db, nf_db,
-s11_db) and beside them the plan's diagnostics: d's amplitude, det's slope, held - det when trk
-falls at k = 0, vg's error at the end of WAIT, the best code by the primary, and the trk/b order
-(finding C5). Exits non-zero when a simulation fails or a figure cannot be read.
+One transient (cal_tran.sp) from pd's release with the -25 dBm tone, held started at vdd (the
+stalest level power-down can leave), then .ac at the 16 codes and .noise at the chosen code
+(cal_ac.sp). Prints the row figures and beside them the search's analog levels: d's amplitude,
+det's slope, held - det as trk falls at k = 0, vg's error at the end of WAIT, the best code by
+the primary, and the trk/b order. Exits non-zero when a simulation fails or a figure can't be read.
 
-CAL_VVP and CAL_N_WAIT point the bench at another build of the controller; they serve only the
-recorded O4 run (`make o4-run`), which must show a wake over 2 us. CAL_VOS_MV, CAL_DCFIX_FF and
-CAL_BOND change a copy of the bench for the recorded runs only (calbench.recorded_run).
+CAL_VVP and CAL_N_WAIT point the bench at another build of the controller (`make o4-run` only);
+the other CAL_ settings change a copy of the bench for recorded runs (calbench.recorded_run).
 """
 import os
 import pathlib
@@ -57,7 +54,7 @@ def main():
     code = cb.code_at(wave, t_end - 1e-9, vdd)
     rises, det, held, dec = search_samples(wave, vdd)
 
-    # held - det when trk falls at k = 0 (finding L2): the first fall of trk after WAIT,
+    # held - det when trk falls at k = 0: the first fall of trk after WAIT,
     # read just before it (tracking error) and 5 ns after (tracking error plus the margin step).
     trk_falls = [f for f in cb.edges(t, wave["v(trk)"], vdd / 2, False) if f > cb.T_PD]
     if not trk_falls:
@@ -69,14 +66,14 @@ def main():
     # when trk fell (code 0); the steady margin is cmp_kick's held_minus_det_60ns_mv
     k1_margin = held[1] - cb.at(t, wave["v(xtop.det)"], tf0 - 1e-9)
 
-    # vg's error at the end of WAIT (finding C1): the pad's DC level over the 10 ns before the
+    # vg's error at the end of WAIT: the pad's DC level over the 10 ns before the
     # first search slot (two cycles before the first stb rise) against its final level.
     t_wait_end = rises[0] - 2 * cb.T_CLK
     vg_wait = cb.mean_over(t, wave["v(rfin)"], t_wait_end - 10e-9, t_wait_end)
     vg_final = cb.mean_over(t, wave["v(rfin)"], t_end - 100e-9, t_end)
     vg_err_pct = 100 * (vg_wait - vg_final) / vg_final
 
-    # d's amplitude at the end of the run (finding B1).
+    # d's amplitude at the end of the run
     _, d_env = cb.envelope([x for x in t if x > t_end - 50e-9],
                            [v for x, v in zip(t, wave["v(xtop.d)"]) if x > t_end - 50e-9],
                            1 / cb.F0)

@@ -9,7 +9,7 @@
 .options sparse
 @SUPPLIES@
 Vct   vct 0 0.8
-* the source resistance at 290 K, whatever the corner, so that NF is against T0 (plan: Benches)
+* the source resistance at 290 K, whatever the corner, so that NF is against T0
 Vsrc  emf 0 DC 0 AC 1
 Rsrc  emf src 50 temp=16.85
 Xlg   src rfin gate_coil

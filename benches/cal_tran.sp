@@ -5,14 +5,15 @@
 .include @NETLIST@
 .include @ROOT@/circuits/coils.spice
 .include @TOP@
+.include @CELLS@
 
 .param t_pd = @T_PD@
 .param t_warm = @T_WARM@
 * ---- supplies and the mixer's gate bias ----------------------------------------------------
 @SUPPLIES@
 Vct   vct 0 0.8
-* ---- source: -25 dBm available into 50 ohm = 35.57 mV EMF amplitude (17.78 mV available) ------
-Vsrc  emf 0 DC 0 SIN(0 35.57m 2.44G 0 0 0)
+* ---- source: the tone through 50 ohm, its EMF amplitude from its available power ------------
+Vsrc  emf 0 DC 0 SIN(0 @EMF@ 2.44G 0 0 0)
 Rsrc  emf src 50
 Xlg   src rfin gate_coil
 * ---- the IP, with the mixer's 100 fF gate load on each side ------------------------------
@@ -31,8 +32,18 @@ Aadc  [clk rst_n pd warm dec] [d_clk d_rst d_pd d_warm d_dec] bridge_in
 .model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 Actl  [d_clk d_rst d_pd d_warm d_dec] [d_b3 d_b2 d_b1 d_b0 d_stb d_trk d_done] cal_ctrl
 .model cal_ctrl d_cosim simulation="ivlng" sim_args=["@VVP@"]
-Adac  [d_b3 d_b2 d_b1 d_b0 d_stb d_trk d_done] [b3 b2 b1 b0 stb trk done] bridge_out
+Adac  [d_b3 d_b2 d_b1 d_b0 d_stb d_trk d_done] [q_b3 q_b2 q_b1 q_b0 q_stb q_trk q_done] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
+* ---- the routed controller's output buffers as transistors ---------------------------------
+* the flow puts a buf_4 on every output port (6_final.v of flow/run.py); the kit's cell netlist,
+* copied by calbench.py, gives its junctions no area
+Xob3   q_b3   vss vss vdd vdd b3   sky130_fd_sc_hd__buf_4
+Xob2   q_b2   vss vss vdd vdd b2   sky130_fd_sc_hd__buf_4
+Xob1   q_b1   vss vss vdd vdd b1   sky130_fd_sc_hd__buf_4
+Xob0   q_b0   vss vss vdd vdd b0   sky130_fd_sc_hd__buf_4
+Xostb  q_stb  vss vss vdd vdd stb  sky130_fd_sc_hd__buf_4
+Xotrk  q_trk  vss vss vdd vdd trk  sky130_fd_sc_hd__buf_4
+Xodone q_done vss vss vdd vdd done sky130_fd_sc_hd__buf_4
 .ic v(xtop.held)=@HELD0@
 
 .control

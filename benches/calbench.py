@@ -21,6 +21,10 @@ IREF = "100u"                  # bench reference current into iref (circuits/bia
 VVP = ROOT / "build" / "rtl" / "cal_ctrl_cosim.vvp"   # `make rtl`
 T_PD = 50e-9                   # pd falls here (clock edges at 10 ns + n * 20 ns)
 AC_INDEX_F0 = 40               # ac lin 81 2.40G 2.48G: point 40 is 2.44 GHz
+# the kit's standard cells as transistors; the routed controller drives each output by a buf_4
+STD_CELLS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+             / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+OUTPUT_CELLS = ["sky130_fd_sc_hd__buf_4"]
 
 
 class BenchError(RuntimeError):
@@ -161,14 +165,15 @@ def envelope(t, x, period):
 def recorded_run():
     """What a recorded run (a make target, never CI) changes in a copy of the bench, from the
     environment: CAL_VOS_MV, an offset in series with the comparator's det input (positive: det
-    reads high, the adverse sense of a second review's case 1; negative: against a win, finding
-    D1); CAL_DCFIX_FF, capacitance added on d beside the bank's fixed MIM (D1's half-LSB steps);
-    CAL_BOND = "L_nH,R_ohm", a bond wire on each of vdd and vss (D2)."""
+    reads high, so a lower code can win; negative: against a win); CAL_DCFIX_FF, capacitance
+    added on d beside the bank's fixed MIM; CAL_BOND = "L_nH,R_ohm", a bond wire on each of vdd
+    and vss; CAL_PIN_DBM, the tone's available power in place of -25 dBm."""
     try:
         bond = os.environ.get("CAL_BOND", "")
         return {"vos_mv": float(os.environ.get("CAL_VOS_MV", "0")),
                 "dcfix_ff": float(os.environ.get("CAL_DCFIX_FF", "0")),
-                "bond": tuple(float(x) for x in bond.split(",")) if bond else ()}
+                "bond": tuple(float(x) for x in bond.split(",")) if bond else (),
+                "pin_dbm": float(os.environ.get("CAL_PIN_DBM", "-25"))}
     except ValueError as err:
         raise BenchError(f"a recorded run's setting cannot be read: {err}") from None
 
@@ -206,6 +211,29 @@ def supplies(run):
             f"Vss   vss_pin 0 0\nLbw_ss vss_pin vss_b {l_nh}n\nRbw_ss vss_b vss {r_ohm}")
 
 
+def std_cells(rundir, names):
+    """A deck-local copy of the named .subckt blocks of the kit's standard-cell netlist, in the
+    run's folder (the whole file is 0.9 MB of cells that the deck does not use)."""
+    if not STD_CELLS.is_file():
+        raise BenchError(f"the kit's standard-cell netlist {STD_CELLS} is missing")
+    text = STD_CELLS.read_text()
+    blocks = []
+    for name in names:
+        m = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends\b", text, re.M | re.S | re.I)
+        if not m:
+            raise BenchError(f"{STD_CELLS} has no .subckt {name}")
+        blocks.append(m.group(0))
+    out = rundir / "std_cells.spice"
+    out.write_text(f"* from {STD_CELLS}\n" + "\n".join(blocks) + "\n")
+    return out
+
+
+def tone_emf(p_dbm):
+    """EMF amplitude of the 50 ohm source that makes p_dbm available, P = V^2 / (8 Rs):
+    35.57 mV at -25 dBm."""
+    return math.sqrt(8 * 50 * 1e-3 * 10 ** (p_dbm / 10))
+
+
 def transient(c, warm, t_warm, t_off, vvp, t_end):
     """Runs cal_tran.sp once (pd falls at T_PD; with warm, pd rises again at t_warm for t_off
     and falls with warm = 1) and returns its waveform."""
@@ -214,15 +242,16 @@ def transient(c, warm, t_warm, t_off, vvp, t_end):
     wave_file = c["dir"] / "cal_wave.txt"
     run = recorded_run()
     deck = fill("cal_tran.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT,
-                TOP=top_copy(c, run), SUPPLIES=supplies(run),
-                T_PD=T_PD, T_WARM=t_warm, T_OFF=t_off, WARM=c["vdd"] * warm, IREF=IREF,
-                VVP=vvp, HELD0=c["vdd"], T_END=t_end, WAVE=wave_file)
+                TOP=top_copy(c, run), CELLS=std_cells(c["dir"], OUTPUT_CELLS),
+                SUPPLIES=supplies(run), EMF=tone_emf(run["pin_dbm"]), T_PD=T_PD, T_WARM=t_warm, T_OFF=t_off,
+                WARM=c["vdd"] * warm, IREF=IREF, VVP=vvp, HELD0=c["vdd"], T_END=t_end,
+                WAVE=wave_file)
     run_ngspice(deck, "cal_tran", c["dir"], "cal_tran_finished")
     return read_wave(wave_file)
 
 
 def wake_time(wave, t_pd, t_end):
-    """Wake as the plan defines it (finding O4): the later of the last time the envelope of
+    """Wake: the later of the last time the envelope of
     v(outp) - v(outn) lies outside +-1 dB of its final value and done's rise, less pd's fall.
     The final value is the envelope's mean over the run's last 100 ns. Returns (wake_s,
     t_done, final_envelope, t_last_outside)."""

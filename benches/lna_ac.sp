@@ -1,6 +1,6 @@
 * lna_ac: the RF path of bistack-lna at a fixed code (gain, S11, swing on d, NF, gain at 16 codes)
 * The whole top at code 8 (benches/rf_fixture.sp).
-.param code=8
+.param code=8 amp=0
 .include $ROOT/circuits/coils.spice
 .include $ROOT/circuits/bistack_lna.spice
 

@@ -1,7 +1,7 @@
-* lna_rg: NF and S11 with and without M1's gate resistance Rg (finding B2)
+* lna_rg: NF and S11 with and without M1's gate resistance Rg
 * The whole top at code 8 (benches/rf_fixture.sp); then Rg (the drawn gate's, in the top) set
 * to 1 mOhm, as an rgatemod = 0 model and a C-only extraction would see the gate.
-.param code=8
+.param code=8 amp=0
 .include $ROOT/circuits/coils.spice
 .include $ROOT/circuits/bistack_lna.spice
 

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""pdpulse: a 5 ns power-down pulse in the middle of a cold search (finding L3), controller in
-d_cosim.
+"""pdpulse: a 5 ns power-down pulse in the middle of a cold search, controller in d_cosim.
 
 One transient (benches/cal_tran.sp) with warm = 0: pd falls at T_PD, a 5 ns pd pulse lands in
 slot k = 7 of the search (its cycle 1), and the run goes on until the restarted search is done.

@@ -1,6 +1,6 @@
-* rf_fixture: the whole top of bistack-lna (pad, runs, Rg, core, coils) for the small-signal
-* benches lna_ac and lna_rg: powered up with the bank at the deck's .param code and the
-* calibration blocks idle; the source EMF is the AC input, so the available voltage is 0.5.
+* rf_fixture: the whole top of bistack-lna (pad, runs, Rg, core, coils), powered up
+* The bank at the deck's .param code, the calibration blocks idle; the source EMF is the AC input
+* (available voltage 0.5) and, for a transient, a tone of EMF amplitude .param amp.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vct vct 0 0.8
@@ -12,7 +12,7 @@ Vb3 b3 0 {vdd*floor(code/8)}
 Vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vb0 b0 0 {vdd*(code-2*floor(code/2))}
-Vsrc emf 0 dc 0 ac 1
+Vsrc emf 0 dc 0 ac 1 sin(0 {amp} 2.44G)
 Rs emf src 50 temp=16.85                          ; the source at 290 K whatever the corner
 Xlg src rfin gate_coil
 Xtop vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk dec bistack_lna

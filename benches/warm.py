@@ -3,7 +3,7 @@
 
 One transient (benches/cal_tran.sp): a cold wake whose search finishes and stores its code, then
 pd high for 100 ns (bench reference off with it), then pd released with warm = 1. Prints wake_us
-of the second wake (as the plan defines wake, finding O4), the code it applied and the code the
+of the second wake (as calbench.wake_time reads it), the code it applied and the code the
 cold search stored, and done's time. Exits non-zero when a simulation fails.
 """
 import pathlib

@@ -1,13 +1,10 @@
-* bistack_lna: the top of the IP, never a cell; decks .include it with circuits/coils.spice.
-* It joins the drawn core (lna, capbank, bias), the lumped coils, the detector, hold and comparator,
-* with what no cell draws: the rfin pad and its ESD diodes, M1's gate resistance, and the metal
-* runs between the cells, whose lengths the floorplan of layout/core.tcl prints.
+* bistack_lna: the top, never a cell; decks .include it with circuits/coils.spice
+* It adds what no cell draws: the rfin pad and its ESD diodes, M1's gate resistance, and the
+* runs between the cells, whose lengths layout/core.tcl prints.
 
-* rfin pad: 60 x 60 um of metal5 over field, 3600 um2 x 6.32 aF/um2 + 240 um x 38.85 aF/um
-* (sky130A.tech, allm5) = 32 fF, an estimate; one ESD diode to each rail, 10 x 2 um of junction
-* each (about 20 fF apiece at the pad's 0.9 V), behind their series resistance (2 ohm, an
-* estimate of contacts and diffusion). Without it ngspice's operating point, reached by gmin
-* stepping, left 2.3 uA unbalanced at rfin and M1 at 3.4 mA instead of 4.4 (docs/failures.md).
+* rfin pad: 60 x 60 um of metal5, one ESD diode to each rail
+* The diodes' series resistance is needed: without it ngspice's operating point, reached by gmin
+* stepping, left 2.3 uA unbalanced at rfin and M1 at 3.4 mA instead of 4.4 (doc/failures.md).
 .subckt rfpad pad vdd vss
 Cpad pad vss 32f                                                 ; pad estimate
 Resd pad esd 2                                                   ; diodes' series R, estimate
@@ -15,9 +12,7 @@ XDn vss esd sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24       ; ESD to vss
 XDp esd vdd sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=24       ; ESD to vdd
 .ends rfpad
 
-* run: a straight metal5 run of len x w um over field (sky130A.tech: 29 mOhm/sq, 6.32 aF/um2 and
-* 38.85 aF/um of edge), with the straight bar's self-inductance 0.2 nH/mm x (ln(2 len / w) + 0.5);
-* half its capacitance at each end.
+* run: a straight metal5 run over field (the kit's figures), half its capacitance at each end
 .subckt run a b vss params: len=100 w=5
 C1 a vss {len*(w*6.32e-18 + 2*38.85e-18)/2}
 R1 a m {0.029*len/w}

@@ -1,28 +1,12 @@
 // cal_ctrl: the calibration controller of bistack-lna.
 //
-// Implements the calibration protocol of the plan (architecture.md, "Calibration protocol"):
-//
-//   rst_n low (power-on): clears the state, best, the stored code and its valid bit, and the
-//     pd synchroniser (findings O5, L4).
-//   pd high: OFF, asynchronously (stb = trk = done = 0, b = B_OFF). pd is released through two
-//     flops, so a pulse of any length resets the search and none is missed (finding L3).
-//   WAIT: N_WAIT cycles with b = 0 and trk high, so held follows det while both settle (L2).
-//     Then, if warm = 1 and a stored code is valid: b <= stored, done = 1 (the warm path).
-//   SEARCH, k = 0..15, four cycles per code:
-//     cycle 0: trk falls at the rise; b <= k half a cycle later, on the falling edge (C5);
-//     cycle 1: settle;
-//     cycle 2: stb high: the comparator decides det > held (+ the hold's margin);
-//     cycle 3: stb low; if dec was 1, trk is high for this cycle and best <= k.
-//     For k = 0, trk stays high from WAIT through slot 0's cycle 3, and best <= 0.
-//   DONE: b <= best, done = 1; only now is the stored code written and marked valid (L3). A
-//     search cut by pd writes nothing.
-//
-// The b register is clocked on the falling edge; everything else on the rising edge. dec is the
-// comparator's SR-latch output: it is set at stb's rise (start of cycle 2) and is sampled here at
-// the rise that starts cycle 3, a full cycle later.
+// After pd is released it waits N_WAIT cycles with the hold tracking, tries codes 0 to 15 for four
+// cycles each, keeps the last code whose det beat held, then applies and stores that code; a warm
+// wake onto a stored code skips the search. pd stops everything at once, and only a finished
+// search writes the stored code. b moves on the falling edge, half a cycle after the hold opens.
 `timescale 1ns / 1ps
 module cal_ctrl #(
-    parameter int unsigned N_WAIT = 16,       // WAIT length in clock cycles (plan: 16 = 0.32 us), >= 2
+    parameter int unsigned N_WAIT = 16,       // WAIT length in clock cycles, >= 2
     parameter logic [3:0]  B_OFF  = 4'b1111   // bank code while powered down: every switch on,
                                               // so no switch drain sits at vdd (no off-leakage)
 ) (
@@ -87,7 +71,7 @@ module cal_ctrl #(
                             trk    <= 1'b0;
                             b_next <= stored;
                             done   <= 1'b1;
-                        end else begin             // slot 0, cycle 0: trk stays high for k = 0
+                        end else begin             // slot 0: held keeps tracking
                             state  <= S_SEARCH;
                             k      <= 4'd0;
                             cyc    <= 2'd0;
@@ -101,7 +85,7 @@ module cal_ctrl #(
                     cyc <= cyc + 2'd1;
                     case (cyc)
                         2'd1: stb <= 1'b1;         // entering cycle 2: decide
-                        2'd2: begin                // entering cycle 3: read the decision
+                        2'd2: begin                // entering cycle 3: dec, latched a cycle ago
                             stb <= 1'b0;
                             if (k == 4'd0) begin
                                 best <= 4'd0;      // trk is still high from WAIT
@@ -130,7 +114,7 @@ module cal_ctrl #(
         end
     end
 
-    // ---- bank code on the falling edge (C5) -------------------------------------------------
+    // ---- bank code on the falling edge: the hold opens half a cycle before the tank steps ----
     always_ff @(negedge clk or posedge off) begin
         if (off) b <= B_OFF;
         else     b <= b_next;

@@ -1,5 +1,5 @@
 """The transformer's winding capacitances in circuits/coils.spice are those of model/spiral.py for
-the geometry and layer stack stated there (finding C4): this test recomputes them from the model
+the geometry and layer stack stated there: this test recomputes them from the model
 and the numbers that coils.spice gives, and reads the values the netlist uses."""
 import pathlib
 import re

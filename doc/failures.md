@@ -169,3 +169,50 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     is 14% high there: Rb's time constant reached 65 ns against WAIT/5 = 64 ns. Fix: Rb 7.5 to
     6.2 kOhm (l 6.6 to 5.2 um, redrawn): -0.48% at ss_hot (`signoff sim signoff/bistack_lna.toml
     cal --corner ss_hot --samples 0`), NF +0.02 dB (lna_rg).
+
+## The model, the controller's bench and the power sweep
+
+28. **The logic bench read pd's release before it happened.** Symptom: every timing check of the
+    first logic bench failed. Cause: the sequence read the release time in the same time step,
+    before the monitor had recorded it. Fix: a 1 ps wait after the release (logic bench).
+29. **A pulse time already past hung the logic bench.** Symptom: the bench ran to its simulated
+    time limit. Cause: a negative delay to a pulse time already passed waits almost forever. Fix:
+    a wait_until that fails the check instead of waiting (logic bench).
+30. **Outputs unknown at power-up in the bench, not in the controller.** Symptom: x on every output
+    after rst_n in the first reset run. Cause: a variable's initial value gives no event at time 0,
+    so the asynchronous reset never fired. Fix: the bench starts rst_n and pd at x and drives them
+    at 1 ns (logic_reset_tb).
+31. **Two Icarus versions.** Symptom: the logic bench failed to compile under /usr/bin/iverilog.
+    Cause: Icarus 12 (/usr/bin) rejects `break`; the PATH gives 13. Fix: a counted while loop;
+    both versions pass.
+32. **vvp could not find its file.** Symptom: the logic command bench failed under signoff only.
+    Cause: a relative $SIGNOFF_DIR broke the path once vvp ran in that folder. Fix: the folder is
+    resolved first (benches/logic.py).
+33. **The model cut the runs' formulas at a space.** Symptom: a parse error on `{len*(w*...)}`.
+    Cause: the run subcircuit's braced expressions hold spaces. Fix: the whole braced expression
+    is read and evaluated (model/lna_model.py).
+34. **The model's gate law never compressed.** Symptom: "no 1 dB compression below +10 dBm" from the
+    first P1dB search. Cause: M1's gate law alone expands (its gm rises with the swing at 4.5 mA).
+    Fix: the figure comes from the joint law of gate and drain; the gate limit alone reports none.
+35. **The headroom law counted the cascode's output conductance twice.** Symptom: a small-signal
+    gain factor of 0.98 from the large-signal law at zero swing. Cause: the measured Y already holds
+    d's small-signal slope. Fix: that slope is removed from the large-signal law at vdd.
+36. **A product law I(vgs) x h(vd) failed with M2 in triode.** Symptom: P1dB -7.59 dBm at tt from
+    the product, against a two-dimensional grid's -6.86 dBm. Cause: with M2 out of saturation the
+    drain current no longer separates into a gate and a drain factor. Fix: the model interpolates a
+    DC grid of M1/M2's current over gate and drain voltage (model_lna_dc.sp).
+37. **A model test expected the tank's bare resonance.** Symptom: 3.30 GHz expected, 3.06 GHz given.
+    Cause: the secondary's 100 fF loads, reflected by (2k)^2, were left out of the expected value;
+    the model was right. Fix: the test cuts the coupling to 0.01 (tests/test_lna_model.py).
+38. **The model's number parser took "1oo" for 1.** Symptom: a garbled netlist value passed. Fix:
+    the parser rejects any trailing text, and a subcircuit without .ends raises.
+39. **The device-stress sweep read no MOS figure at ff_hot.** Symptom: at 1.98 V the bank's off
+    switches see vdd from drain to gate before any RF (their drains are pulled to vdd), so "no
+    device over 1.98 V" has no answer at ff_hot. Cause: the rule reads every pair, junctions
+    included. Fix: none in the design (a drain at vdd is the switch's off state); the power sweep
+    prints the all-pair and the MOS gate-and-channel figures apart and names the binding pair
+    (benches/power_sweep.py).
+40. **A comment clean-up broke two planted faults.** Symptom: `git apply` refused
+    tests/faults/bank_bit1_three_units.patch after the capbank's comments were shortened. Cause: a
+    patch's context lines are the comments around the change. Fix: those comment lines were kept
+    word for word (capbank and comparator).
