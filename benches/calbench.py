@@ -283,7 +283,7 @@ def code_at(wave, when, vdd):
 
 
 def order_violations(wave, t_from, t_to, vdd):
-    """Finding C5: during the search every change of b must come while trk is low, at least a
+    """During the search every change of b must come while trk is low, at least a
     quarter cycle after trk's last fall. Counts the changes of b that break that."""
     t = wave["time"]
     trk_falls = edges(t, wave["v(trk)"], vdd / 2, False)

@@ -1,4 +1,4 @@
-* xfmr_ac: the 1:2 transformer model alone with its 100 fF mixer loads
+* xfmr_srf: the 1:2 transformer model alone with its 100 fF mixer loads
 .include $ROOT/circuits/coils.spice
 
 * A: self-resonance of the secondary, primary open (p2 at AC ground), ct on the mixer bias,

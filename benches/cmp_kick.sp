@@ -1,4 +1,4 @@
-* cmp_kick: the comparator's kickback onto the real detector chain (findings O1, L1)
+* cmp_kick: the comparator's kickback onto the real detector chain
 * Two equal chains, peakdet -> det -> trackhold -> held, each with a comparator (inp = det,
 * inn = held): chain s is strobed as in the search, chain i never is (its clk stays low), so
 * (chain s - chain i) is the strobes' own effect, free of det's settling trend.

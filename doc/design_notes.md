@@ -180,7 +180,7 @@ theirs so that only fringe fields couple it capacitively (neglected here).
 | secondary winding C | c_eq(("met5", "met3"), {"met5-met3": 19.63, "met3-sub": 12.37}) = 7.574 aF/um2 x 12,672 um2 = 96.0 fF across s1-s2 | model/spiral.py |
 | primary winding C | c_eq(("met4",), {"met4-sub": 8.42}) = 2.807 aF/um2 x 12,672 um2 = 35.6 fF | model/spiral.py |
 | coupling | k = 0.9 between each pair; open-circuit ratio (M_p1 + M_p2) / Lp = 2k = 1.8 | stacked spirals of equal footprint |
-| secondary self-resonance | f_self_resonance(2 x 2.21 nH x (1 + 0.9) = 8.40 nH, 7.574, 12,672) = 5.60 GHz alone; with the 100 fF mixer loads (50 fF across s1-s2) 4.55 GHz by hand, 4.42 GHz with the open primary's coupling | model/spiral.py; benches/xfmr_ac.sp (bench xfmr_srf); at least 1.5 f0 = 3.66 GHz |
+| secondary self-resonance | f_self_resonance(2 x 2.21 nH x (1 + 0.9) = 8.40 nH, 7.574, 12,672) = 5.60 GHz alone; with the 100 fF mixer loads (50 fF across s1-s2) 4.55 GHz by hand, 4.42 GHz with the open primary's coupling | model/spiral.py; benches/xfmr_srf.sp (bench xfmr_srf); at least 1.5 f0 = 3.66 GHz |
 | winding loss | Q 6 at f0: R = 15.33e9 x 2.21e-9 / 6 = 5.65 ohm | |
 
 ## top (circuits/bistack_lna.spice)

@@ -216,3 +216,17 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     tests/faults/bank_bit1_three_units.patch after the capbank's comments were shortened. Cause: a
     patch's context lines are the comments around the change. Fix: those comment lines were kept
     word for word (capbank and comparator).
+41. **The flow's antenna report was empty when routing was clean.** Symptom: flow/run.py could not
+    parse drt_antennas.log. Cause: the flow writes that log only when it finds a violation. Fix:
+    the counts are read from the route's metrics file (5_2_route.json).
+42. **The flow ran four times at three threads each.** Symptom: a `signoff sim` of the flow bench
+    used twelve threads. Cause: signoff runs a no_corners bench once for each corner its rows
+    name, side by side. Fix: one thread in flow/run.py, so that signoff's -j is the core budget.
+43. **The cal transient stops at -15 and -10 dBm.** Symptom: "timestep too small" within the first
+    10 ns, while the LNA is still powered down (`make range-run`, tt). Cause: with the bias off the
+    pad sits at 0 V, and the larger tone swings it far enough to drive the ESD diodes' model into
+    a region where ngspice's step control fails; without the diodes the same deck runs, and
+    neither Gear integration, a larger or smaller series resistance, rshunt nor gmin helped. The
+    trapezoidal damping xmu = 0.4 lets it run but damps the 2.44 GHz tone (d's swing at -25 dBm
+    read 145 mV against 219 mV), so it was not taken. Not mended: the tone range above -25 dBm is
+    unknown (signoff/pending, tone_range).
