@@ -11,6 +11,7 @@ import csv
 import pathlib
 import re
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -81,19 +82,36 @@ def fmt(v):
     return f"{v:.4g}"
 
 
-def table(vals, rows, label):
-    lines = [f"| parameter | min | typ (tt) | max | unit | netlist | run |",
-             "|---|---|---|---|---|---|---|"]
+def limits(*configs):
+    """{row: 'at least X' / 'at most Y'} from the configurations' [[spec]] rows (and included files)."""
+    out = {}
+    for path in configs:
+        conf = tomllib.loads(need(ROOT / path).read_text())
+        specs = list(conf.get("spec", []))
+        if "include" in conf:
+            specs += tomllib.loads(need(ROOT / conf["include"]).read_text()).get("spec", [])
+        for spec in specs:
+            words = ([f"at least {spec['min']:g}"] if "min" in spec else []) + \
+                    ([f"at most {spec['max']:g}"] if "max" in spec else [])
+            out[spec["name"]] = ", ".join(words) + (" (stretch)" if spec.get("stretch") else "")
+    return out
+
+
+def table(vals, rows, label, limit):
+    lines = [f"| parameter | limit | min | typ (tt) | max | unit | netlist | run |",
+             "|---|---|---|---|---|---|---|---|"]
     for row, (what, basis) in rows.items():
+        if row not in limit:
+            sys.exit(f"datasheet: no [[spec]] row {row} in the configurations")
         if row not in vals:
-            lines.append(f"| {what} | | not measured | | | {basis} | {label} |")
+            lines.append(f"| {what} | {limit[row]} | | not measured | | | {basis} | {label} |")
             continue
         got = vals[row]
         nums = [v for _, v, _ in got]
         tt = [v for w, v, _ in got if w == "tt" or w.startswith("tt sample") or w == "-"]
         typ = (fmt(tt[0]) if len(tt) == 1 else f"{fmt(min(tt))} to {fmt(max(tt))}") if tt else ""
-        lines.append(f"| {what} | {fmt(min(nums))} | {typ} | {fmt(max(nums))} | {got[0][2]} | "
-                     f"{basis} | {label} |")
+        lines.append(f"| {what} | {limit[row]} | {fmt(min(nums))} | {typ} | {fmt(max(nums))} | "
+                     f"{got[0][2]} | {basis} | {label} |")
     return lines
 
 
@@ -101,8 +119,9 @@ def write_table(run, core_run, label):
     text = SHEET.read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"datasheet: {SHEET} has no generated-table markers")
-    body = table(values(run), ROWS, label) + ["", "The drawn core alone (signoff/core.toml):", ""]
-    body += table(values(core_run), CORE_ROWS, label)
+    limit = limits("signoff/bistack_lna.toml", "signoff/core.toml")
+    body = table(values(run), ROWS, label, limit) + ["", "The drawn core alone (signoff/core.toml):", ""]
+    body += table(values(core_run), CORE_ROWS, label, limit)
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
     SHEET.write_text(head + BEGIN + "\n\n" + "\n".join(body) + "\n\n" + END + tail)

@@ -1,110 +1,208 @@
-Design review cases that held for the plan
-==========================================
+bistack-lna: the review table
+=============================
 
-Cases from reviews of the plan (architecture.md) that were found to hold: what went wrong in the
-plan, in this project's words, what the design does about it, and the run that shows it. The
-findings of the first review (O1-O5, L1-L5, B1-B2, C1-C5) are in docs/review.md.
+Every finding of the project's reviews, in one table: the plan's first review (O1-O5 ordinary
+operation, L1-L5 limits and mode changes, B1-B2 budgets, C1-C5 checked from the reviewers'
+reckoning), a second review's case 1, and the review of the drawn core's plan (D1-D4). For each:
+the failing case, its severity, the fix or the reason for none, the test or run that covers it,
+and its result now.
 
-Second review, case 1: the hold's margin had no lower bound
------------------------------------------------------------
+Severity: **critical**, the IP fails its job (a row missed by a wide margin, or a search that
+cannot work); **major**, a row missed or met by luck at some corner, or a check that could pass a
+failing design; **minor**, a figure moves inside its limit.
 
-The plan bounds the hold's designed margin only from above: margin, comparator offset, pedestal,
-droop, ripple and kickback must together stay under det's change for 0.5 dB at the weakest
-corner. Nothing makes the margin larger than the comparator's offset. On a die whose offset
-favours det by more than the margin, a code slightly below the held level still wins; held then
-re-tracks to that lower level, the next code wins the same way, and the search walks down to
-code 15. At ss_hot, where the kit's high MIM puts the best code near 1, that loses well over
-the 1 dB limit, while the mismatch runs at tt, where code 15 costs little, pass.
-
-What the design does: the track-and-hold's margin (circuits/trackhold.spice, a pair of
-equal-perimeter MIMs driven in antiphase from trk's complement) is sized to exceed the
-comparator's 3 sigma offset budget of 4.5 mV plus the pedestal spread, droop, ripple and kickback
-residue (about 0.7 mV) at every corner. As the comparator sees it, with the detector, the hold
-and the comparator as transistors (cmp_kick), it was 5.45 mV at ss_hot, 5.47 mV at ss_cold,
-6.04 mV at tt and 6.85 mV at ff_hot in run A, scaling with vdd; since finding D1 it does not (run B:
-6.67, 6.53, 6.20 and 5.90 mV; 5.28 mV at the least crossing). The comparator's preamplifier gave a 3 sigma offset of 4.3 mV over 8 seeds at tt, inside
-the budget. The price is on the other side: the search stops up to one margin (about 0.3 dB of
-det) below the peak.
-
-How it is checked: the project's row hold_margin (signoff/bistack_lna.toml) holds the margin as
-the comparator sees it (cmp_kick, at det's level for 0.2 V on d) to at least 5.2 mV at every
-corner (th_step shows the hold alone over det = 0.8-1.5 V), and `make case1-run` runs the whole
-circuit at ss_hot with a 5 mV offset inserted in the adverse sense in a copy of the top; the
-search's loss must stay within 1 dB there. Both were run on 2026-12-25 on the first cut's
-schematic (docs/review.md, run A and the recorded runs): hold_margin met at every corner; with the
-offset at ss_hot the search chose code 1 against a best of 2, a loss of 0.07 dB. ``make case1-run``
-was not repeated on the extracted core; hold_margin is met at every corner in run B.
-
-Review of the drawn core's plan: D1-D4
---------------------------------------
-
-The review of the plan for the drawn core (its findings D1-D4), and what the design does about
-each. **Run B** is ``signoff run signoff/bistack_lna.toml`` and ``signoff run signoff/core.toml``
-in the clean-clone run of ``.ci/run`` on commit 428e134 (2026-12-25, 31 minutes): lna, capbank and bias extracted (C only),
-the coils, the pad, Rg and the runs between the cells from the top netlist; the detector, hold
-and comparator on their schematics. Other runs are named by their make target or ``signoff sim``
-command, each run once on the same day.
+Runs named below. **Run C** is ``.ci/run`` on a clean clone (``signoff run`` on
+signoff/bistack_lna.toml and signoff/core.toml; lna, capbank and bias extracted with C only, the
+coils, pad, Rg and runs from the top netlist, the detector, hold and comparator on their
+schematics) on commit 0e804d2 (2026-12-25, 51 minutes on 8 cores); cal's own diagnostics come from its command.log. **Run B** is the
+same on commit 428e134 (2026-12-25), before the model, the logic bench and the flow; **run A** the
+same on the first cut's schematic netlists, before the core was drawn. Recorded runs
+are named by their make target and were each run once on the date given; their records are at
+the end.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 22 8 26 16 22
+   :widths: 5 24 10 24 17 20
 
    * - finding
      - failing case
      - severity
-     - fix
+     - fix, or the reason for none
      - test or run
      - result now
+   * - O1
+     - comparator kickback lands on det (driven, large C) and held (floating, 1 pF) unequally:
+       held dips, every later code wins, the search runs to code 15 (1.2 dB lost at tt, 3.7 dB
+       at ss_hot)
+     - critical
+     - det reaches the comparator through an RC whose capacitor equals the hold's; a continuous
+       preamplifier with static gates takes no switching charge from det or held
+     - rows cmp_trip (trip point with the real source impedances) and det_pump (det's shift over
+       ten strobes) at every corner; cal prints code and best_code
+     - run C: trip point -0.016 to +0.016 mV; det's pump -0.057 to -0.039 mV over ten strobes. The search stops up to one margin below the peak: code 4 / best 7 at tt (0.35 dB), 2/3 ss_cold (0.09), 2/3 ss_hot (0.08), 7/12 ff_hot (0.41)
+   * - O2
+     - the search's resolution does not add up at the weakest corner: step, offset, pedestal,
+       droop, ripple and kickback against det's change for 0.5 dB at ss_hot
+     - major
+     - the margin budget below; det's ripple filtered under 0.1 mV; d's swing raised (B1)
+     - row cal_loss, 8 mismatch samples at every corner; cal prints det_slope_mv_db;
+       ``make o2-run``
+     - run C: det's slope 13.7 (ff_hot) to 18.6 mV/dB (tt); cal_loss over 8 samples at every corner, worst 0.61 dB (ss_hot). ``make o2-run`` (run A): 0.068-0.272 dB
+   * - O3
+     - the transmission gate barely conducts at ss_cold where det sits, and its channel-charge
+       pedestal changes sign with the corner (the walk-down case)
+     - critical
+     - lvt switches (nfet 5/0.35, pfet 8/0.35) with half-size dummies; the margin made by two
+       equal-perimeter MIMs driven from trk's complement, not by channel charge
+     - rows hold_settle (th_step) and hold_margin (cmp_kick) at every corner
+     - run C: settling 7.4 (ff_hot) to 14.2 ns (ss_cold), limit 15; margin as the comparator sees it 5.90 (ff_hot) to 6.67 mV (ss_hot)
+   * - O4
+     - the wake figure can end inside the search: at ff_hot the envelope enters the 1 dB band
+       before done rises, so an overrunning search would pass
+     - major
+     - wake = the later of the envelope's last time outside +-1 dB of final and done's rise, less
+       pd's fall (benches/calbench.py, wake_time)
+     - row wake; ``make o4-run`` (the controller built with WAIT = 40 cycles must miss the row)
+     - run C: wake 1.641-1.653 us at the four corners. ``make o4-run`` (run A, tt): 2.132 us, the row missed as it must be
+   * - O5
+     - the controller had no reset: stored code and valid bit unknown at power-up, a warm wake
+       onto a junk code
+     - major
+     - rst_n clears the state, best, the stored code, its valid bit and the pd synchroniser; OFF
+       gives stb = trk = done = 0 and b = 1111
+     - row logic_reset (benches/logic_reset_tb.sv: every input unknown, then rst_n); logic_tb's
+       first wake from power-up with warm = 1 and nothing stored
+     - run C: unknown_outputs 0 at 26 sample times after reset; logic_bench failures 0 over 16,764 checks
+   * - L1
+     - the comparator's threshold exceeds the detector's step (offset, kickback, ripple)
+     - major
+     - as O1 and O2; the hold's margin above the 3 sigma offset at every corner and crossing
+     - rows hold_margin and cal_loss
+     - run C: hold_margin 5.90-6.67 mV at the corners; 5.28-7.61 mV at the crossings (``make crossings-run``); cal_loss worst 0.61 dB
+   * - L2
+     - the first code meets a stale held level left by power-down: best = 0 (1.3 dB lost at tt,
+       3 dB at ff_hot)
+     - major
+     - trk high from WAIT's start through slot 0's cycle 3; det settled within WAIT
+     - cal (started with held at vdd) prints held - det when trk falls at k = 0; row
+       det_settle; logic_tb checks the first track window is N_WAIT + 4 cycles
+     - run C: held - det as trk falls at k = 0 within -0.12 to +0.02 mV over every corner and sample (limit 1 mV); det settles in 175-253 ns (WAIT 320 ns)
+   * - L3
+     - pd in the middle of a search stores a partial best; a pd pulse under 20 ns is missed
+     - major
+     - best and the stored code are separate registers, only a finished search writes the
+       stored code; pd asserts OFF asynchronously and is released through two flops
+     - row logic_bench (pd pulses of 1 ns to 70 ns at every k, in WAIT and in DONE, and a warm
+       wake after each cut); ``make l3-run`` (cosim, 5 ns at k = 7); fault ctrl_store_on_cut
+     - run C: logic_bench failures 0; the fault ctrl_store_on_cut (the stored code written at every slot's end) gives 140 failures and is caught. ``make l3-run`` (run A): 7 strobes before the pulse, 16 after, done 1.656 us after it
+   * - L4
+     - no power-on reset (as O5)
+     - major
+     - as O5
+     - as O5
+     - as O5
+   * - L5
+     - the hold's pedestal flips sign across corners (as O3)
+     - critical
+     - as O3
+     - as O3
+     - as O3
+   * - B1
+     - the gain budget contradicted the plan's numbers (33 dB, not 18) and put the -25 dBm tone
+       near compression (0.46 V on d)
+     - major
+     - gain derived as (fT/f0) Rp n / Rs; M1 600/0.15 at 4.5 mA and Rq 1.6 kOhm across the
+       primary hold d's swing within 0.15-0.3 V; the model's P1dB is the least of the gate,
+       drain-current and drain-voltage limits
+     - cal prints d's amplitude at -25 dBm; ``make b1-run`` (transistor power sweep at tt and
+       ff_hot against the model's P1dB); stretch row p1db
+     - run C: d's amplitude 196 (ff_hot) to 250 mV (ss_cold) at -25 dBm. ``make b1-run``: input P1dB -8.66 dBm at tt and -8.65 dBm at ff_hot (transistors), -6.86 and -7.46 dBm (model), over the -22 dBm stretch row. New from the same sweep: at the -25 dBm tone the detector's follower sees 2.00 V gate to body at tt, and at ff_hot the off bank switches see 2.02 V drain to source at -35 dBm, over 1.98 V (signoff/pending, device_stress)
+   * - B2
+     - noise and S11 could not see M1's gate resistance (rgatemod = 0, C-only extraction)
+     - major
+     - the top carries Rg from the drawn fingers, with its formula beside it (see D3)
+     - lna_rg (NF and S11 with and without Rg); tests/test_rg.py
+     - Rg 5.73 ohm from the drawn gate (see D3). lna_rg on the extracted core (run B era): NF 2.50 dB with Rg, 2.11 without at tt; 3.30 and 2.86 dB at ss_hot
+   * - C1
+     - the bias RC (Rb with a 100 pF board DC block: 0.4 us) can miss WAIT (0.32 us)
+     - major
+     - Rb 6.2 kOhm and a 6.8 pF DC block stated in circuits/coils.spice: 46 ns, 52 ns with the
+       poly high, under WAIT/5 = 64 ns
+     - cal prints vg's error at the end of WAIT (limit 1 %)
+     - run C: -0.46 to +0.15 % over every corner and sample, under 1 %
+   * - C2
+     - the MIM spreads +13.6/-13 % with its edge term, wider than the planned +-11.5 %: a corner
+       whose resonance lies outside the bank
+     - major
+     - the bank spans about +-17 % of the tank's MIM share; the fixed MIM sized on the extracted
+       core
+     - project row bank_centre (best code 2 to 13 at every corner); ``make crossings-run``
+     - run C: best code 7 (tt), 3 (ss_cold, ss_hot), 12 (ff_hot); 3 to 12 at the crossings; bank half-span 18.6-20.7 % (core_bank)
+   * - C3
+     - the comparator's current was budgeted at 0.02 mA, not about 0.1 mA
+     - minor
+     - budget 0.1 mA
+     - rows idd and idd_pd (supply); cmp_trip prints the comparator's current
+     - run C: idd 4.67 mA at tt (limit 7); idd_pd 0.61 uA at ff_hot (limit 5)
+   * - C4
+     - the transformer's secondary can self-resonate near f0 with its loads, making the ratio
+       steep in frequency
+     - major
+     - three 3-turn spirals; winding capacitance from model/spiral.py; self-resonance at 1.5 f0
+       or above
+     - project row xfmr_srf (benches/xfmr_srf.sp); fault xfmr_cws_unit_slip
+     - run C: 4.42 GHz, at least 3.66 GHz; the fault xfmr_cws_unit_slip (960 fF for 96 fF) reads 1.71 GHz and is caught
+   * - C5
+     - trk and b change on the same edge: the tank steps while the hold still tracks
+     - major
+     - b changes on the falling edge, half a cycle after trk falls
+     - row logic_bench (every change of b during a search); cal counts order violations in its
+       cosimulated waveform
+     - run C: logic_bench failures 0 (every change of b checked); 0 order violations in all 36 cal runs
+   * - case 1
+     - the hold's margin had no lower bound: an offset favouring det walks the search down to
+       code 15 at ss_hot, while mismatch runs at tt pass
+     - major
+     - the margin sized above the 3 sigma offset plus pedestal, droop, ripple and kickback at
+       every corner (budget below)
+     - project row hold_margin; ``make case1-run`` (cal at ss_hot with a 5 mV adverse offset)
+     - run C: hold_margin 5.90-6.67 mV. ``make case1-run`` (run A, schematic): code 1 against a best of 2, 0.07 dB; not repeated on the extracted core
    * - D1
-     - ff_hot, 3 sigma comparator offset against the win: the hold's margin scaled with vdd
-       (6.85 mV at ff_hot, the corner of least det slope), so the search could stop 0.94 dB below
-       the peak; mismatch ran only at tt
-     - major: within 0.06 dB of the 1 dB limit, and unseen by CI
-     - the margin's drivers swing between vdd and vml = vdd - I Rm, I a copy of the bias's 10 uA
-       (vbn), so vdd drops out (circuits/trackhold.spice); the locked cal_loss row runs 8 mismatch
-       samples at every corner; the margin sized for 5.2 mV at the least crossing (budget below)
-     - cal_loss (8 samples at each corner, run B); ``make d1-run``; hold_margin (cmp_kick) at
-       the corners and in ``make crossings-run``
-     - cal_loss met at every corner over 8 samples (run B): 0.04-0.36 dB at tt, 0-0.10 ss_cold,
-       0.08-0.61 ss_hot, 0.13-0.58 ff_hot. ``make d1-run``: 0.33, 0.13 and 0.02 dB (steps -15, 0,
-       +15 fF), within 1 dB. Margin 5.90-6.67 mV at the corners, 5.28-7.61 mV at the crossings.
-       Upper side against the plan's 0.8 dB: open, see the loop's margin below
+     - ff_hot with a 3 sigma offset against the win: the margin scaled with vdd (6.85 mV at the
+       corner of least det slope), so the search could stop 0.94 dB below the peak; mismatch ran
+       only at tt
+     - major
+     - the margin's drivers swing between vdd and vdd - I Rm, I a copy of the bias's 10 uA, so
+       vdd drops out; cal_loss runs 8 samples at every corner; the margin sized for 5.2 mV at
+       the least crossing
+     - row cal_loss; ``make d1-run``; hold_margin at the corners and the crossings
+     - run C: cal_loss over 8 samples 0.04-0.35 dB at tt, 0-0.31 ss_cold, 0-0.61 ss_hot, 0.13-0.58 ff_hot. ``make d1-run``: 0.33, 0.13 and 0.02 dB (steps -15, 0, +15 fF). Upper side against the plan's 0.8 dB: open (below)
    * - D2
-     - bond wires on vdd and vss: the tank's RF current (~5.5 mA) returned from vss to vdd only
-       through the benches' ideal supplies; 2 nH would move the tank by 28%, far outside the bank
+     - bond wires on vdd and vss: the tank's RF current returned only through the benches' ideal
+       supplies; 2 nH would move the tank by 28 %
      - critical in silicon, invisible in every bench
-     - a vdd-vss decap of 36 MIMs of 25 x 25 um (about 46 pF) in the capbank cell, beside the
-       bank and the primary's return; the top gives each run between cells (d, the primary's
-       return, rfin, vg, s) its series L and R beside its C, with the floorplan's lengths; the
-       fixed MIM centred with them in place
-     - ``make d2-run`` (cal at tt with 2 nH and 0.2 ohm of bond wire on each of vdd and vss);
-       row bank_centre
-     - ``make d2-run``: best code 7 with the bond wires as without; gain 25.92 dB, NF 2.57 dB,
-       S11 -10.25 dB, wake 1.650 us, loss 0.37 dB (code 4), every row met. The vss bond wire
-       also sits in the source coil's return, so S11 falls from -20.7 dB; held ends 14 mV below
-       det (supply bounce on the sensing), which the search survived. bank_centre 3-12 (run B)
+     - a 46 pF vdd-vss MIM decap in the capbank cell beside the bank and the primary's return;
+       every run between cells carries its L and R beside its C; the fixed MIM centred with them
+     - ``make d2-run`` (cal at tt with 2 nH and 0.2 ohm on each of vdd and vss); row bank_centre
+     - ``make d2-run``: best code 7 with the bond wires as without; gain 25.92 dB, NF 2.57 dB, S11 -10.25 dB, wake 1.650 us, loss 0.37 dB, every row met. run C: bank_centre 3-12
    * - D3
-     - M1's 0.15 um fingers can only be contacted at one end by the kit's generator: Rg is
-       5.73 ohm, not the planned 1.12 ohm; a test of the script's arguments would pass 1.12
-     - minor: about 0.4 dB of NF, inside the 5.5 dB limit
+     - the kit's generator contacts M1's 0.15 um fingers at one end only: Rg 5.73 ohm, not the
+       planned 1.12 ohm, and a test of the script's arguments would pass the wrong value
+     - minor
      - Rg = 48.2 x 5 / 0.15 / 3 / 120 + 152 / 120 = 5.73 ohm in the top, from the drawn gate
-     - tests/test_rg.py reads M1's fingers and their contacts from build/layout/lna.gds and
-       recomputes Rg; lna_rg gives NF with and without it
-     - test passes (120 fingers, one contact each, 60 at each end); NF 2.50 dB with Rg and
-       2.11 dB without at tt, 3.30 and 2.86 dB at ss_hot (lna_rg, extracted core)
+     - tests/test_rg.py reads M1's fingers and contacts from build/layout/lna.gds; lna_rg
+     - tests/test_rg.py passes (120 fingers, one contact each, 60 at each end); NF 2.50 dB with Rg and 2.11 dB without at tt (lna_rg)
    * - D4
-     - the binding rows were simulated without the pad the match was designed with (S11 -27.9 dB
-       in lna_rg, -17.4 dB in cal at tt: two input networks)
-     - major: gain, NF and S11 judged on the wrong input network
-     - the top holds the rfin pad (32 fF, stated estimate) and an ESD diode to each rail (the
-       kit's pw2nd and pd2nw diodes, 10 x 2 um each, behind 2 ohm); lna_ac and lna_rg take the
-       whole top; Lg re-tuned on the extracted core to 5.6 nH, Lsrc 1.6 nH
-     - cal's gain, nf_db and s11_db at every corner (run B); lna_ac
-     - run B with the pad in the top: gain 26.29-27.73 dB, NF 2.18-3.23 dB, S11 -19.7 to
-       -22.2 dB at the four corners; lna_ac S11 -29.0 dB at tt
+     - the binding rows were simulated without the pad the match was designed with (S11
+       -27.9 dB in lna_rg, -17.4 dB in cal: two input networks)
+     - major
+     - the top holds the rfin pad (32 fF estimate) and the kit's ESD diodes behind 2 ohm; lna_ac
+       and lna_rg take the whole top; Lg 5.6 nH and Lsrc 1.6 nH tuned on the extracted core
+     - rows gain, nf and s11 at every corner
+     - run C with the pad in the top: gain 26.12-27.73 dB, NF 2.18-3.23 dB, S11 -22.2 to -19.1 dB at the four corners
 
-The margin's budget (D1 and the second review's case 1)
-.......................................................
+The margin's budget (D1 and case 1)
+-----------------------------------
 
 Lower side, at every corner and crossing: the margin must exceed what can walk the search down.
 
@@ -120,33 +218,42 @@ sum, the hold_margin row's limit      5.2         margin as the comparator sees 
 ====================================  ==========  =================================================
 
 Upper side: margin plus 3 sigma offset against the win, over det's slope, is the most the search
-can stop below the peak; the plan budgets 0.8 dB at the corner of least slope.
+can stop below the peak; the budget is 0.8 dB at the corner of least slope, inside the 1 dB
+limit. In run C the margin as the comparator sees it is 6.20 mV at tt, 6.53 at ss_cold, 6.67 at ss_hot and 5.90 at ff_hot, and det's slope over the 16 codes is 18.6, 17.8, 15.0 and 13.7 mV/dB: the upper side is (5.90 + 4.5) / 13.7 = 0.76 dB at ff_hot and (6.67 + 4.5) / 15.0 = 0.74 dB at ss_hot, inside the budget.
 
-Measured in run B: the margin as the comparator sees it (cmp_kick, hold_margin) is 6.20 mV at tt,
-6.53 at ss_cold, 6.67 at ss_hot and 5.90 at ff_hot; det's slope over the 16 codes (cal) is 18.7,
-18.1, 15.2 and 13.4 mV/dB. The upper side at ff_hot is (5.90 + 4.5) / 13.4 = 0.78 dB, and at
-ss_hot (6.67 + 4.5) / 15.2 = 0.73 dB, inside the 0.8 dB budget.
-
-The loop's margin, an open observation. In the whole circuit the held level at the k = 1 decision
-stands 7.82 (tt), 6.34 (ss_cold), 7.40 (ss_hot) and 8.09 mV (ff_hot) above det's tracked level
-(cal's k1_margin_mv, run B; 5.6-8.8 mV over the samples), up to 2.19 mV over cmp_kick's steady
-figure; at trk's fall det also takes a +3.7 mV kick that decays within ~10 ns
-(cal waveform, ff_hot). Read with that margin, the upper side at ff_hot is (8.09 + 4.5) / 13.4 =
-0.94 dB: inside the 1 dB limit, over the 0.8 dB budget. The measured losses with 4.5 mV against
-the win (``make d1-run``) stayed at or under 0.33 dB. The cause of the extra 2 mV is not found
-yet; the review's fallback, offset cancellation by two decisions per code, is not built.
+The loop's margin, open (signoff/pending, d1_loop_margin). In the whole circuit the held level at
+the k = 1 decision stands above det's tracked level by more than cmp_kick's steady margin
+(cal's k1_margin_mv in run C: 7.85 tt, 6.38 ss_cold, 7.42 ss_hot and 8.15 mV ff_hot; 5.62-8.91 mV
+over the samples; up to 2.25 mV more); at trk's fall det also takes a +3.7 mV kick that decays
+within about 10 ns (cal waveform, ff_hot, run B). Read with that margin, the upper side at ff_hot
+is (8.15 + 4.5) / 13.7 = 0.92 dB: inside the 1 dB limit, over the 0.8 dB budget. The losses
+measured with 4.5 mV against the win (``make d1-run``) stayed at or under 0.33 dB. The cause is
+not found; offset cancellation by two decisions per code is not built.
 
 Run records
-...........
+-----------
 
-The three recorded runs below were made on 2026-12-25 on this design with Rb at 7.5 kOhm; Rb is
-6.2 kOhm since (docs/failures.md 27), which moves the gate's bias settling and NF by 0.02 dB, not
-the tank, the hold or the search.
+Each recorded run below ran once, on 2026-12-25, on the design named with it.
 
-``make crossings-run`` (runs/crossings.toml, SIGNOFF PASS, 13 of 13 rows): the block benches
-at ss -40 C 1.62 V with poly and MIMs nominal (x_ss_cold_nom), ff 85 C 1.62 V (x_ff_hot_lv),
-ss 85 C 1.62 V with poly and MIMs low (x_ss_hot_rclow) and ff 85 C 1.98 V with them high
-(x_ff_hot_rchigh), the core extracted.
+``make b1-run`` (runs/b1.toml and the model bench; the files of commit 0e804d2, before it was
+made): the whole circuit as transistors on the extracted core at its best code (7 at tt, 12 at
+ff_hot), -35 to -5 dBm in 2.5 dB steps. Input P1dB of the transistors -8.66 dBm at tt and
+-8.65 dBm at ff_hot, of the model -6.86 and -7.46 dBm. The gain rises up to 0.35 dB from -35 to
+-17.5 dBm before it compresses. No device sees more than 1.98 V between two terminals up to
+-27.5 dBm at tt; at -25 dBm the detector follower's gate to body reads 2.00 V, and at ff_hot the
+off bank switches' drain to source reads 2.02 V already at -35 dBm (signoff/pending,
+device_stress).
+
+``make range-run`` (cal at tt at four tone powers; commit 49a1e87): -35 dBm, code 0 against a best
+of 7, 1.67 dB lost (det's slope 3.5 mV/dB, no code beats the margin); -25 dBm, code 4 against 7,
+0.35 dB; -15 and -10 dBm, no result: the transient stops in its first 70 ns (doc/failures.md 43;
+signoff/pending, tone_range).
+
+``make crossings-run`` (runs/crossings.toml, SIGNOFF PASS, 13 of 13 rows; before Rb went from 7.5
+to 6.2 kOhm, which moves the gate's settling and NF by 0.02 dB): the block benches at ss -40 C
+1.62 V with poly and MIMs nominal (x_ss_cold_nom), ff 85 C 1.62 V (x_ff_hot_lv), ss 85 C 1.62 V
+with poly and MIMs low (x_ss_hot_rclow) and ff 85 C 1.98 V with them high (x_ff_hot_rchigh), the
+core extracted.
 
 ================  =========  =========  =========  =========
 figure            ss_cold    ff 1.62 V  ss R/C     ff R/C
@@ -164,13 +271,22 @@ bank half-span    19.5%      18.5%      18.2%      21.0%
 M1 (replica)      4.76 mA    5.99 mA    4.70 mA    5.99 mA
 ================  =========  =========  =========  =========
 
-The first crossings run (before the margin was raised) missed hold_margin at ss with poly and
-MIMs low, 4.91 mV against 5.2 mV; the case is kept as the crossings' hold_margin row, and the
-mend is in docs/failures.md (21).
+The first crossings run, before the margin was raised, missed hold_margin at ss with poly and
+MIMs low (4.91 mV against 5.2 mV); the case is kept as the crossings' hold_margin row, and the
+mend is in doc/failures.md (21).
 
-``make d1-run`` (cal at ff_hot, 4.5 mV of comparator offset against the win, the fixed MIM
-stepped by -15, 0 and +15 fF, half the LSB's switched capacitance; the cal transient's tail then
-0.2 us longer): code 8 / best 12, loss 0.33 dB; code 9 / 12, 0.13 dB; code 10 / 11, 0.02 dB.
+``make d1-run`` (cal at ff_hot, 4.5 mV of comparator offset against the win, the fixed MIM stepped
+by -15, 0 and +15 fF, half the LSB's switched capacitance; Rb 7.5 kOhm): code 8 / best 12, loss
+0.33 dB; code 9 / 12, 0.13 dB; code 10 / 11, 0.02 dB.
 
-``make d2-run`` (cal at tt, 2 nH and 0.2 ohm of bond wire on each of vdd and vss):
-code 4, best 7, loss 0.37 dB, gain 25.92 dB, NF 2.57 dB, S11 -10.25 dB, wake 1.650 us.
+``make d2-run`` (cal at tt, 2 nH and 0.2 ohm of bond wire on each of vdd and vss; Rb 7.5 kOhm):
+code 4, best 7, loss 0.37 dB, gain 25.92 dB, NF 2.57 dB, S11 -10.25 dB, wake 1.650 us. The vss
+bond wire also sits in the source coil's return, so S11 falls from -20.7 dB; held ends 14 mV below
+det (supply bounce on the sensing), which the search survived.
+
+On the first cut's schematic netlists (run A, before the drawn core): ``make o4-run`` (the
+controller built with WAIT = 40 cycles) gave a wake of 2.132 us at tt, the wake row missed as it
+must be; ``make o2-run`` (8 mismatch seeds at ss_hot) lost 0.068-0.272 dB; ``make case1-run``
+(a 5 mV adverse offset at ss_hot) chose code 1 against a best of 2, 0.07 dB; ``make l3-run`` (a
+5 ns pd pulse at k = 7): 7 strobes before the pulse, 16 after, no done before it, done 1.656 us
+after it. They were not repeated on the extracted core.

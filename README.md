@@ -16,62 +16,71 @@ controller), and gives at least 12 dB of gain within 2 us.
                                    capbank b[3:0] ---------------------------+
                                    peakdet(d) -> det (filtered) -+- trackhold(trk, vbn) -> held
                                                                 +- comparator(stb, pd): det > held -> dec
- cal_ctrl (SystemVerilog, cosimulated in ngspice by d_cosim): clk 50 MHz, rst_n, pd, warm, dec -> b[3:0], stb, trk, done
+ cal_ctrl (SystemVerilog, cosimulated in ngspice by d_cosim; buf_4 drivers): clk 50 MHz, rst_n, pd, warm, dec -> b[3:0], stb, trk, done
 ```
 
 ## Results
 
-The whole circuit with the controller in the loop, from `signoff run signoff/bistack_lna.toml` in
-the clean-clone run of `.ci/run` on commit 428e134 (run B of doc/design_review.rst, 2026-12-25;
-the documents were brought up to it afterwards). lna, capbank and
-bias are **extracted** from layout/core.tcl (C only) with the coils, the pad, Rg and the runs
-between the cells from the top netlist; the detector, hold and comparator are still schematic
-(signoff's values.csv calls every row "schematic" for that reason). tt is SKY130 tt, 1.80 V, 27 C.
+The whole circuit with the controller in the loop, from `signoff run signoff/bistack_lna.toml`
+in run C (`.ci/run` on a clean clone of commit 0e804d2, 2026-12-25). lna, capbank and bias are **extracted** from layout/core.tcl (C only) with
+the coils, the pad, Rg and the runs between the cells from the top netlist; the detector, hold and
+comparator are still schematic (signoff's table calls every row "schematic" for that reason). tt
+is SKY130 tt, 1.80 V, 27 C. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every
+figure with its minimum, typical and maximum, the curves, and the state of sign-off.
 
 | row (specification) | limit | tt | worst of the four corners | netlist |
 |---|---|---|---|---|
-| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.92 dB | 26.29 dB (ff_hot) | core extracted |
+| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.92 dB | 26.12 dB (ff_hot) | core extracted |
 | noise figure, calibrated code | <= 5.5 dB | 2.47 dB | 3.23 dB (ss_hot) | core extracted |
-| S11, 2.40-2.48 GHz | <= -7 dB | -20.9 dB | -19.7 dB (ff_hot) | core extracted |
-| search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0.04-0.36 dB | 0.61 dB (ss_hot) | core extracted |
-| wake-up with calibration | <= 2 us | 1.651 us | 1.652 us (ss) | core extracted |
+| S11, 2.40-2.48 GHz | <= -7 dB | -20.9 dB | -19.1 dB (ff_hot) | core extracted |
+| search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0.04-0.35 dB | 0.61 dB (ss_hot) | core extracted |
+| wake-up with calibration | <= 2 us | 1.651 us | 1.653 us (ss) | core extracted |
 | active supply current | <= 7 mA (tt) | 4.67 mA | | core extracted |
 | powered-down current, reference off | <= 5 uA (ff_hot) | | 0.61 uA (ff_hot) | core extracted |
-| warm wake onto the stored code (stretch) | <= 1 us | 0.372 us | 0.372 us | core extracted |
-| input P1dB from the model (stretch) | >= -22 dBm | not built yet | | |
+| model's peak gain against the transistors' | <= 1 dB | 0.02 dB | 0.06 dB (ff_hot) | model, core extracted |
+| controller: bench failures, unknown outputs after reset | 0, 0 | 0, 0 (16,764 checks) | | RTL |
+| controller routed on sky130hd: violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 1.71 ns, 0.13 ns | | routed |
+| warm wake onto the stored code (stretch) | <= 1 us | 0.372 us | 0.373 us (ff_hot) | core extracted |
+| input P1dB from the model (stretch) | >= -22 dBm | -6.9 dBm | -8.0 dBm (ss_cold) | model |
 
-Best code of the 16: 7 at tt, 3 at ss_cold and ss_hot, 12 at ff_hot (project row bank_centre,
-2 to 13). d swings 220 mV at -25 dBm at tt (204-245 mV over the corners). The drawn core alone
-(`signoff run signoff/core.toml` in the same run, SIGNOFF PASS): DRC clean in KLayout and Magic, LVS match and
-extraction for the three cells; lna peak gain into its lumped tank 27.5-28.6 dB, bank half-span
-18.6-20.7%, bank Q 33-54, M1's current through the bias into a replica finger 4.7-6.0 mA. The
-recorded runs (`make d1-run`, `make d2-run`, `make crossings-run`) and the review findings are in
+`signoff run` gave SIGNOFF PASS on signoff/bistack_lna.toml (every row met, the five planted
+faults caught) and on signoff/core.toml (DRC, LVS and extraction of the three drawn cells, their
+block rows, the layout fault). Best code of the 16: 7 at tt, 3 at ss_cold and ss_hot, 12 at
+ff_hot. The transistors' own input P1dB is -8.7 dBm at tt and ff_hot (`make b1-run`). Open, on
+signoff/pending (none a row of the specification): the hold's margin in the loop reads up to
+2.25 mV over its steady value (the search's upper side 0.92 dB against a 0.8 dB budget); at the
+-25 dBm tone the detector's follower sees 2.00 V gate to body at tt, and at ff_hot the off bank
+switches 2.02 V drain to source, over 1.98 V; and the search's tone range above -25 dBm is not
+known (the transient stops there). The review findings, their runs and the recorded runs are in
 doc/design_review.rst.
-
-Not built yet, each on signoff/pending, which CI prints: the Python model (gain against code,
-noise, P1dB), the controller's self-checking bench and its OpenROAD flow, the second circuit fault
-and the logic fault, the datasheet and finding B1's power sweep.
 
 ## Commands
 
 On a new machine (this project's kind: the SKY130 kit under $PDK_ROOT, Magic, Netgen, KLayout,
-ngspice 45 with d_cosim, Icarus Verilog 13 and `signoff` on the PATH):
+ngspice 45 with d_cosim, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts at
+$FLOW_HOME, and `signoff` on the PATH):
 
     make cal         # the main job: the whole circuit at typical (wake, search, results)
     make test        # the tests, what CI runs: layout, pytest, `signoff run` on each configuration,
                      # signoff/pending
 
 `make layout` draws the core (build/layout/, never committed) and prints the lengths of the runs
-between the cells that the top netlist carries. Recorded runs, longer than CI needs, with their
-results in doc/design_review.rst and docs/review.md: `make o4-run` (a longer WAIT must fail the
-wake row), `make o2-run` (8 mismatch seeds at ss_hot), `make case1-run` (an adverse comparator
-offset at ss_hot), `make l3-run` (a 5 ns pd pulse in mid-search), `make d1-run` (4.5 mV of offset
-against the win at ff_hot, the fixed MIM stepped half an LSB each way), `make d2-run` (bond wires
-on vdd and vss), `make crossings-run` (each block's bench at the crossings of runs/crossings.toml).
+between the cells that the top netlist carries. `make flow` runs the controller through the stock
+OpenROAD flow (flow/). `make datasheet` redraws doc/img/ and the datasheet's table from a `make
+test` and a `make b1-run` (or from another tree's runs: `SIGNOFF_RUN=... RUN_LABEL=...`).
+
+Recorded runs, longer than CI needs, with their results in doc/design_review.rst: `make b1-run`
+(the transistors' power sweep against the model's P1dB), `make range-run` (the search at four tone
+powers), `make o4-run` (a longer WAIT must fail the wake row), `make o2-run` (8 mismatch seeds at
+ss_hot), `make case1-run` (an adverse comparator offset at ss_hot), `make l3-run` (a 5 ns pd pulse
+in mid-search), `make d1-run` (4.5 mV of offset against the win at ff_hot, the fixed MIM stepped
+half an LSB each way), `make d2-run` (bond wires on vdd and vss), `make crossings-run` (each
+block's bench at the crossings of runs/crossings.toml).
 
 `make test` makes a venv (.venv) with the Python packages the project imports (numpy, scipy,
-scikit-rf, pytest, klayout) the first time. `.ci/run` installs the system packages (make, patch,
-python3-venv) and calls `make test` on a clean build; it takes about 30 minutes on 8 cores.
+scikit-rf, pytest, klayout, matplotlib) the first time. `.ci/run` installs the system packages
+(make, patch, python3-venv) and calls `make test` on a clean build; it took 51 minutes on 8 cores in run C (the 36 cal
+transients, about 6.5 minutes each, are most of it).
 
 ## Sign-off
 
@@ -80,6 +89,25 @@ The project needs `signoff`, the machine's sign-off command (`signoff help`). `m
 off; SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which
 is not a sign-off.
 
+## Ports
+
+The top, `bistack_lna vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk dec`
+(circuits/bistack_lna.spice), and its blocks:
+
+| block | ports | notes |
+|---|---|---|
+| lna | vdd vss g s d | g: M1's gate (Rg in the top, Rb in bias); s: M1's source, to src_coil; d: M2's drain, the tank node (primary to vdd, capbank, peak detector) |
+| capbank | vdd vss d b3 b2 b1 b0 | b = 1 adds capacitance (code 15: most C, lowest f); power-down holds b = 1111 |
+| bias | vdd vss iref pd vg vbn | iref: the bench reference into the pin (100 uA, fed from vdd); pd high = off (shunts iref, pulls vg and vbn to vss); vg: the far end of Rb, to rfin; vbn: a 2/1 diode at 10 uA, mirrored by the detector's and the hold's sinks |
+| peakdet | vdd vss in out vbn | in sits at vdd DC and swings 0.15-0.3 V |
+| trackhold | vdd vss in out trk vbn | trk high = track |
+| comparator | vdd vss inp inn clk pd out | out = 1 when inp > inn at clk's rise, held until the next rise; pd high = off |
+| gate_coil, src_coil, xfmr | a b; a b; p1 p2 s1 ct s2 sub | gate_coil a: the 50 ohm source side, b: rfin; src_coil a: M1's source, b: vss (circuits/coils.spice) |
+| cal_ctrl | clk rst_n pd warm dec b[3:0] stb trk done | rtl/cal_ctrl.sv; rtl/cal_ctrl_cosim.sv wraps it in one input and one output vector for d_cosim |
+
+Levels: rst_n, pd, warm, b[3:0], stb, trk, dec and clk are 0 / vdd logic; vct is the mixer's
+gate bias (0.8 V).
+
 ## Layout of the project
 
 | path | what |
@@ -87,10 +115,10 @@ is not a sign-off.
 | circuits/ | one block a file: lna, bias, capbank, peakdet, trackhold, comparator; coils.spice (lumped coils); bistack_lna.spice (the top: pad and ESD, Rg, the runs between cells) |
 | layout/core.tcl | the drawn core: lna, capbank and bias from the kit's Magic generators, and their floorplan |
 | rtl/ | cal_ctrl.sv (the controller) and cal_ctrl_cosim.sv (its d_cosim wrapper) |
-| model/ | spiral.py: the stacked spiral's winding capacitance and self-resonance |
-| benches/ | plain ngspice decks; cal.py and warm.py are the command benches, with their deck templates; core_*.sp hold one drawn block with its neighbours |
+| flow/ | the controller's OpenROAD flow on sky130hd: config.mk, constraint.sdc and run.py (the flow bench) |
+| model/ | lna_model.py (the LNA's model: gain against code, NF, S11, compression), spiral.py (the stacked spiral's winding capacitance and self-resonance) |
+| benches/ | plain ngspice decks, the command benches (cal, warm, pdpulse, model, power_sweep, logic) with their deck templates, and the controller's SystemVerilog benches (logic_tb.sv, logic_reset_tb.sv) |
 | signoff/ | bistack_lna.toml (the whole circuit), core.toml (the drawn core, kind analog), bistack_lna.limits.toml (the specification's locked limits, an equal copy), pending |
-| runs/ | crossings.toml: the crossings' configuration, outside CI |
-| tests/ | pytest (coils, spiral, controller, Rg from the layout); tests/cases (own inputs), tests/faults (planted bugs as patches) |
-| docs/ | review.md (the first review's findings), failures.md (design failures met) |
-| doc/ | design_review.rst: later reviews' findings (a second review's case 1, D1-D4) and the recorded runs |
+| runs/ | configurations of recorded runs, outside CI: crossings.toml, b1.toml |
+| tests/ | pytest (the model, coils, spiral, Rg from the layout); tests/cases (own inputs), tests/faults (planted bugs as patches) |
+| doc/ | datasheet.md with img/ (made by datasheet.py), design_review.rst (the review table), design_notes.md (sizes and budgets), failures.md (design failures met) |

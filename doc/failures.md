@@ -222,11 +222,12 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
 42. **The flow ran four times at three threads each.** Symptom: a `signoff sim` of the flow bench
     used twelve threads. Cause: signoff runs a no_corners bench once for each corner its rows
     name, side by side. Fix: one thread in flow/run.py, so that signoff's -j is the core budget.
-43. **The cal transient stops at -15 and -10 dBm.** Symptom: "timestep too small" within the first
-    10 ns, while the LNA is still powered down (`make range-run`, tt). Cause: with the bias off the
-    pad sits at 0 V, and the larger tone swings it far enough to drive the ESD diodes' model into
-    a region where ngspice's step control fails; without the diodes the same deck runs, and
-    neither Gear integration, a larger or smaller series resistance, rshunt nor gmin helped. The
-    trapezoidal damping xmu = 0.4 lets it run but damps the 2.44 GHz tone (d's swing at -25 dBm
-    read 145 mV against 219 mV), so it was not taken. Not mended: the tone range above -25 dBm is
-    unknown (signoff/pending, tone_range).
+43. **The cal transient stops at -15 and -10 dBm.** Symptom: "timestep too small" at 9.9 ns at
+    -15 dBm, while the LNA is still powered down, and at 68.9 ns at -10 dBm, 19 ns after pd's
+    release (`make range-run`, tt). Cause, as far as found: with the bias off the pad sits at 0 V,
+    and the larger tone swings it far enough to drive the ESD diodes' model into a region where
+    ngspice's step control fails. On a 30 ns copy of the -15 dBm deck run by hand, the run passed
+    with the two diodes removed and failed with Gear integration, a 20 ohm series resistance, a
+    10 ps step, rshunt or a smaller gmin. The trapezoidal damping xmu = 0.4 let it pass but damps
+    the 2.44 GHz tone (d's swing at -25 dBm read 145 mV against 219 mV), so it was not taken. Not
+    mended: the tone range above -25 dBm is unknown (signoff/pending, tone_range).

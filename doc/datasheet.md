@@ -1,0 +1,246 @@
+# bistack-lna datasheet
+
+A 2.44 GHz inductively degenerated cascode LNA on SKY130 for a duty-cycled receiver. It wakes
+from power-down, centres its transformer-loaded tank with a 4-bit MIM bank by a 16-code maximum
+search, and drives a mixer differentially through a 1-to-2 stacked-spiral transformer.
+
+Every figure on this page names the run that made it. **Run C** is `.ci/run` on a clean clone
+(on commit 0e804d2, 2026-12-25, 51 minutes on 8 cores): `signoff run` on signoff/bistack_lna.toml and signoff/core.toml, with lna, capbank and
+bias extracted from layout/core.tcl (capacitance only), the coils, the pad, Rg and the runs
+between the cells from the top netlist, and the peak detector, the hold and the comparator on
+their schematics (signoff's own table calls every row "schematic" for that reason). The
+recorded runs (`make b1-run`, `make range-run` and the others in doc/design_review.rst) were each
+run once on the date given. The plots are made by `make datasheet` (doc/datasheet.py) from those
+runs' own outputs.
+
+## The design, for a new colleague
+
+**Signal path.** The 50 ohm source reaches the pad through an off-chip 6.8 pF DC block and a
+5.6 nH gate coil (Q 30). The pad (a 32 fF estimate, with an ESD diode to each rail) feeds M1's
+120 fingers (600/0.15 um) through the drawn gate's 5.73 ohm. M1's source returns to vss through a
+1.6 nH source coil (Q 6): its gm Ls / Cgs sets the real part of the input, and the gate coil
+cancels the rest at 2.44 GHz. M2 (240/0.15 um), its gate on vdd through a decoupled 10 kohm,
+isolates the tank from M1's Cgd. The tank is the transformer's primary (2.21 nH, Q 6) from vdd
+to d, with Rq (1.6 kohm) across it to hold d's swing near 0.2 V at -25 dBm, the fixed MIM
+(0.68 pF) and the bank from d to vss. Two series secondaries (k 0.9 to the primary and to each
+other) give outp and outn about 1.8 times the primary's voltage, centred on vct (the mixer's gate
+bias). Gain is taken from the available source voltage to outp - outn, each side loaded by the
+mixer's 100 fF.
+
+**Bias.** The bench's 100 uA into iref feeds MB1, drawn from one of M1's fingers (40:1), whose
+gate voltage reaches the pad through Rb (6.2 kohm). Rb times all that hangs on the gate (the DC
+block included) is 46 ns, so the gate has settled within the controller's 0.32 us WAIT. The bias
+block also gives vbn, the 10 uA reference of the detector's and the hold's sinks.
+
+**Tuning.** The bank is 4 binary bits of 4 x 4 um MIM units (bit k is 2^k units), each unit on
+its own 10 um nfet switch to vss; b = 1 adds capacitance, so code 15 is the lowest frequency. An
+off switch's drain is held at vdd through 100 kohm, so no DC flows in either state. The bank spans
++-18.6 to +-20.7 % of the tank's MIM share over the corners (core_bank, run C), wider than the MIM's
+own spread of +13.6 / -13 %. A 46 pF vdd-vss MIM decap in
+the bank's cell closes the tank's RF loop on chip.
+
+**Calibration sensing.** A source follower on d (the peak detector) gives det, filtered by two
+RC poles to under 0.1 mV of ripple. The track-and-hold keeps the best det so far on 1 pF, and when
+it opens adds a margin of about 6 mV (two MIMs driven from trk's complement between vdd and
+vdd - 1.2 V, so the margin does not follow vdd). The StrongARM comparator, behind a continuous
+preamplifier whose static gates take no switching charge from det or held, decides det > held
+at each strobe. The controller (rtl/cal_ctrl.sv) keeps the last code whose det beat held.
+
+**Calibration sequence** (50 MHz clock, 20 ns a cycle):
+
+| step | cycles | what happens |
+|---|---|---|
+| pd high | | OFF at once: stb = trk = done = 0, b = 1111 (every bank switch on, no drain at vdd), bias, detector and comparator off |
+| pd released | 2 | pd leaves OFF through two flops |
+| WAIT | 16 | b = 0, trk high: held follows det while the bias and det settle |
+| warm wake | | if warm = 1 and a stored code is valid: b = the stored code, done = 1 (about 0.37 us) |
+| SEARCH, k = 0..15 | 4 each | trk falls at the rise; b = k on the falling edge half a cycle later; settle; stb high: decide; stb low, and if det won, trk high for a cycle and best = k |
+| DONE | | b = best, done = 1, the stored code written and marked valid |
+
+rst_n clears the state, best, the stored code and its valid bit. A search cut by pd writes
+nothing. The cold wake, from pd's release to the gain within 1 dB of final, is about 1.65 us.
+
+**What the model is.** model/lna_model.py takes the lna's port Y-parameters and drain noise at
+2.44 GHz, the bank's capacitance and Q per bit, the bias's gate node and the detector's load from
+block runs at each corner, and the coils, the pad, Rg and the runs' values from the netlists.
+scikit-rf builds the match, the tank and the transformer into a circuit that gives gain at each
+code and frequency, NF and S11; a DC grid of M1/M2's current over gate and drain voltage gives
+compression by a describing function. It is checked against the transistors on the peak gain over
+the 16 codes at every corner (the model row).
+
+## Ports
+
+| port | direction | level | what |
+|---|---|---|---|
+| vdd, vss | supply | 1.62-1.98 V | supply and ground; the tank's RF returns through the on-chip decap |
+| rfin | input | RF, DC at M1's gate bias | the pad: source through the off-chip DC block and gate coil |
+| outp, outn | output | RF around vct | the transformer's secondary ends, to the mixer's gates (100 fF each) |
+| vct | input | 0.8 V | the secondary's centre tap: the mixer's gate bias |
+| iref | input | 100 uA into the pin | the bias reference, from a source fed by vdd; 0 when the reference is off |
+| pd | input | 0 / vdd | power-down, high = off: bias, detector, hold's rail and comparator off; asynchronous into the controller |
+| b3..b0 | input | 0 / vdd | bank code from the controller; 1 adds capacitance |
+| stb | input | 0 / vdd | comparator strobe: decides at the rise |
+| trk | input | 0 / vdd | track-and-hold: 1 tracks |
+| dec | output | 0 / vdd | the comparator's decision, det > held at stb's rise, held until the next |
+| controller: clk, rst_n, warm | input | 0 / vdd | 50 MHz clock, power-on reset (low), warm wake |
+| controller: done | output | 0 / vdd | the code is final |
+
+The controller's outputs reach the analog blocks through sky130_fd_sc_hd__buf_4 cells, the drivers
+that the routed controller places at its ports; the cal and warm benches simulate them as
+transistors.
+
+## Electrical characteristics
+
+Minimum, typical (tt) and maximum over the four corners of the specification: tt (1.80 V, 27 C),
+ss_cold (1.62 V, -40 C, poly and MIM high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C,
+low). "extracted core": lna, capbank and bias extracted, the rest of the whole circuit as
+transistors with the controller cosimulated; "schematic": the detector, hold and comparator
+blocks' own benches; "model": model/lna_model.py with parameters from block runs at the corner.
+
+<!-- characteristics: generated by doc/datasheet.py from the run named below; do not edit -->
+
+| parameter | limit | min | typ (tt) | max | unit | netlist | run |
+|---|---|---|---|---|---|---|---|
+| gain at 2.44 GHz, calibrated code | at least 12 | 26.12 | 26.92 | 27.73 | dB | extracted core | run C |
+| noise figure, calibrated code | at most 5.5 | 2.178 | 2.471 | 3.232 | dB | extracted core | run C |
+| S11, worst over 2.40-2.48 GHz | at most -7 | -22.2 | -20.85 | -19.06 | dB | extracted core | run C |
+| search loss against the best code (8 mismatch samples a corner) | at most 1 | 0 | 0.03961 to 0.3479 | 0.6113 | dB | extracted core | run C |
+| wake-up with calibration | at most 2 | 1.641 | 1.651 | 1.653 | us | extracted core | run C |
+| active supply current (tt) | at most 7 | 4.669 | 4.669 | 4.669 | mA | extracted core | run C |
+| powered-down current, reference off (ff_hot) | at most 5 | 0.6109 |  | 0.6109 | uA | extracted core | run C |
+| warm wake onto the stored code (stretch) | at most 1 (stretch) | 0.3613 | 0.3718 | 0.3731 | us | extracted core | run C |
+| model's peak gain against the transistors' | at most 1 | 0.01098 | 0.02377 | 0.0591 | dB | model and extracted core | run C |
+| input P1dB at the best code (stretch) | at least -22 (stretch) | -8.037 | -6.856 | -6.856 | dBm | model | run C |
+| best of the 16 codes | at least 2, at most 13 | 3 | 7 | 12 | code | extracted core | run C |
+| hold's margin as the comparator sees it | at least 5.2 | 5.898 | 6.204 | 6.67 | mV | schematic | run C |
+| comparator trip point | at least -1, at most 1 | -0.01561 | -0.007575 | 0.01558 | mV | schematic | run C |
+| det's shift over ten strobes | at least -0.5, at most 0.5 | -0.05712 | -0.04967 | -0.03851 | mV | schematic | run C |
+| hold settling to 1 mV | at most 15 | 7.425 | 9.975 | 14.18 | ns | schematic | run C |
+| detector settling from power-down | at most 320 | 174.7 | 211.6 | 253.4 | ns | schematic | run C |
+| detector decay to a lower level | at most 40 | 16.98 | 18.57 | 22.75 | ns | schematic | run C |
+| secondary self-resonance with its loads | at least 3.66 | 4.42 | 4.42 | 4.42 | GHz | lumped model | run C |
+| logic bench failures | at most 0 | 0 | 0 | 0 | count | RTL | run C |
+| unknown outputs after reset | at most 0 | 0 | 0 | 0 | count | RTL | run C |
+| routing violations | at most 0 | 0 | 0 | 0 | count | routed controller | run C |
+| setup slack, slow and fast, 5% derate | at least 0 | 1.708 | 1.708 | 1.708 | ns | routed controller | run C |
+| hold slack, slow and fast, 5% derate | at least 0 | 0.134 | 0.134 | 0.134 | ns | routed controller | run C |
+
+The drawn core alone (signoff/core.toml):
+
+| parameter | limit | min | typ (tt) | max | unit | netlist | run |
+|---|---|---|---|---|---|---|---|
+| lna alone into its lumped tank, peak gain | at least 20 | 27.44 | 28.1 | 28.57 | dB | extracted | run C |
+| bank half-span of the tank's MIM share | at least 15 | 18.62 | 19.68 | 20.7 | % | extracted | run C |
+| bank Q, codes 0 and 15 | at least 10 | 32.99 | 54.23 | 54.23 |  | extracted | run C |
+| M1's current from the bias into a replica finger | at least 3, at most 6.65 | 4.696 | 5.125 | 5.986 | mA | extracted | run C |
+
+<!-- end of generated characteristics -->
+
+### Large-signal figures and the tone range (recorded runs)
+
+| figure | tt | ff_hot | run |
+|---|---|---|---|
+| input P1dB, transistors (gain 1 dB under its value at -35 dBm) | -8.66 dBm | -8.65 dBm | `make b1-run` |
+| input P1dB, model (stretch row p1db: at least -22 dBm) | -6.86 dBm | -7.46 dBm | `make b1-run` (model bench) |
+| largest input at which no device sees more than 1.98 V between two terminals | -27.5 dBm | none: 2.02 V already at -35 dBm | `make b1-run` |
+| the device and pair that first exceed 1.98 V | the detector follower's gate to body, 2.00 V at -25 dBm | an off bank switch's drain to source | `make b1-run` |
+| search's loss against the best code, at -35 / -25 / -15 / -10 dBm | 1.67 dB (missed) / 0.35 dB / no result / no result | | `make range-run` |
+
+`make b1-run` ran once on 2026-12-25 on the tree of commit 0e804d2 (run before the commit, on the same files): the whole circuit as
+transistors (extracted core) at its best code (7 at tt, 12 at ff_hot), one transient a power from
+-35 to -5 dBm in 2.5 dB steps, the gain read from the tone's Fourier component of outp - outn.
+The transistors' gain rises by up to 0.35 dB from -35 to -17.5 dBm (M1's gate law expands before
+it compresses) and falls 1 dB under its -35 dBm value at -8.7 dBm; the model, which takes only
+M1 and M2's DC law, compresses about 1.2-1.8 dB later. At -35 dBm the transient's gain reads
+0.4 dB (tt) and 0.25 dB (ff_hot) under the .ac gain at the same code; the cause is not found,
+and the P1dB is read against the transient's own gain.
+
+Device voltages: d sits at vdd and swings above it, so every device with a terminal on d and
+another on vss sees vdd plus the swing. At tt that stays within 1.98 V up to -27.5 dBm; at the
+-25 dBm calibration tone the detector's follower (gate on d, body on vss) reads 2.00 V. At ff_hot
+the supply is 1.98 V itself, and the bank's off switches, whose drains are held at vdd by design,
+read 2.02 V drain to source already at -35 dBm. The specification binds no device-voltage row;
+this is listed on signoff/pending (device_stress) with the fixes not built.
+
+Tone range: the search needs det to move by more than the hold's margin (about 6-8 mV) between
+codes; at -35 dBm det's slope is 3.5 mV/dB, no code wins and the search keeps code 0 (1.67 dB
+lost). Above -25 dBm the range is not known: the cal transient stops at -15 and -10 dBm in its first
+70 ns (ngspice's step control fails, at the pad's ESD diodes as far as found; doc/failures.md 43). `make
+range-run` ran once on commit 49a1e87.
+
+## Curves
+
+![Gain at the 16 codes](img/gain_freq.png)
+
+Gain against frequency at the 16 codes at tt: transistors (solid, the whole circuit's .ac on the
+extracted core) and the model (dashed); the band 2.40-2.48 GHz shaded. Model bench, run C.
+
+![NF and S11](img/nf_s11_freq.png)
+
+NF and S11 against frequency at each corner's best code (the whole circuit's .noise and .ac, the
+extracted core). Model bench, run C.
+
+![Calibration](img/cal_wave.png)
+
+A cold wake at tt: det and held (top) and the bank code with done (bottom) against time, pd
+released at 0.05 us. held follows det through WAIT and slot 0, then steps up by the margin each
+time trk falls and re-tracks each code that wins. Cal bench, run C.
+
+![Search loss](img/cal_loss.png)
+
+The search's loss against the best of the 16 codes over 8 mismatch samples at each corner
+(signoff's values.csv, run C).
+
+![Gain against input power](img/gain_pin.png)
+
+Gain against available input power at the best code, at tt and ff_hot: the whole circuit as
+transistors (points, `make b1-run`) and the model (dashed).
+
+![Drawn core](img/core_layout.png)
+
+The drawn core from build/layout/core.gds (`make layout`): bias (left), lna, and the capbank with
+its 46 pF decap (right), placed as the floorplan of layout/core.tcl.
+
+## What is not modelled, and rows that apply to no block
+
+- The transformer is a lumped model of three coupled 2.21 nH windings with a winding capacitance
+  from the stacked-spiral result; the fringe capacitance between the primary and the secondaries
+  is not modelled, nor is the substrate under the spirals, beyond the primary's winding
+  capacitance to it.
+- The coils, the pad (a 32 fF estimate) and the runs between the cells are estimates in the top
+  netlist; extraction is capacitance only, so no drawn wire has resistance or inductance in any
+  run, and M1's gate resistance is a computed element.
+- The peak detector, the hold and the comparator are schematics: they are not drawn.
+- The model's compression rests on a quasi-static DC law of M1 and M2; the bank switches', the ESD
+  diodes' and the junctions' nonlinearity are not in it.
+- No feedback amplifier and no self-biased block is in this IP, so no stability or start-up row
+  applies: the bias is a mirror from the bench's reference, and the preamplifier is open loop.
+
+## State of sign-off
+
+Run C: `signoff run signoff/bistack_lna.toml` gave **SIGNOFF PASS**: every row of the
+specification (22 items: the binding rows at every corner, cal_loss over 8 mismatch samples at each
+corner, the model, logic and flow rows, the stretch rows) measured and met, the lock equal, and the
+five planted faults of that configuration caught (a comparator reference switch on vss, caught by
+idd_pd; the transformer's winding capacitance ten times too large, caught by xfmr_srf, which moves
+the model's peak gain from 27.3 to 8.2 dB at tt; the stored code written at every slot's end,
+caught by the logic bench; the spiral model's two). `signoff run signoff/core.toml` gave
+**SIGNOFF PASS**: DRC (KLayout and Magic), LVS and extraction of lna, capbank and bias, the four
+block rows, and the layout fault (bit 1 drawn with three units, caught by LVS).
+
+Open, on signoff/pending, which CI prints; none is a row of the specification:
+
+- **d1_loop_margin**: in the loop the hold's margin at the k = 1 decision reads up to 2.25 mV over
+  its steady value, so the search's upper side at ff_hot reads 0.92 dB against the plan's 0.8 dB
+  budget (the 1 dB limit is met over every sample); the cause is not found, and offset
+  cancellation is not built.
+- **device_stress**: at the -25 dBm tone the detector's follower sees 2.00 V gate to body at tt,
+  and at ff_hot the off bank switches see 2.02 V drain to source at any input: over the 1.98 V
+  that this datasheet reads as each device's limit.
+- **tone_range**: the search's loss is within 1 dB at -25 dBm, not at -35 dBm; above -25 dBm the
+  cal transient does not run (doc/failures.md 43).
+
+What the sign-off does not cover: the detector, the hold and the comparator are not drawn, so
+signoff's table calls every row "schematic"; the p1db row is taken at the transistors' best code,
+where the search chooses a code up to 0.61 dB below it; and the model row compares peak gains
+only (the model's NF reads up to 0.2 dB high, its S11 within 0.6 dB, run C).
