@@ -243,9 +243,9 @@ def transient(c, warm, t_warm, t_off, vvp, t_end):
     run = recorded_run()
     deck = fill("cal_tran.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT,
                 TOP=top_copy(c, run), CELLS=std_cells(c["dir"], OUTPUT_CELLS),
-                SUPPLIES=supplies(run), EMF=tone_emf(run["pin_dbm"]), T_PD=T_PD, T_WARM=t_warm, T_OFF=t_off,
-                WARM=c["vdd"] * warm, IREF=IREF, VVP=vvp, HELD0=c["vdd"], T_END=t_end,
-                WAVE=wave_file)
+                SUPPLIES=supplies(run), EMF=tone_emf(run["pin_dbm"]), T_PD=T_PD,
+                T_WARM=t_warm, T_OFF=t_off, WARM=c["vdd"] * warm, IREF=IREF, VVP=vvp,
+                HELD0=c["vdd"], T_END=t_end, WAVE=wave_file)
     run_ngspice(deck, "cal_tran", c["dir"], "cal_tran_finished")
     return read_wave(wave_file)
 

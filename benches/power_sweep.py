@@ -11,8 +11,6 @@ device sees more than 1.98 V, each way, with the device pair that binds; writes
 power_sweep.csv.
 """
 import concurrent.futures
-import math
-import os
 import pathlib
 import re
 import sys
@@ -29,11 +27,6 @@ CYCLES = 49                                           # Fourier window, whole cy
 OXIDE_CHANNEL = {("d", "g"), ("g", "s"), ("g", "b"), ("d", "s")}
 TERMINALS = {"nfet": ("d", "g", "s", "b"), "pfet": ("d", "g", "s", "b"),
              "res": ("p", "n", "b"), "cap_mim": ("top", "bot"), "diode": ("a", "k")}
-
-
-def emf_amplitude(p_dbm):
-    """EMF amplitude of a 50 ohm source that makes p_dbm available: P = V^2 / (8 Rs)."""
-    return math.sqrt(8 * 50 * 1e-3 * 10 ** (p_dbm / 10))
 
 
 def subcircuits(paths):
@@ -118,7 +111,7 @@ def one_power(c, code, p_dbm, devs):
     tag = f"p{p_dbm:+.1f}".replace(".", "_").replace("+", "")
     raw = c["dir"] / f"{tag}.raw"
     deck = cb.fill("power_sweep.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=cb.ROOT,
-                   CODE=code, AMP=emf_amplitude(p_dbm), RAW=raw)
+                   CODE=code, AMP=cb.tone_emf(p_dbm), RAW=raw)
     cb.run_ngspice(deck, tag, c["dir"], "power_sweep_finished")
     wave = read_raw(raw)
     raw.unlink()                                      # waveforms are not kept
@@ -126,7 +119,7 @@ def one_power(c, code, p_dbm, devs):
     win = t >= t[-1] - CYCLES / cb.F0
     vout = node_voltage(wave, "outp") - node_voltage(wave, "outn")
     phasor = 2 * np.mean(vout[win] * np.exp(-2j * np.pi * cb.F0 * t[win]))
-    gain_db = cb.db20(abs(phasor) / (emf_amplitude(p_dbm) / 2))
+    gain_db = cb.db20(abs(phasor) / (cb.tone_emf(p_dbm) / 2))
     worst = {"all": (0.0, ""), "mos": (0.0, "")}
     for path, kind, term in devs:
         names = list(term)
@@ -175,10 +168,10 @@ def main():
         for r in rows:
             out.write(f"{r['p_dbm']},{r['gain_db']:.4f},{r['vmax']:.4f},{r['pair']},"
                       f"{r['vmos']:.4f},{r['pair_mos']}\n")
-    print(f"code = {code}")
-    print(f"ac_gain_db = {gain16[code]:.4g}")
     if p1db is None:
         raise cb.BenchError(f"no 1 dB compression up to {POWERS_DBM[-1]} dBm")
+    print(f"code = {code}")
+    print(f"ac_gain_db = {gain16[code]:.4g}")
     print(f"p1db_dbm = {p1db:.4g}")
     for key, pair, name in (("vmax", "pair", "stress_ok_dbm"), ("vmos", "pair_mos", "stress_ok_mos_dbm")):
         ok, over = stress_ok(rows, key, pair)

@@ -186,10 +186,11 @@ def plot_cal_wave(run):
     a1.plot(t, col["v(xtop.det)"] * 1e3, lw=0.8, label="det")
     a1.plot(t, col["v(xtop.held)"] * 1e3, lw=0.8, label="held")
     lo = np.percentile(col["v(xtop.det)"][t > 0.45] * 1e3, 1) - 20
-    a1.set(ylabel="mV", ylim=(lo, lo + 120), title="Cold wake at tt: detector, hold and the code")
+    a1.set(ylabel="mV", ylim=(lo, lo + 120), title="Cold wake at tt: detector, hold, code and decision")
     a1.legend(fontsize=8)
     a1.grid(alpha=0.3)
     a2.plot(t, code, lw=1.0, color="k", label="b[3:0]")
+    a2.plot(t, col["v(dec)"] / vdd * 15, lw=0.8, color="C3", label="dec")
     a2.plot(t, col["v(done)"] / vdd * 15, lw=0.8, color="C2", label="done")
     a2.set(xlabel="time (us)", ylabel="code")
     a2.legend(fontsize=8, loc="upper left")

@@ -182,9 +182,12 @@ extracted core). Model bench, run C.
 
 ![Calibration](img/cal_wave.png)
 
-A cold wake at tt: det and held (top) and the bank code with done (bottom) against time, pd
-released at 0.05 us. held follows det through WAIT and slot 0, then steps up by the margin each
-time trk falls and re-tracks each code that wins. Cal bench, run C.
+A cold wake at tt: det and held (top), and the bank code with dec and done (bottom, 0 / 15 for
+low / high) against time, pd released at 0.05 us. held follows det through WAIT and slot 0, then
+steps up by the margin each time trk falls and re-tracks each code that wins: codes 2 and 4 win,
+code 7's det (the peak) stays under held plus the margin, and the search keeps code 4 (0.35 dB
+below the best). dec is high before the search from the comparator latch's state at pd's release;
+the controller reads dec only in slots 1 to 15. Cal bench, run C.
 
 ![Search loss](img/cal_loss.png)
 
