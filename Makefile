@@ -3,6 +3,8 @@
 #   make test       what CI runs: pytest, then `signoff run` on each configuration, then the
 #                   pending list
 #   make datasheet  doc/img/ and the datasheet's table from a `make test` and a `make b1-run`
+#   make joined     build/joined/: the drawn lna and capbank from Magic's extraction with each
+#                   device's fingers joined (layout/join_fingers.py), which the sign-off simulates
 SHELL   := /bin/bash
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
@@ -14,8 +16,8 @@ RTL     := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 PDK_ROOT ?= /opt/pdk
 GDS     := $(addprefix build/layout/,lna.gds capbank.gds bias.gds core.gds)
 
-.PHONY: all rtl layout cal supply warm test pytest signoff pending flow o4-run o2-run case1-run l3-run \
-        d1-run d2-run crossings-run b1-run range-run datasheet clean distclean
+.PHONY: all rtl layout joined cal supply warm test pytest signoff pending flow o4-run o2-run case1-run \
+        l3-run d1-run d2-run crossings-run b1-run e4-run step-run range-run datasheet clean distclean
 
 all: rtl layout
 
@@ -46,6 +48,13 @@ $(GDS) &: layout/core.tcl
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > core.log 2>&1
 	@for f in $(GDS); do [ -s $$f ] || { echo "layout: $$f was not written (build/layout/core.log)"; exit 1; }; done
 	@grep "^run" build/layout/core.log
+
+# ---- the drawn lna and capbank with their fingers joined, never committed -----------------
+# Magic's extraction (build/extracted) has each finger and MIM unit apart; the joined netlist
+# keeps every capacitance and has one instance a schematic device (tests/test_joined.py).
+joined: layout
+	signoff extract signoff/core.toml lna capbank
+	python3 layout/join_fingers.py lna capbank
 
 # ---- the main job -----------------------------------------------------------------------
 cal: rtl layout
@@ -141,6 +150,76 @@ b1-run: rtl layout $(PYTHON)
 	  grep "^power_sweep $$c:" build/b1-run.$$c.log; \
 	done
 
+# E4: the joined netlist (make joined) against Magic's extraction of lna and capbank: the whole
+# circuit's small-signal figures at the 16 codes (runs/e4.toml, benches/ac16.py) on each, at the
+# four corners, four runs at once, each timed (wall). Passes when at each corner the best codes
+# match and the gain, NF and S11 at code 7 differ by 0.05 dB at most.
+e4-run: joined
+	@mkdir -p build
+	@for pair in "tt ss_cold" "ss_hot ff_hot"; do \
+	  for c in $$pair; do for n in extracted joined; do \
+	    ( s=$$(date +%s%N); \
+	      signoff sim runs/e4.toml ac16 --corner $$c -j 1 -D net=$$n --out build/e4-run.$$n.$$c \
+	        > build/e4-run.$$n.$$c.log 2>&1; \
+	      echo "$$? $$s $$(date +%s%N)" > build/e4-run.$$n.$$c.time ) & \
+	  done; done; wait; \
+	done
+	@fail=0; \
+	for c in tt ss_cold ss_hot ff_hot; do \
+	  m=$$(grep "^ac16 $$c:" build/e4-run.extracted.$$c.log); j=$$(grep "^ac16 $$c:" build/e4-run.joined.$$c.log); \
+	  if [ -z "$$m" ] || [ -z "$$j" ]; then \
+	    echo "e4-run $$c: no figures (build/e4-run.extracted.$$c.log, build/e4-run.joined.$$c.log)"; fail=1; continue; fi; \
+	  awk -v c=$$c -v m="$$m" -v j="$$j" -v tm="$$(cat build/e4-run.extracted.$$c.time)" \
+	      -v tj="$$(cat build/e4-run.joined.$$c.time)" ' \
+	    function get(s, k) { if (!match(s, "[ :,]" k "=[-0-9.e+]+")) { bad = 1; return 0 } \
+	      return substr(s, RSTART + length(k) + 2, RLENGTH - length(k) - 2) + 0 } \
+	    BEGIN { split(tm, a, " "); split(tj, b, " "); \
+	      bm = get(m, "best_code"); bj = get(j, "best_code"); \
+	      dg = get(j, "gain_db_c7") - get(m, "gain_db_c7"); dn = get(j, "nf_db_c7") - get(m, "nf_db_c7"); \
+	      ds = get(j, "s11_db_c7") - get(m, "s11_db_c7"); \
+	      printf "e4-run %s: best code %d Magic, %d joined; at code 7 joined - Magic: gain %+.3f dB, " \
+	        "NF %+.3f dB, S11 %+.3f dB; wall %.1f s Magic, %.1f s joined (small_signal %.2f s, " \
+	        "%.2f s)\n", c, bm, bj, dg, dn, ds, (a[3] - a[2]) / 1e9, (b[3] - b[2]) / 1e9, \
+	        get(m, "small_signal_s"), get(j, "small_signal_s"); \
+	      if (bad) print "e4-run " c ": a figure is missing"; \
+	      exit !(!bad && a[1] != "" && a[1] == 0 && b[1] != "" && b[1] == 0 && bm == bj \
+	             && dg <= 0.05 && dg >= -0.05 && dn <= 0.05 && dn >= -0.05 && ds <= 0.05 && ds >= -0.05) }' \
+	    || fail=1; \
+	done; [ $$fail = 0 ] && echo "e4-run: best codes match and every difference is within 0.05 dB" \
+	  || { echo "e4-run: a corner's best codes differ, a difference is over 0.05 dB, or a run failed"; exit 1; }
+
+# The solver's settings (doc/design_review.rst T1): the whole circuit's gain at the tone against
+# the transient's reltol and step beside .ac and a reltol 1e-5 reference, at -35 and -25 dBm at the
+# best code and at -25 dBm three codes under it, at tt and ff_hot (runs/step.toml,
+# benches/step_study.py); then the cal bench at tt and ff_hot at its
+# own settings and at the reference's (CAL_RELTOL=1e-5, CAL_STEP_PS=20). Passes when at both
+# corners the cal's setting reads the -25 dBm gain within 0.1 dB of the reference and both cal
+# runs choose the same code.
+step-run: rtl joined $(PYTHON)
+	@mkdir -p build
+	@for c in tt ff_hot; do \
+	  signoff sim runs/step.toml step_study --corner $$c --out build/step-run.$$c > build/step-run.$$c.log 2>&1 & \
+	done; wait
+	@for c in tt ff_hot; do \
+	  signoff sim signoff/bistack_lna.toml cal --corner $$c --samples 0 --out build/step-run.cal.$$c \
+	    > build/step-run.cal.$$c.log 2>&1 & \
+	  CAL_RELTOL=1e-5 CAL_STEP_PS=20 signoff sim signoff/bistack_lna.toml cal --corner $$c --samples 0 \
+	    --out build/step-run.calref.$$c > build/step-run.calref.$$c.log 2>&1 & \
+	done; wait
+	@fail=0; for c in tt ff_hot; do \
+	  log=build/step-run.$$c/spec/step_study/$$c/command.log; \
+	  grep -q "^cal_err_db_p25 = " $$log 2>/dev/null \
+	    || { echo "step-run $$c: no figures ($$log, build/step-run.$$c.log)"; fail=1; continue; }; \
+	  grep " = " $$log | grep -v "^seconds\|_seconds" | sed "s/^/step-run $$c: /"; \
+	  err=$$(grep "^cal_err_db_p25 = " $$log | cut -d= -f2 | tr -d ' '); \
+	  k=$$(grep "^cal $$c:" build/step-run.cal.$$c.log | grep -o " code=[0-9]*" | cut -d= -f2); \
+	  kr=$$(grep "^cal $$c:" build/step-run.calref.$$c.log | grep -o " code=[0-9]*" | cut -d= -f2); \
+	  echo "step-run $$c: the cal's chosen code $${k:-none} at its settings, $${kr:-none} at the reference's"; \
+	  [ -n "$$k" ] && [ "$$k" = "$$kr" ] && awk "BEGIN{exit !($$err <= 0.1 && $$err >= -0.1)}" \
+	    || fail=1; \
+	done; [ $$fail = 0 ] && echo "step-run: within 0.1 dB of the reference and the same code at tt and ff_hot" \
+	  || { echo "step-run: an error over 0.1 dB, a code that differs, or a run with no figures"; exit 1; }
+
 # The tone range: the cal bench at tt with the tone at -35, -25, -15 and -10 dBm; the search's
 # loss against the best code is printed for each (the datasheet gives the range within 1 dB).
 range-run: rtl layout
@@ -166,11 +245,14 @@ datasheet: $(PYTHON) layout
 # ---- the tests (what CI runs) ------------------------------------------------------------
 test: rtl layout pytest signoff pending
 
-pytest: $(PYTHON)
+pytest: $(PYTHON) joined
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout $(PYTHON)
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+# each configuration's processor time (user, sys) is printed after it, from bash's `times`
+signoff: rtl layout $(PYTHON) joined
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; \
+	  bash -c "signoff run $$c; rc=\$$?; echo \"== processor time of signoff run $$c (user, sys; the shell, then its children):\"; \
+	    times; exit \$$rc"; done
 
 pending:
 	@echo "== signoff/pending (items not met or not built yet)"; cat signoff/pending

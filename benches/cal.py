@@ -107,10 +107,7 @@ def main():
         "held_final_mv": held[-1] * 1e3,
         "wins": sum(dec[1:]),
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    for k in range(16):
-        print(f"gain_db_c{k} = {gain[k]:.4g}")
+    cb.print_figures(figures, gain[:16])
 
 
 if __name__ == "__main__":

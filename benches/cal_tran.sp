@@ -46,10 +46,13 @@ Xotrk  q_trk  vss vss vdd vdd trk  sky130_fd_sc_hd__buf_4
 Xodone q_done vss vss vdd vdd done sky130_fd_sc_hd__buf_4
 .ic v(xtop.held)=@HELD0@
 
+* the solver's settings (benches/calbench.py TRAN_RELTOL, TRAN_STEP; chosen by make step-run)
+.options reltol=@RELTOL@ method=trap
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(done) v(trk) v(stb) v(b3) v(b2) v(b1) v(b0) v(dec) v(xtop.det) v(xtop.held) v(rfin) v(xtop.d)
-tran 20p @T_END@ 0 20p
+tran @STEP@ @T_END@ 0 @STEP@
 linearize v(outp) v(outn) v(done) v(trk) v(stb) v(b3) v(b2) v(b1) v(b0) v(dec) v(xtop.det) v(xtop.held) v(rfin) v(xtop.d)
 set wr_singlescale
 set wr_vecnames

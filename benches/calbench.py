@@ -13,6 +13,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 F0 = 2.44e9                    # the tone and the tank's target
@@ -21,6 +22,17 @@ IREF = "100u"                  # bench reference current into iref (circuits/bia
 VVP = ROOT / "build" / "rtl" / "cal_ctrl_cosim.vvp"   # `make rtl`
 T_PD = 50e-9                   # pd falls here (clock edges at 10 ns + n * 20 ns)
 AC_INDEX_F0 = 40               # ac lin 81 2.40G 2.48G: point 40 is 2.44 GHz
+# The transients' solver settings, chosen by `make step-run` (benches/step_study.py,
+# doc/design_review.rst T1): trapezoidal, ngspice's reltol of 1e-3, at most 15 ps a step. There
+# the gain at the tone reads within 0.05 dB of a reltol 1e-5 reference at tt and ff_hot, -35 and
+# -25 dBm (0.07 dB high at 20 ps: the trapezoid's frequency warping of the tank). 10 ps reads
+# within 0.02 dB, but there the controller's 10 ps bridge delay meets the step and ngspice stopped
+# the cal transient with "timestep too small" (doc/failures.md 45), and it costs 1.5 times as
+# much. The search's chosen code at tt still differs from the reference's at every setting CI can
+# carry (signoff/pending, search_code_settings).
+TRAN_STEP = "15p"
+TRAN_RELTOL = "1e-3"
+REF_RELTOL = "1e-5"            # the reference that step-run and the tran_gain bench hold it to
 # the kit's standard cells as transistors; the routed controller drives each output by a buf_4
 STD_CELLS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -89,6 +101,15 @@ def echoed(log, name):
     if not m:
         raise BenchError(f"the deck printed no value for {name}")
     return float(m.group(1))
+
+
+def print_figures(figures, gain, digits=4):
+    """Prints each figure as 'name = number' (floats to `digits` significant digits), then the
+    gain at each code as gain_db_cK."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
+    for k, g in enumerate(gain):
+        print(f"gain_db_c{k} = {g:.{digits}g}")
 
 
 def read_wave(path):
@@ -167,13 +188,18 @@ def recorded_run():
     environment: CAL_VOS_MV, an offset in series with the comparator's det input (positive: det
     reads high, so a lower code can win; negative: against a win); CAL_DCFIX_FF, capacitance
     added on d beside the bank's fixed MIM; CAL_BOND = "L_nH,R_ohm", a bond wire on each of vdd
-    and vss; CAL_PIN_DBM, the tone's available power in place of -25 dBm."""
+    and vss; CAL_PIN_DBM, the tone's available power in place of -25 dBm; CAL_RELTOL and
+    CAL_STEP_PS, the transient's reltol and largest step in place of TRAN_RELTOL and TRAN_STEP
+    (the reference cal runs of `make step-run`)."""
     try:
         bond = os.environ.get("CAL_BOND", "")
+        step_ps = os.environ.get("CAL_STEP_PS", "")
         return {"vos_mv": float(os.environ.get("CAL_VOS_MV", "0")),
                 "dcfix_ff": float(os.environ.get("CAL_DCFIX_FF", "0")),
                 "bond": tuple(float(x) for x in bond.split(",")) if bond else (),
-                "pin_dbm": float(os.environ.get("CAL_PIN_DBM", "-25"))}
+                "pin_dbm": float(os.environ.get("CAL_PIN_DBM", "-25")),
+                "reltol": f"{float(os.environ.get('CAL_RELTOL', TRAN_RELTOL)):g}",
+                "step": f"{float(step_ps):g}p" if step_ps else TRAN_STEP}
     except ValueError as err:
         raise BenchError(f"a recorded run's setting cannot be read: {err}") from None
 
@@ -245,7 +271,8 @@ def transient(c, warm, t_warm, t_off, vvp, t_end):
                 TOP=top_copy(c, run), CELLS=std_cells(c["dir"], OUTPUT_CELLS),
                 SUPPLIES=supplies(run), EMF=tone_emf(run["pin_dbm"]), T_PD=T_PD,
                 T_WARM=t_warm, T_OFF=t_off, WARM=c["vdd"] * warm, IREF=IREF, VVP=vvp,
-                HELD0=c["vdd"], T_END=t_end, WAVE=wave_file)
+                HELD0=c["vdd"], T_END=t_end, WAVE=wave_file, STEP=run["step"],
+                RELTOL=run["reltol"])
     run_ngspice(deck, "cal_tran", c["dir"], "cal_tran_finished")
     return read_wave(wave_file)
 
@@ -321,6 +348,39 @@ def ac_codes_block(vdd):
 
 def db20(x):
     return 20 * math.log10(x)
+
+
+def tone_phasor(t, v, t0, t1):
+    """The complex amplitude of v's component at F0 over [t0, t1], by the trapezoidal rule on
+    the solver's own time points (no resampling onto a grid)."""
+    pts = [(x, y) for x, y in zip(t, v) if t0 <= x <= t1]
+    if len(pts) < 2 or pts[-1][0] - pts[0][0] < 0.9 * (t1 - t0):
+        raise BenchError(f"too few time points between {t0:.4g} and {t1:.4g} s")
+    acc = 0
+    for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+        fa = ya * complex(math.cos(2 * math.pi * F0 * xa), -math.sin(2 * math.pi * F0 * xa))
+        fb = yb * complex(math.cos(2 * math.pi * F0 * xb), -math.sin(2 * math.pi * F0 * xb))
+        acc += (fa + fb) / 2 * (xb - xa)
+    return 2 * acc / (pts[-1][0] - pts[0][0])
+
+
+def tone_gain(c, code, p_dbm, reltol, step, tag, t_end=300e-9, cycles=49):
+    """The whole circuit at a fixed code with one tone (benches/tone_gain.sp): the gain from the
+    available voltage to v(outp) - v(outn) at F0 over the last `cycles` whole cycles before
+    t_end. Returns (gain_db, seconds of wall time)."""
+    wave_file = c["dir"] / f"{tag}.txt"
+    deck = fill("tone_gain.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT,
+                CODE=code, AMP=tone_emf(p_dbm), RELTOL=reltol, STEP=step, T_END=t_end,
+                WAVE=wave_file)
+    start = time.monotonic()
+    run_ngspice(deck, tag, c["dir"], "tone_gain_finished")
+    seconds = time.monotonic() - start
+    wave = read_wave(wave_file)
+    wave_file.unlink()                                # waveforms are not kept
+    t = wave["time"]
+    diff = [p - m for p, m in zip(wave["v(outp)"], wave["v(outn)"])]
+    phasor = tone_phasor(t, diff, t[-1] - cycles / F0, t[-1])
+    return db20(abs(phasor) / (tone_emf(p_dbm) / 2)), seconds
 
 
 def small_signal(c, code):

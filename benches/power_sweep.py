@@ -3,7 +3,8 @@
 
 At the corner's best code (the 16-code .ac of benches/cal_ac.sp), one transient a power
 (benches/power_sweep.sp) from -35 to -5 dBm available. Each run gives the gain at 2.44 GHz (the
-tone's Fourier component of v(outp) - v(outn) over 49 cycles, against the available voltage) and
+tone's Fourier component of v(outp) - v(outn) over 49 cycles on the solver's own time points,
+against the available voltage; the cal bench's solver settings) and
 the largest voltage between two terminals of any kit device over the kept 150 ns, over all
 pairs and over the MOS devices' gate and channel pairs (g-d, g-s, g-b, d-s) alone. Prints the
 input P1dB (gain 1 dB under the -35 dBm gain, interpolated) and the largest input at which no
@@ -111,14 +112,14 @@ def one_power(c, code, p_dbm, devs):
     tag = f"p{p_dbm:+.1f}".replace(".", "_").replace("+", "")
     raw = c["dir"] / f"{tag}.raw"
     deck = cb.fill("power_sweep.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=cb.ROOT,
-                   CODE=code, AMP=cb.tone_emf(p_dbm), RAW=raw)
+                   CODE=code, AMP=cb.tone_emf(p_dbm), RAW=raw, STEP=cb.TRAN_STEP,
+                   RELTOL=cb.TRAN_RELTOL)
     cb.run_ngspice(deck, tag, c["dir"], "power_sweep_finished")
     wave = read_raw(raw)
     raw.unlink()                                      # waveforms are not kept
     t = wave["time"]
-    win = t >= t[-1] - CYCLES / cb.F0
     vout = node_voltage(wave, "outp") - node_voltage(wave, "outn")
-    phasor = 2 * np.mean(vout[win] * np.exp(-2j * np.pi * cb.F0 * t[win]))
+    phasor = cb.tone_phasor(t, vout, t[-1] - CYCLES / cb.F0, t[-1])
     gain_db = cb.db20(abs(phasor) / (cb.tone_emf(p_dbm) / 2))
     worst = {"all": (0.0, ""), "mos": (0.0, "")}
     for path, kind, term in devs:

@@ -7,12 +7,13 @@
 .param code = @CODE@
 .param amp = @AMP@
 .include @ROOT@/benches/rf_fixture.sp
+* the solver's settings of the cal bench (benches/calbench.py TRAN_RELTOL, TRAN_STEP)
+.options reltol=@RELTOL@ method=trap
 
 .control
 set num_threads=1
 * 150 ns for the gate's bias RC (about 50 ns) to settle any rectified shift, then 150 ns kept
-tran 20p 300n 150n 20p
-linearize
+tran @STEP@ 300n 150n @STEP@
 set filetype=ascii
 write @RAW@
 echo "power_sweep_finished = 1"

@@ -3,13 +3,15 @@
 * runs between the cells, whose lengths layout/core.tcl prints.
 
 * rfin pad: 60 x 60 um of metal5, one ESD diode to each rail
-* The diodes' series resistance is needed: without it ngspice's operating point, reached by gmin
-* stepping, left 2.3 uA unbalanced at rfin and M1 at 3.4 mA instead of 4.4 (doc/failures.md).
+* The diodes are the kit's ESD devices (its *_esd subcircuits: the junction with no internal series
+* resistance, 1.11 ohm outside it). The plain pw2nd/pd2nw models put a 1e-9 ohm series resistance
+* inside each junction; that node left ngspice's operating point 2.3 uA off at rfin and made the
+* transient's gain at the tone move by up to 0.3 dB with the step and the tolerance
+* (doc/failures.md 44).
 .subckt rfpad pad vdd vss
 Cpad pad vss 32f                                                 ; pad estimate
-Resd pad esd 2                                                   ; diodes' series R, estimate
-XDn vss esd sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24       ; ESD to vss
-XDp esd vdd sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=24       ; ESD to vdd
+XDn vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=20 perim=24   ; ESD to vss
+XDp pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=20 perim=24   ; ESD to vdd
 .ends rfpad
 
 * run: a straight metal5 run over field (the kit's figures), half its capacitance at each end

@@ -3,7 +3,9 @@ bistack-lna: the review table
 
 Every finding of the project's reviews, in one table: the plan's first review (O1-O5 ordinary
 operation, L1-L5 limits and mode changes, B1-B2 budgets, C1-C5 checked from the reviewers'
-reckoning), a second review's case 1, and the review of the drawn core's plan (D1-D4). For each:
+reckoning), a second review's case 1, the review of the drawn core's plan (D1-D4), and the
+review of the plan beyond the specification (E1-E5, with T1, the transients' bench error that was
+measured beside it; E1-E3 and E5 belong to later steps and are not in the table yet). For each:
 the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and its result now.
 
@@ -196,10 +198,41 @@ the end.
      - the binding rows were simulated without the pad the match was designed with (S11
        -27.9 dB in lna_rg, -17.4 dB in cal: two input networks)
      - major
-     - the top holds the rfin pad (32 fF estimate) and the kit's ESD diodes behind 2 ohm; lna_ac
+     - the top holds the rfin pad (32 fF estimate) and the kit's ESD diodes (behind 2 ohm; since
+       T1 the kit's ESD devices, with no Resd); lna_ac
        and lna_rg take the whole top; Lg 5.6 nH and Lsrc 1.6 nH tuned on the extracted core
      - rows gain, nf and s11 at every corner
      - run C with the pad in the top: gain 26.12-27.73 dB, NF 2.18-3.23 dB, S11 -22.2 to -19.1 dB at the four corners
+   * - E4
+     - a joined extraction that loses the tank's capacitance: signoff accepts half of Magic's
+       capacitance (100 fF on d, about 3.5 codes), and gain compared at each netlist's own code
+       hides it; a fixed MIM re-centred on such a netlist misplaces the tank
+     - major
+     - layout/join_fingers.py (``make joined``) joins each device's drawn fingers into one
+       instance and keeps every extracted capacitor verbatim; the instance is m fingers of the
+       drawn w with mult = m, not the schematic's w = 600, nf = 120, which simulated 0.3 dB
+       low (the kit's per-instance body network, doc/failures.md 46); signoff simulates it
+       through the cells' ``extracted`` path
+     - tests/test_joined.py (every net's capacitance and junction area within 1 % of Magic's,
+       168 lna fingers to 2 instances); ``make e4-run`` (.ac and .noise at the 16 codes on both
+       netlists at the four corners)
+     - tests/test_joined.py passes; ``make e4-run``: best code 7, 3, 3, 12 on both netlists at
+       tt, ss_cold, ss_hot, ff_hot, gain, NF and S11 at code 7 equal to 0.001 dB; one
+       small-signal run 1.0 s against 3.5 s
+   * - T1
+     - the transients read the gain at the tone off .ac and moved with the solver's settings
+       (0.2-0.3 dB at -25 dBm, 2 dB at -50 dBm), so the search's chosen code and cal_loss carried a
+       bench error of their own size
+     - major
+     - cause found: the kit's plain ESD diode models put about 1e-9 ohm inside each junction;
+       the pad now takes the kit's ESD devices (no inner resistance, 1.11 ohm outside), and the
+       transients run at the step that ``make step-run`` chose (trapezoidal, reltol 1e-3, 15 ps;
+       doc/failures.md 44, 45)
+     - ``make step-run`` (gain at -35 and -25 dBm against reltol and step beside .ac and a
+       reltol 1e-5 reference at tt and ff_hot; the cal at its settings and at the reference's);
+       row tran_gain_error (the gain at -25 dBm at the cal's settings against the reference at
+       every corner, within 0.1 dB)
+     - ``make step-run``: @STEPRUN@; run D: @RUND_T1@
 
 The margin's budget (D1 and case 1)
 -----------------------------------

@@ -191,8 +191,7 @@ def netlist_params(root=ROOT):
         "src_coil": {"ls": value_of(src, "Ls", "coils src_coil"),
                      "r_ls": value_of(src, "RLs", "coils src_coil")},
         "xfmr": {"windings": windings, "coupling": coupling, "caps": caps},
-        "pad": {"c_pad": value_of(pad, "Cpad", w + " rfpad"),
-                "r_esd": value_of(pad, "Resd", w + " rfpad")},
+        "pad": {"c_pad": value_of(pad, "Cpad", w + " rfpad")},
         "rg": value_of(main, "Rg", w),
         "runs": runs,
     }
@@ -285,7 +284,7 @@ def check_params(p):
     _cplx(p, "pad.y", cap_positive=True)
     n = "netlist"
     for key in ("gate_coil.cdc", "gate_coil.lg", "gate_coil.r_lg", "src_coil.ls",
-                "src_coil.r_ls", "pad.c_pad", "pad.r_esd", "rg"):
+                "src_coil.r_ls", "pad.c_pad", "rg"):
         _num(p, f"{n}.{key}", positive=True)
     for run in ("Xr_g", "Xr_s", "Xr_d1", "Xr_d2", "Xr_ret", "Xr_vg"):
         for key in ("c1", "r", "l", "c2"):
@@ -398,10 +397,9 @@ class LnaModel:
         self.y_bit = [complex(*b) - self.y_off for b in p["bank"]["y_bits"]]
         w0 = 2 * math.pi * self.f0
         n = p["netlist"]
-        y_esd = _cplx(p, "pad.y") - 1j * w0 * n["pad"]["c_pad"]
-        self.y_esd = 1 / (1 / y_esd - n["pad"]["r_esd"])
+        self.y_esd = _cplx(p, "pad.y") - 1j * w0 * n["pad"]["c_pad"]
         if self.y_esd.imag <= 0:
-            raise ValueError("parameter pad.y: the ESD branch behind Resd is not capacitive")
+            raise ValueError("parameter pad.y: the ESD diodes' branch is not capacitive")
         vg, vd, i = _grid(p, "lna.id_grid")
         self.law = RectBivariateSpline(vg, vd, i)
         self.vg_range, self.vd_range = (vg[0], vg[-1]), (vd[0], vd[-1])
@@ -456,7 +454,7 @@ class LnaModel:
         coil = (_series(freq, 1 / (1j * w * gc["cdc"]), "cdc")
                 ** _series(freq, 1j * w * gc["lg"], "lg") ** _series(freq, gc["r_lg"], "r_lg"))
         coil.name = "gate_coil"
-        pad_y = 1j * w * n["pad"]["c_pad"] + 1 / (n["pad"]["r_esd"] + 1 / gy(self.y_esd))
+        pad_y = 1j * w * n["pad"]["c_pad"] + gy(self.y_esd)
         pad = shunt(pad_y, "pad")
         bias = shunt(gy(_cplx(p, "bias.y_vg")), "bias_vg")
         rg = _series(freq, n["rg"] * np.ones_like(fv), "rg")

@@ -1,9 +1,8 @@
 * bistack_lna: a test snippet of circuits/bistack_lna.spice for tests/test_lna_model.py
 .subckt rfpad pad vdd vss
 Cpad pad vss 40f
-Resd pad esd 3
-XDn vss esd sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24
-XDp esd vdd sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=24
+XDn vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=20 perim=24
+XDp pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=20 perim=24
 .ends rfpad
 
 .subckt run a b vss params: len=50 w=2

@@ -69,7 +69,10 @@ between the cells that the top netlist carries. `make flow` runs the controller 
 OpenROAD flow (flow/). `make datasheet` redraws doc/img/ and the datasheet's table from a `make
 test` and a `make b1-run` (or from another tree's runs: `SIGNOFF_RUN=... RUN_LABEL=...`).
 
-Recorded runs, longer than CI needs, with their results in doc/design_review.rst: `make b1-run`
+Recorded runs, longer than CI needs, with their results in doc/design_review.rst: `make step-run`
+(the transient's gain at the tone against the solver's settings, beside .ac and a reltol 1e-5
+reference, and the cal at its settings and at the reference's), `make e4-run` (Magic's extraction
+against the joined one at the four corners), `make b1-run`
 (the transistors' power sweep against the model's P1dB), `make range-run` (the search at four tone
 powers), `make o4-run` (a longer WAIT must fail the wake row), `make o2-run` (8 mismatch seeds at
 ss_hot), `make case1-run` (an adverse comparator offset at ss_hot), `make l3-run` (a 5 ns pd pulse
@@ -114,11 +117,12 @@ gate bias (0.8 V).
 |---|---|
 | circuits/ | one block a file: lna, bias, capbank, peakdet, trackhold, comparator; coils.spice (lumped coils); bistack_lna.spice (the top: pad and ESD, Rg, the runs between cells) |
 | layout/core.tcl | the drawn core: lna, capbank and bias from the kit's Magic generators, and their floorplan |
+| layout/join_fingers.py | the joined extraction that signoff simulates: Magic's netlist of lna and capbank with each device's fingers as one instance, every capacitance kept (`make joined`, build/joined/) |
 | rtl/ | cal_ctrl.sv (the controller) and cal_ctrl_cosim.sv (its d_cosim wrapper) |
 | flow/ | the controller's OpenROAD flow on sky130hd: config.mk, constraint.sdc and run.py (the flow bench) |
 | model/ | lna_model.py (the LNA's model: gain against code, NF, S11, compression), spiral.py (the stacked spiral's winding capacitance and self-resonance) |
-| benches/ | plain ngspice decks, the command benches (cal, warm, pdpulse, model, power_sweep, logic) with their deck templates, and the controller's SystemVerilog benches (logic_tb.sv, logic_reset_tb.sv) |
+| benches/ | plain ngspice decks, the command benches (cal, warm, pdpulse, model, power_sweep, logic, tran_gain, step_study, ac16) with their deck templates, and the controller's SystemVerilog benches (logic_tb.sv, logic_reset_tb.sv) |
 | signoff/ | bistack_lna.toml (the whole circuit), core.toml (the drawn core, kind analog), bistack_lna.limits.toml (the specification's locked limits, an equal copy), pending |
-| runs/ | configurations of recorded runs, outside CI: crossings.toml, b1.toml |
-| tests/ | pytest (the model, coils, spiral, Rg from the layout); tests/cases (own inputs), tests/faults (planted bugs as patches) |
+| runs/ | configurations of recorded runs, outside CI: crossings.toml, b1.toml, step.toml, e4.toml |
+| tests/ | pytest (the model, coils, spiral, Rg from the layout, the joined extraction's capacitance); tests/cases (own inputs), tests/faults (planted bugs as patches) |
 | doc/ | datasheet.md with img/ (made by datasheet.py), design_review.rst (the review table), design_notes.md (sizes and budgets), failures.md (design failures met) |

@@ -230,4 +230,54 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     with the two diodes removed and failed with Gear integration, a 20 ohm series resistance, a
     10 ps step, rshunt or a smaller gmin. The trapezoidal damping xmu = 0.4 let it pass but damps
     the 2.44 GHz tone (d's swing at -25 dBm read 145 mV against 219 mV), so it was not taken. Not
-    mended: the tone range above -25 dBm is unknown (signoff/pending, tone_range).
+    mended: the tone range above -25 dBm is unknown (signoff/pending, tone_range). With the kit's
+    ESD devices on the pad (44) the run still stops, at 37 ns at -15 dBm and at 65 ns at -10 dBm,
+    now with trouble at vpd#branch (`make range-run`, tt).
+
+## Transients that agree with .ac, and the joined extraction
+
+44. **The transient's gain at the tone moved with the step and the tolerance.** Symptom: at tt,
+    code 7, the whole circuit's 300 ns transient read the gain at -25 dBm 27.13, 27.26 and 27.02
+    dB at reltol 1e-3 and 20 ps, 1e-4 and 20 ps, 1e-4 and 10 ps (the Fourier component on the
+    solver's own points; .ac 27.26 dB), 26.94 to 27.37 dB with Gear at 2.5 to 10 ps, and at -35 dBm
+    26.93 dB at 1e-3 and 20 ps; with 3.7 to 5.7 Newton iterations a time point, and 8 minutes for
+    300 ns at reltol 1e-5. Each run above was made outside the project by a one-off script around
+    benches/rf_fixture.sp, on the joined netlists (which read as Magic's own to 6 digits in .ac).
+    Cause: the pad's ESD diodes. The kit's plain pw2nd and pd2nw models put a series resistance of
+    about 1e-9 ohm (rs = 981e-12 and 600e-12 in the model's units) inside each junction, so an
+    inner node hangs on a conductance near 1e9 S, which ngspice solves only to its tolerance. With
+    rs set to 0 in a copy of the two models, or the diodes replaced by linear 21 fF and 12 fF, the
+    same runs read 27.32, 27.30 and 27.27 dB at 20, 15 and 10 ps, smooth in the step and
+    converging on .ac; shorting the runs' inductance, removing the detector, the comparator and
+    the hold, or a 20 ohm Resd left the scatter as it was. The same inner node had unbalanced the
+    operating point before Resd was added (23). Fix: the pad takes the kit's ESD devices
+    (sky130_fd_pr__diode_pw2nd_05v5_esd and _pd2nw_05v5_esd: the junction with no series
+    resistance inside, 1.11 ohm outside it, 1.54 times the junction area), Resd dropped. After: a
+    reltol 1e-5 run takes 20 to 30 s, and at reltol 1e-3 the gain reads 0.07 dB high at 20 ps,
+    0.04 dB at 15 ps and 0.02 dB at 10 ps against it (`make step-run`, doc/design_review.rst T1);
+    .ac gain at tt, code 7, 27.262 to 27.247 dB (the larger junction), the model reads the pad's
+    admittance as before. Failure 43's stop at -15 and -10 dBm was met at the same diodes.
+45. **A 10 ps step stopped the cal transient.** Symptom: "timestep too small" at 100 ns, trouble
+    at vpd#branch, with tran 10p (and at 451 ns with a 10 ps step and 5 ps points); 12, 15 and
+    20 ps ran to the end, and so did 10 ps with the bench's bridge delay at 7 ps (cal, tt, deck
+    run by hand). Cause, as far as found: the controller's input bridge delays each event by
+    10 ps, one step after the clock edge's breakpoint, and the two breakpoints collide. Fix: the
+    transients run at 15 ps (the gain within 0.05 dB of the reference, `make step-run`); the
+    bridge's delay is left as it was.
+46. **One instance of the schematic's w and nf simulated unlike the drawn fingers.** Symptom: the
+    joined lna and capbank with w = 600, nf = 120 (and the schematic's sizes for M2 and the bank
+    switches) read the gain at code 7 0.29 to 0.32 dB low, NF 0.16 to 0.22 dB high and S11 up to
+    3.5 dB apart from Magic's 168 fingers at the four corners (`make e4-run` with
+    `layout/join_fingers.py --sizes schematic`); one transistor alone agreed in .op. Cause: the
+    kit's models as signoff simulates them give each instance its own body network of fixed
+    resistors (rbodymod = 1), not scaled by nf, so one nf = 120 instance carries 120 times a
+    finger's body resistance; at ss and ff the corner's Vth shift also depends on the instance's
+    w. Fix: the joined instance is m fingers of the drawn w (nf = 1, m and mult the finger count,
+    so the kit's mismatch, which scales with mult, draws the whole device's); it reads as Magic's
+    to 6 digits (`make e4-run`). The schematic's w = 600, nf = 120 stays for LVS; simulations of
+    the schematic alone read 0.3 dB under the drawn core.
+47. **The power sweep read its gain through linearize.** Symptom: on the same run, the gain from
+    the 20 ps grid of `linearize` and from the solver's own points differed by 0.03 to 0.08 dB.
+    Cause: linear interpolation of a 2.44 GHz tone between time points up to 20 ps apart. Fix:
+    benches/calbench.py tone_phasor() takes the Fourier component by the trapezoidal rule on the
+    solver's own points (power_sweep, step_study, tran_gain).
