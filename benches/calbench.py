@@ -26,9 +26,8 @@ AC_INDEX_F0 = 40               # ac lin 81 2.40G 2.48G: point 40 is 2.44 GHz
 # doc/design_review.rst T1): trapezoidal, ngspice's reltol of 1e-3, at most 15 ps a step. There
 # the gain at the tone reads within 0.05 dB of a reltol 1e-5 reference at tt and ff_hot, -35 and
 # -25 dBm (0.07 dB high at 20 ps: the trapezoid's frequency warping of the tank). 10 ps reads
-# within 0.02 dB, but there the controller's 10 ps bridge delay meets the step and ngspice stopped
-# the cal transient with "timestep too small" (doc/failures.md 45), and it costs 1.5 times as
-# much. The search's chosen code at tt still differs from the reference's at every setting CI can
+# within 0.02 dB, but there ngspice stopped the cal transient with "timestep too small"
+# (doc/failures.md 45), and it costs 1.5 times as much. The search's chosen code at tt still differs from the reference's at every setting CI can
 # carry (signoff/pending, search_code_settings).
 TRAN_STEP = "15p"
 TRAN_RELTOL = "1e-3"

@@ -44,6 +44,8 @@ ROWS = {
     "det_settle": ("detector settling from power-down", "schematic"),
     "det_decay": ("detector decay to a lower level", "schematic"),
     "xfmr_srf": ("secondary self-resonance with its loads", "lumped model"),
+    "tran_gain_error": ("transient's gain at the tone, best code, less a reltol 1e-5 reference's",
+                        "extracted core"),
     "logic_bench": ("logic bench failures", "RTL"),
     "logic_reset": ("unknown outputs after reset", "RTL"),
     "flow_route": ("routing violations", "routed controller"),

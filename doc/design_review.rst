@@ -13,7 +13,11 @@ Severity: **critical**, the IP fails its job (a row missed by a wide margin, or 
 cannot work); **major**, a row missed or met by luck at some corner, or a check that could pass a
 failing design; **minor**, a figure moves inside its limit.
 
-Runs named below. **Run C** is ``.ci/run`` on a clean clone (``signoff run`` on
+Runs named below. **Run D** is ``.ci/run`` on a clean clone of commit ca3d0f9 (2026-12-25, 15.8
+minutes and 111 processor-minutes on 8 cores): lna and capbank through the joined netlist, the
+pad with the kit's ESD devices, the transients at reltol 1e-3 and 15 ps; where a result below
+still names run C, its figure was not re-read from run D (run D's figure for every row is in
+doc/datasheet.md's table). **Run C** is ``.ci/run`` on a clean clone (``signoff run`` on
 signoff/bistack_lna.toml and signoff/core.toml; lna, capbank and bias extracted with C only, the
 coils, pad, Rg and runs from the top netlist, the detector, hold and comparator on their
 schematics) on commit 0e804d2 (2026-12-25, 51 minutes on 8 cores); cal's own diagnostics come from its command.log. **Run B** is the
@@ -49,7 +53,7 @@ the end.
      - the margin budget below; det's ripple filtered under 0.1 mV; d's swing raised (B1)
      - row cal_loss, 8 mismatch samples at every corner; cal prints det_slope_mv_db;
        ``make o2-run``
-     - run C: det's slope 13.7 (ff_hot) to 18.6 mV/dB (tt); cal_loss over 8 samples at every corner, worst 0.61 dB (ss_hot). ``make o2-run`` (run A): 0.068-0.272 dB
+     - run D: det's slope 14.3 (ff_hot) to 18.5 mV/dB (tt) over every run; cal_loss over 8 samples at every corner, worst 0.42 dB (ff_hot; run C 0.61 dB at ss_hot). ``make o2-run`` (run A): 0.068-0.272 dB
    * - O3
      - the transmission gate barely conducts at ss_cold where det sits, and its channel-charge
        pedestal changes sign with the corner (the walk-down case)
@@ -80,7 +84,7 @@ the end.
      - major
      - as O1 and O2; the hold's margin above the 3 sigma offset at every corner and crossing
      - rows hold_margin and cal_loss
-     - run C: hold_margin 5.90-6.67 mV at the corners; 5.28-7.61 mV at the crossings (``make crossings-run``); cal_loss worst 0.61 dB
+     - run D: hold_margin 5.90-6.67 mV at the corners; 5.28-7.61 mV at the crossings (``make crossings-run``); cal_loss worst 0.42 dB
    * - L2
      - the first code meets a stale held level left by power-down: best = 0 (1.3 dB lost at tt,
        3 dB at ff_hot)
@@ -118,7 +122,7 @@ the end.
        drain-current and drain-voltage limits
      - cal prints d's amplitude at -25 dBm; ``make b1-run`` (transistor power sweep at tt and
        ff_hot against the model's P1dB); stretch row p1db
-     - run C: d's amplitude 196 (ff_hot) to 250 mV (ss_cold) at -25 dBm. ``make b1-run``: input P1dB -8.66 dBm at tt and -8.65 dBm at ff_hot (transistors), -6.86 and -7.46 dBm (model), over the -22 dBm stretch row. New from the same sweep: at the -25 dBm tone the detector's follower sees 2.00 V gate to body at tt, and at ff_hot the off bank switches see 2.02 V drain to source at -35 dBm, over 1.98 V (signoff/pending, device_stress)
+     - run C: d's amplitude 196 (ff_hot) to 250 mV (ss_cold) at -25 dBm. ``make b1-run`` (on commit ca3d0f9's tree, after T1): input P1dB -9.91 dBm at tt and -9.32 dBm at ff_hot (transistors; -8.66 and -8.65 dBm before T1, read against a -35 dBm gain that the transient put 0.25-0.4 dB low), -6.86 and -7.48 dBm (model), over the -22 dBm stretch row. From the same sweep: at the -25 dBm tone the fixed MIM and the detector's follower see 2.00 V at tt, and at ff_hot the off bank switches see 2.02 V drain to gate at -35 dBm, over 1.98 V (signoff/pending, device_stress)
    * - B2
      - noise and S11 could not see M1's gate resistance (rgatemod = 0, C-only extraction)
      - major
@@ -160,7 +164,7 @@ the end.
      - b changes on the falling edge, half a cycle after trk falls
      - row logic_bench (every change of b during a search); cal counts order violations in its
        cosimulated waveform
-     - run C: logic_bench failures 0 (every change of b checked); 0 order violations in all 36 cal runs
+     - run D: logic_bench failures 0 (every change of b checked); 0 order violations in all 36 cal runs
    * - case 1
      - the hold's margin had no lower bound: an offset favouring det walks the search down to
        code 15 at ss_hot, while mismatch runs at tt pass
@@ -178,7 +182,7 @@ the end.
        vdd drops out; cal_loss runs 8 samples at every corner; the margin sized for 5.2 mV at
        the least crossing
      - row cal_loss; ``make d1-run``; hold_margin at the corners and the crossings
-     - run C: cal_loss over 8 samples 0.04-0.35 dB at tt, 0-0.31 ss_cold, 0-0.61 ss_hot, 0.13-0.58 ff_hot. ``make d1-run``: 0.33, 0.13 and 0.02 dB (steps -15, 0, +15 fF). Upper side against the plan's 0.8 dB: open (below)
+     - run D: cal_loss over 8 samples 0-0.36 dB at tt, 0-0.10 ss_cold, 0-0.08 ss_hot, 0.01-0.42 ff_hot (run C, before T1: 0.04-0.35, 0-0.31, 0-0.61, 0.13-0.58). ``make d1-run``: 0.33, 0.13 and 0.02 dB (steps -15, 0, +15 fF). Upper side against the plan's 0.8 dB: open (below)
    * - D2
      - bond wires on vdd and vss: the tank's RF current returned only through the benches' ideal
        supplies; 2 nH would move the tank by 28 %
@@ -186,7 +190,7 @@ the end.
      - a 46 pF vdd-vss MIM decap in the capbank cell beside the bank and the primary's return;
        every run between cells carries its L and R beside its C; the fixed MIM centred with them
      - ``make d2-run`` (cal at tt with 2 nH and 0.2 ohm on each of vdd and vss); row bank_centre
-     - ``make d2-run``: best code 7 with the bond wires as without; gain 25.92 dB, NF 2.57 dB, S11 -10.25 dB, wake 1.650 us, loss 0.37 dB, every row met. run C: bank_centre 3-12
+     - ``make d2-run``: best code 7 with the bond wires as without; gain 25.92 dB, NF 2.57 dB, S11 -10.25 dB, wake 1.650 us, loss 0.37 dB, every row met. run D: bank_centre 3-12
    * - D3
      - the kit's generator contacts M1's 0.15 um fingers at one end only: Rg 5.73 ohm, not the
        planned 1.12 ohm, and a test of the script's arguments would pass the wrong value
@@ -202,7 +206,7 @@ the end.
        T1 the kit's ESD devices, with no Resd); lna_ac
        and lna_rg take the whole top; Lg 5.6 nH and Lsrc 1.6 nH tuned on the extracted core
      - rows gain, nf and s11 at every corner
-     - run C with the pad in the top: gain 26.12-27.73 dB, NF 2.18-3.23 dB, S11 -22.2 to -19.1 dB at the four corners
+     - run D with the pad in the top: gain 26.27-27.71 dB, NF 2.18-3.24 dB, S11 -20.7 to -18.7 dB at the four corners
    * - E4
      - a joined extraction that loses the tank's capacitance: signoff accepts half of Magic's
        capacitance (100 fF on d, about 3.5 codes), and gain compared at each netlist's own code
@@ -232,7 +236,14 @@ the end.
        reltol 1e-5 reference at tt and ff_hot; the cal at its settings and at the reference's);
        row tran_gain_error (the gain at -25 dBm at the cal's settings against the reference at
        every corner, within 0.1 dB)
-     - ``make step-run``: @STEPRUN@; run D: @RUND_T1@
+     - ``make step-run`` (on commit ca3d0f9's tree): at the cal's setting the gain at the best
+       code reads 0.043 dB (tt) and 0.027 dB (ff_hot) over the reference at -25 dBm, 0.025 and
+       0.012 dB at -35 dBm; three codes under the best 0.12 dB (tt, code 4) and 0.072 dB
+       (ff_hot, code 9); 20 ps reads 0.24 dB there. The cal chose code 8 at ff_hot as the
+       reference did, but 4 at tt against the reference's 7 (det - held at code 7's decision
+       -1.06 mV against +0.68 mV): open, signoff/pending search_code_settings, with the attempts.
+       One cal transient 149 s at the cal's setting, 741 s at the reference's. Run D:
+       row tran_gain_error 0.043, 0.063, 0.064 and 0.028 dB at tt, ss_cold, ss_hot and ff_hot
 
 The margin's budget (D1 and case 1)
 -----------------------------------
@@ -256,8 +267,8 @@ limit. In run C the margin as the comparator sees it is 6.20 mV at tt, 6.53 at s
 
 The loop's margin, open (signoff/pending, d1_loop_margin). In the whole circuit the held level at
 the k = 1 decision stands above det's tracked level by more than cmp_kick's steady margin
-(cal's k1_margin_mv in run C: 7.85 tt, 6.38 ss_cold, 7.42 ss_hot and 8.15 mV ff_hot; 5.62-8.91 mV
-over the samples; up to 2.25 mV more); at trk's fall det also takes a +3.7 mV kick that decays
+(cal's k1_margin_mv in run D: 7.86 tt, 6.38 ss_cold, 7.43 ss_hot and 8.15 mV ff_hot; 5.86-8.87 mV
+over every run; up to 2.25 mV more; run C gave the same within 0.02 mV at the corners); at trk's fall det also takes a +3.7 mV kick that decays
 within about 10 ns (cal waveform, ff_hot, run B). Read with that margin, the upper side at ff_hot
 is (8.15 + 4.5) / 13.7 = 0.92 dB: inside the 1 dB limit, over the 0.8 dB budget. The losses
 measured with 4.5 mV against the win (``make d1-run``) stayed at or under 0.33 dB. The cause is

@@ -22,37 +22,47 @@ controller), and gives at least 12 dB of gain within 2 us.
 ## Results
 
 The whole circuit with the controller in the loop, from `signoff run signoff/bistack_lna.toml`
-in run C (`.ci/run` on a clean clone of commit 0e804d2, 2026-12-25). lna, capbank and bias are **extracted** from layout/core.tcl (C only) with
-the coils, the pad, Rg and the runs between the cells from the top netlist; the detector, hold and
-comparator are still schematic (signoff's table calls every row "schematic" for that reason). tt
-is SKY130 tt, 1.80 V, 27 C. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every
-figure with its minimum, typical and maximum, the curves, and the state of sign-off.
+in run D (`.ci/run` on a clean clone of commit ca3d0f9, 2026-12-25). lna, capbank and bias are
+**extracted** from layout/core.tcl (C only); lna and capbank reach signoff as the project's
+joined netlist (layout/join_fingers.py: each device's fingers one instance, every capacitance
+kept; the same figures as Magic's own netlist to 0.001 dB, `make e4-run`). The coils, the pad,
+Rg and the runs between the cells come from the top netlist; the detector, hold and comparator
+are still schematic (signoff's table calls every row "schematic" for that reason). tt is SKY130
+tt, 1.80 V, 27 C. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its
+minimum, typical and maximum, the curves, and the state of sign-off.
 
 | row (specification) | limit | tt | worst of the four corners | netlist |
 |---|---|---|---|---|
-| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.92 dB | 26.12 dB (ff_hot) | core extracted |
-| noise figure, calibrated code | <= 5.5 dB | 2.47 dB | 3.23 dB (ss_hot) | core extracted |
-| S11, 2.40-2.48 GHz | <= -7 dB | -20.9 dB | -19.1 dB (ff_hot) | core extracted |
-| search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0.04-0.35 dB | 0.61 dB (ss_hot) | core extracted |
+| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.89 dB | 26.27 dB (ff_hot) | core extracted |
+| noise figure, calibrated code | <= 5.5 dB | 2.47 dB | 3.24 dB (ss_hot) | core extracted |
+| S11, 2.40-2.48 GHz | <= -7 dB | -19.6 dB | -18.7 dB (ff_hot) | core extracted |
+| search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0-0.36 dB | 0.42 dB (ff_hot) | core extracted |
 | wake-up with calibration | <= 2 us | 1.651 us | 1.653 us (ss) | core extracted |
-| active supply current | <= 7 mA (tt) | 4.67 mA | | core extracted |
+| active supply current | <= 7 mA (tt) | 4.68 mA | | core extracted |
 | powered-down current, reference off | <= 5 uA (ff_hot) | | 0.61 uA (ff_hot) | core extracted |
-| model's peak gain against the transistors' | <= 1 dB | 0.02 dB | 0.06 dB (ff_hot) | model, core extracted |
-| controller: bench failures, unknown outputs after reset | 0, 0 | 0, 0 (16,764 checks) | | RTL |
+| model's peak gain against the transistors' | <= 1 dB | 0.03 dB | 0.06 dB (ff_hot) | model, core extracted |
+| controller: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL |
 | controller routed on sky130hd: violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 1.71 ns, 0.13 ns | | routed |
-| warm wake onto the stored code (stretch) | <= 1 us | 0.372 us | 0.373 us (ff_hot) | core extracted |
+| warm wake onto the stored code (stretch) | <= 1 us | 0.372 us | 0.372 us (ff_hot) | core extracted |
 | input P1dB from the model (stretch) | >= -22 dBm | -6.9 dBm | -8.0 dBm (ss_cold) | model |
 
-`signoff run` gave SIGNOFF PASS on signoff/bistack_lna.toml (every row met, the five planted
-faults caught) and on signoff/core.toml (DRC, LVS and extraction of the three drawn cells, their
-block rows, the layout fault). Best code of the 16: 7 at tt, 3 at ss_cold and ss_hot, 12 at
-ff_hot. The transistors' own input P1dB is -8.7 dBm at tt and ff_hot (`make b1-run`). Open, on
-signoff/pending (none a row of the specification): the hold's margin in the loop reads up to
-2.25 mV over its steady value (the search's upper side 0.92 dB against a 0.8 dB budget); at the
--25 dBm tone the detector's follower sees 2.00 V gate to body at tt, and at ff_hot the off bank
-switches 2.02 V drain to source, over 1.98 V; and the search's tone range above -25 dBm is not
-known (the transient stops there). The review findings, their runs and the recorded runs are in
-doc/design_review.rst.
+`signoff run` gave SIGNOFF PASS on signoff/bistack_lna.toml (every row met, the project's rows
+among them, the five planted faults caught) and on signoff/core.toml (DRC, LVS and extraction of
+the three drawn cells, their block rows, the layout fault). Best code of the 16: 7 at tt, 3 at
+ss_cold and ss_hot, 12 at ff_hot. The transients (cal, warm, pdpulse, power_sweep) run at
+ngspice's reltol of 1e-3 and at most 15 ps a step, chosen by `make step-run`: there the
+whole circuit's gain at the -25 dBm tone and the best code reads 0.03-0.06 dB over a reltol 1e-5
+reference at the four corners (project row tran_gain_error, run D), after the pad took the kit's
+ESD devices (the plain diode models had made the transient's gain move by 0.3 dB with the
+solver's settings; doc/failures.md 44). The transistors' own input P1dB is -9.9 dBm at tt and
+-9.3 dBm at ff_hot (`make b1-run`). Open, on signoff/pending (none a row of the specification):
+at tt the search keeps code 4 where a reltol 1e-5 run of the same bench keeps the best, code 7,
+and no setting that CI can carry gives the reference's code (the decision sits 0.7 mV over its
+threshold); the hold's margin in the loop reads up to 2.25 mV over its steady value (the
+search's upper side 0.92 dB against a 0.8 dB budget); at the -25 dBm tone the fixed MIM and the
+detector's follower see 2.00 V at tt, and at ff_hot the off bank switches 2.02 V, over 1.98 V;
+and the search's tone range above -25 dBm is not known (the transient stops there). The review
+findings, their runs and the recorded runs are in doc/design_review.rst.
 
 ## Commands
 
@@ -82,8 +92,19 @@ block's bench at the crossings of runs/crossings.toml).
 
 `make test` makes a venv (.venv) with the Python packages the project imports (numpy, scipy,
 scikit-rf, pytest, klayout, matplotlib) the first time. `.ci/run` installs the system packages
-(make, patch, python3-venv) and calls `make test` on a clean build; it took 51 minutes on 8 cores in run C (the 36 cal
-transients, about 6.5 minutes each, are most of it).
+(make, patch, python3-venv) and calls `make test` on a clean build, and prints the processor time
+of each configuration and of the whole run. In run D it took 15.8 minutes of wall time and 111
+processor-minutes (user 108.6, sys 2.5) on 8 cores; on 2 cores that reckons to about 60 minutes
+(not measured). Its parts:
+`signoff run signoff/bistack_lna.toml` 109.7 processor-minutes (14.7 minutes of wall time for
+its spec group), of which the 36 cal transients (4 corners, each with 8 mismatch samples) 84.8
+(77 % of the run, 141 s each), warm 11.8, cmp_trip 4.1, tran_gain 2.7, cmp_kick 2.4, the flow
+1.9, the model 0.8 and the rest under 1 (each run's span from its own folder's files); `signoff
+run signoff/core.toml` 0.7; the layout, the joined netlist, the venv and pytest 0.7. One cal
+transient at tt alone took 5 min 05 s (4 min 56 s of processor time) on commit f0bca6e (Magic's
+168 lna fingers as separate instances, 20 ps, the plain ESD models) and takes 2 min 10 s (2 min
+05 s) on commit ca3d0f9's tree (the joined netlist, 15 ps, the kit's ESD devices). Run C, before
+these changes, took 51 minutes on 8 cores and about 319 processor-minutes.
 
 ## Sign-off
 

@@ -4,14 +4,18 @@ A 2.44 GHz inductively degenerated cascode LNA on SKY130 for a duty-cycled recei
 from power-down, centres its transformer-loaded tank with a 4-bit MIM bank by a 16-code maximum
 search, and drives a mixer differentially through a 1-to-2 stacked-spiral transformer.
 
-Every figure on this page names the run that made it. **Run C** is `.ci/run` on a clean clone
-(on commit 0e804d2, 2026-12-25, 51 minutes on 8 cores): `signoff run` on signoff/bistack_lna.toml and signoff/core.toml, with lna, capbank and
-bias extracted from layout/core.tcl (capacitance only), the coils, the pad, Rg and the runs
-between the cells from the top netlist, and the peak detector, the hold and the comparator on
-their schematics (signoff's own table calls every row "schematic" for that reason). The
-recorded runs (`make b1-run`, `make range-run` and the others in doc/design_review.rst) were each
-run once on the date given. The plots are made by `make datasheet` (doc/datasheet.py) from those
-runs' own outputs.
+Every figure on this page names the run that made it. **Run D** is `.ci/run` on a clean clone
+(on commit ca3d0f9, 2026-12-25, 15.8 minutes and 111 processor-minutes on 8 cores): `signoff run`
+on signoff/bistack_lna.toml and signoff/core.toml, with lna, capbank and bias extracted from
+layout/core.tcl (capacitance only; lna and capbank simulated through the project's joined
+netlist, layout/join_fingers.py, which reads as Magic's own to 0.001 dB, `make e4-run`), the
+coils, the pad, Rg and the runs between the cells from the top netlist, and the peak detector,
+the hold and the comparator on their schematics (signoff's own table calls every row "schematic"
+for that reason). The transients run at reltol 1e-3 and at most 15 ps a step (`make step-run`).
+**Run C** is the same on commit 0e804d2, before the pad took the kit's ESD devices and before the
+joined netlist and the step were chosen. The recorded runs (`make b1-run`, `make range-run`,
+`make step-run` and the others in doc/design_review.rst) were each run once on the date given.
+The plots are made by `make datasheet` (doc/datasheet.py) from those runs' own outputs.
 
 ## The design, for a new colleague
 
@@ -35,7 +39,7 @@ block also gives vbn, the 10 uA reference of the detector's and the hold's sinks
 **Tuning.** The bank is 4 binary bits of 4 x 4 um MIM units (bit k is 2^k units), each unit on
 its own 10 um nfet switch to vss; b = 1 adds capacitance, so code 15 is the lowest frequency. An
 off switch's drain is held at vdd through 100 kohm, so no DC flows in either state. The bank spans
-+-18.6 to +-20.7 % of the tank's MIM share over the corners (core_bank, run C), wider than the MIM's
++-18.6 to +-20.7 % of the tank's MIM share over the corners (core_bank, run D), wider than the MIM's
 own spread of +13.6 / -13 %. A 46 pF vdd-vss MIM decap in
 the bank's cell closes the tank's RF loop on chip.
 
@@ -101,38 +105,39 @@ blocks' own benches; "model": model/lna_model.py with parameters from block runs
 
 | parameter | limit | min | typ (tt) | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| gain at 2.44 GHz, calibrated code | at least 12 | 26.12 | 26.92 | 27.73 | dB | extracted core | run C |
-| noise figure, calibrated code | at most 5.5 | 2.178 | 2.471 | 3.232 | dB | extracted core | run C |
-| S11, worst over 2.40-2.48 GHz | at most -7 | -22.2 | -20.85 | -19.06 | dB | extracted core | run C |
-| search loss against the best code (8 mismatch samples a corner) | at most 1 | 0 | 0.03961 to 0.3479 | 0.6113 | dB | extracted core | run C |
-| wake-up with calibration | at most 2 | 1.641 | 1.651 | 1.653 | us | extracted core | run C |
-| active supply current (tt) | at most 7 | 4.669 | 4.669 | 4.669 | mA | extracted core | run C |
-| powered-down current, reference off (ff_hot) | at most 5 | 0.6109 |  | 0.6109 | uA | extracted core | run C |
-| warm wake onto the stored code (stretch) | at most 1 (stretch) | 0.3613 | 0.3718 | 0.3731 | us | extracted core | run C |
-| model's peak gain against the transistors' | at most 1 | 0.01098 | 0.02377 | 0.0591 | dB | model and extracted core | run C |
-| input P1dB at the best code (stretch) | at least -22 (stretch) | -8.037 | -6.856 | -6.856 | dBm | model | run C |
-| best of the 16 codes | at least 2, at most 13 | 3 | 7 | 12 | code | extracted core | run C |
-| hold's margin as the comparator sees it | at least 5.2 | 5.898 | 6.204 | 6.67 | mV | schematic | run C |
-| comparator trip point | at least -1, at most 1 | -0.01561 | -0.007575 | 0.01558 | mV | schematic | run C |
-| det's shift over ten strobes | at least -0.5, at most 0.5 | -0.05712 | -0.04967 | -0.03851 | mV | schematic | run C |
-| hold settling to 1 mV | at most 15 | 7.425 | 9.975 | 14.18 | ns | schematic | run C |
-| detector settling from power-down | at most 320 | 174.7 | 211.6 | 253.4 | ns | schematic | run C |
-| detector decay to a lower level | at most 40 | 16.98 | 18.57 | 22.75 | ns | schematic | run C |
-| secondary self-resonance with its loads | at least 3.66 | 4.42 | 4.42 | 4.42 | GHz | lumped model | run C |
-| logic bench failures | at most 0 | 0 | 0 | 0 | count | RTL | run C |
-| unknown outputs after reset | at most 0 | 0 | 0 | 0 | count | RTL | run C |
-| routing violations | at most 0 | 0 | 0 | 0 | count | routed controller | run C |
-| setup slack, slow and fast, 5% derate | at least 0 | 1.708 | 1.708 | 1.708 | ns | routed controller | run C |
-| hold slack, slow and fast, 5% derate | at least 0 | 0.134 | 0.134 | 0.134 | ns | routed controller | run C |
+| gain at 2.44 GHz, calibrated code | at least 12 | 26.27 | 26.89 | 27.71 | dB | extracted core | run D |
+| noise figure, calibrated code | at most 5.5 | 2.18 | 2.472 | 3.24 | dB | extracted core | run D |
+| S11, worst over 2.40-2.48 GHz | at most -7 | -20.73 | -19.61 | -18.68 | dB | extracted core | run D |
+| search loss against the best code (8 mismatch samples a corner) | at most 1 | 0 | 0 to 0.3625 | 0.4214 | dB | extracted core | run D |
+| wake-up with calibration | at most 2 | 1.641 | 1.651 | 1.653 | us | extracted core | run D |
+| active supply current (tt) | at most 7 | 4.683 | 4.683 | 4.683 | mA | extracted core | run D |
+| powered-down current, reference off (ff_hot) | at most 5 | 0.6109 |  | 0.6109 | uA | extracted core | run D |
+| warm wake onto the stored code (stretch) | at most 1 (stretch) | 0.3613 | 0.3718 | 0.3723 | us | extracted core | run D |
+| model's peak gain against the transistors' | at most 1 | 0.01568 | 0.02812 | 0.06207 | dB | model and extracted core | run D |
+| input P1dB at the best code (stretch) | at least -22 (stretch) | -8.032 | -6.857 | -6.857 | dBm | model | run D |
+| best of the 16 codes | at least 2, at most 13 | 3 | 7 | 12 | code | extracted core | run D |
+| hold's margin as the comparator sees it | at least 5.2 | 5.898 | 6.204 | 6.67 | mV | schematic | run D |
+| comparator trip point | at least -1, at most 1 | -0.01561 | -0.007575 | 0.01558 | mV | schematic | run D |
+| det's shift over ten strobes | at least -0.5, at most 0.5 | -0.05712 | -0.04967 | -0.03851 | mV | schematic | run D |
+| hold settling to 1 mV | at most 15 | 7.425 | 9.975 | 14.18 | ns | schematic | run D |
+| detector settling from power-down | at most 320 | 174.7 | 211.6 | 253.4 | ns | schematic | run D |
+| detector decay to a lower level | at most 40 | 16.98 | 18.57 | 22.75 | ns | schematic | run D |
+| secondary self-resonance with its loads | at least 3.66 | 4.42 | 4.42 | 4.42 | GHz | lumped model | run D |
+| transient's gain at the tone, best code, less a reltol 1e-5 reference's | at least -0.1, at most 0.1 | 0.0275 | 0.0431 | 0.0642 | dB | extracted core | run D |
+| logic bench failures | at most 0 | 0 | 0 | 0 | count | RTL | run D |
+| unknown outputs after reset | at most 0 | 0 | 0 | 0 | count | RTL | run D |
+| routing violations | at most 0 | 0 | 0 | 0 | count | routed controller | run D |
+| setup slack, slow and fast, 5% derate | at least 0 | 1.708 | 1.708 | 1.708 | ns | routed controller | run D |
+| hold slack, slow and fast, 5% derate | at least 0 | 0.134 | 0.134 | 0.134 | ns | routed controller | run D |
 
 The drawn core alone (signoff/core.toml):
 
 | parameter | limit | min | typ (tt) | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| lna alone into its lumped tank, peak gain | at least 20 | 27.44 | 28.1 | 28.57 | dB | extracted | run C |
-| bank half-span of the tank's MIM share | at least 15 | 18.62 | 19.68 | 20.7 | % | extracted | run C |
-| bank Q, codes 0 and 15 | at least 10 | 32.99 | 54.23 | 54.23 |  | extracted | run C |
-| M1's current from the bias into a replica finger | at least 3, at most 6.65 | 4.696 | 5.125 | 5.986 | mA | extracted | run C |
+| lna alone into its lumped tank, peak gain | at least 20 | 27.43 | 28.09 | 28.56 | dB | extracted | run D |
+| bank half-span of the tank's MIM share | at least 15 | 18.62 | 19.68 | 20.7 | % | extracted | run D |
+| bank Q, codes 0 and 15 | at least 10 | 32.99 | 54.23 | 54.23 |  | extracted | run D |
+| M1's current from the bias into a replica finger | at least 3, at most 6.65 | 4.696 | 5.125 | 5.986 | mA | extracted | run D |
 
 <!-- end of generated characteristics -->
 
@@ -140,59 +145,62 @@ The drawn core alone (signoff/core.toml):
 
 | figure | tt | ff_hot | run |
 |---|---|---|---|
-| input P1dB, transistors (gain 1 dB under its value at -35 dBm) | -8.66 dBm | -8.65 dBm | `make b1-run` |
-| input P1dB, model (stretch row p1db: at least -22 dBm) | -6.86 dBm | -7.46 dBm | `make b1-run` (model bench) |
+| input P1dB, transistors (gain 1 dB under its value at -35 dBm) | -9.91 dBm | -9.32 dBm | `make b1-run` |
+| input P1dB, model (stretch row p1db: at least -22 dBm) | -6.86 dBm | -7.48 dBm | `make b1-run` (model bench) |
 | largest input at which no device sees more than 1.98 V between two terminals | -27.5 dBm | none: 2.02 V already at -35 dBm | `make b1-run` |
-| the device and pair that first exceed 1.98 V | the detector follower's gate to body, 2.00 V at -25 dBm | an off bank switch's drain to source | `make b1-run` |
-| search's loss against the best code, at -35 / -25 / -15 / -10 dBm | 1.67 dB (missed) / 0.35 dB / no result / no result | | `make range-run` |
+| the device and pair that first exceed 1.98 V | the fixed MIM (d to vss) and the detector follower's gate to body, 2.00 V at -25 dBm | an off bank switch's drain to gate | `make b1-run` |
+| search's loss against the best code, at -35 / -25 / -15 / -10 dBm | 1.69 dB (missed) / 0.36 dB / no result / no result | | `make range-run` |
 
-`make b1-run` ran once on 2026-12-25 on the tree of commit 0e804d2 (run before the commit, on the same files): the whole circuit as
-transistors (extracted core) at its best code (7 at tt, 12 at ff_hot), one transient a power from
--35 to -5 dBm in 2.5 dB steps, the gain read from the tone's Fourier component of outp - outn.
-The transistors' gain rises by up to 0.35 dB from -35 to -17.5 dBm (M1's gate law expands before
-it compresses) and falls 1 dB under its -35 dBm value at -8.7 dBm; the model, which takes only
-M1 and M2's DC law, compresses about 1.2-1.8 dB later. At -35 dBm the transient's gain reads
-0.4 dB (tt) and 0.25 dB (ff_hot) under the .ac gain at the same code; the cause is not found,
-and the P1dB is read against the transient's own gain.
+`make b1-run` ran once on 2026-12-25 on the tree of commit ca3d0f9 (run before the commit, on the
+same circuits and benches): the whole circuit as transistors (extracted core, joined) at its
+best code (7 at tt, 12 at ff_hot), one transient a power from -35 to -5 dBm in 2.5 dB steps at the
+cal bench's solver settings (reltol 1e-3, 15 ps), the gain read from the tone's Fourier component
+of outp - outn on the solver's own points. The gain is flat within 0.06 dB from -35 to -17.5 dBm
+(27.29 to 27.24 dB at tt, against 27.25 dB from .ac) and falls 1 dB under its -35 dBm value at
+-9.9 dBm (tt) and -9.3 dBm (ff_hot); the model, which takes only M1 and M2's DC law, compresses
+about 2-3 dB later. Before the pad took the kit's ESD devices (doc/failures.md 44), the transient
+read the -35 dBm gain 0.25-0.4 dB under .ac, and the P1dB read against it was -8.7 dBm.
 
 Device voltages: d sits at vdd and swings above it, so every device with a terminal on d and
 another on vss sees vdd plus the swing. At tt that stays within 1.98 V up to -27.5 dBm; at the
--25 dBm calibration tone the detector's follower (gate on d, body on vss) reads 2.00 V. At ff_hot
-the supply is 1.98 V itself, and the bank's off switches, whose drains are held at vdd by design,
-read 2.02 V drain to source already at -35 dBm. The specification binds no device-voltage row;
-this is listed on signoff/pending (device_stress) with the fixes not built.
+-25 dBm calibration tone the fixed MIM and the detector's follower (gate on d, body on vss) read
+2.00 V. At ff_hot the supply is 1.98 V itself, and the bank's off switches, whose drains are held
+at vdd by design, read 2.02 V drain to gate already at -35 dBm. The specification binds no
+device-voltage row; this is listed on signoff/pending (device_stress) with the fixes not built.
 
 Tone range: the search needs det to move by more than the hold's margin (about 6-8 mV) between
-codes; at -35 dBm det's slope is 3.5 mV/dB, no code wins and the search keeps code 0 (1.67 dB
-lost). Above -25 dBm the range is not known: the cal transient stops at -15 and -10 dBm in its first
-70 ns (ngspice's step control fails, at the pad's ESD diodes as far as found; doc/failures.md 43). `make
-range-run` ran once on commit 49a1e87.
+codes; at -35 dBm no code wins and the search keeps code 0 (1.69 dB lost). Above -25 dBm the range
+is not known: the cal transient stops at -15 dBm at 37 ns and at -10 dBm at 65 ns (ngspice's
+"timestep too small", trouble at the pd source; doc/failures.md 43). `make range-run` ran once
+on 2026-12-25 on the tree of commit ca3d0f9 (run before the commit).
 
 ## Curves
 
 ![Gain at the 16 codes](img/gain_freq.png)
 
 Gain against frequency at the 16 codes at tt: transistors (solid, the whole circuit's .ac on the
-extracted core) and the model (dashed); the band 2.40-2.48 GHz shaded. Model bench, run C.
+extracted core) and the model (dashed); the band 2.40-2.48 GHz shaded. Model bench, run D.
 
 ![NF and S11](img/nf_s11_freq.png)
 
 NF and S11 against frequency at each corner's best code (the whole circuit's .noise and .ac, the
-extracted core). Model bench, run C.
+extracted core). Model bench, run D.
 
 ![Calibration](img/cal_wave.png)
 
 A cold wake at tt: det and held (top), and the bank code with dec and done (bottom, 0 / 15 for
 low / high) against time, pd released at 0.05 us. held follows det through WAIT and slot 0, then
 steps up by the margin each time trk falls and re-tracks each code that wins: codes 2 and 4 win,
-code 7's det (the peak) stays under held plus the margin, and the search keeps code 4 (0.35 dB
-below the best). dec is high before the search from the comparator latch's state at pd's release;
-the controller reads dec only in slots 1 to 15. Cal bench, run C.
+code 7's det (the peak) stays under held plus the margin, and the search keeps code 4 (0.36 dB
+below the best). At a reltol of 1e-5 det at code 7's decision reads 0.68 mV over held, and the
+search keeps 7 (signoff/pending, search_code_settings). dec is high before the search from the
+comparator latch's state at pd's release; the controller reads dec only in slots 1 to 15. Cal
+bench, run D.
 
 ![Search loss](img/cal_loss.png)
 
 The search's loss against the best of the 16 codes over 8 mismatch samples at each corner
-(signoff's values.csv, run C).
+(signoff's values.csv, run D).
 
 ![Gain against input power](img/gain_pin.png)
 
@@ -221,29 +229,33 @@ its 46 pF decap (right), placed as the floorplan of layout/core.tcl.
 
 ## State of sign-off
 
-Run C: `signoff run signoff/bistack_lna.toml` gave **SIGNOFF PASS**: every row of the
-specification (22 items: the binding rows at every corner, cal_loss over 8 mismatch samples at each
-corner, the model, logic and flow rows, the stretch rows) measured and met, the lock equal, and the
-five planted faults of that configuration caught (a comparator reference switch on vss, caught by
-idd_pd; the transformer's winding capacitance ten times too large, caught by xfmr_srf, which moves
-the model's peak gain from 27.3 to 8.2 dB at tt; the stored code written at every slot's end,
-caught by the logic bench; the spiral model's two). `signoff run signoff/core.toml` gave
-**SIGNOFF PASS**: DRC (KLayout and Magic), LVS and extraction of lna, capbank and bias, the four
-block rows, and the layout fault (bit 1 drawn with three units, caught by LVS).
+Run D: `signoff run signoff/bistack_lna.toml` gave **SIGNOFF PASS**: every row of the
+specification (the binding rows at every corner, cal_loss over 8 mismatch samples at each
+corner, the model, logic and flow rows, the stretch rows) and the project's rows (23 items in
+all) measured and met, the lock equal, and the five planted faults of that configuration caught
+(a comparator reference switch on vss, caught by idd_pd; the transformer's winding capacitance
+ten times too large, caught by xfmr_srf; the stored code written at every slot's end, caught by
+the logic bench; the spiral model's two). `signoff run signoff/core.toml` gave **SIGNOFF PASS**:
+DRC (KLayout and Magic), LVS and extraction of lna, capbank and bias, the four block rows, and
+the layout fault (bit 1 drawn with three units, caught by LVS).
 
 Open, on signoff/pending, which CI prints; none is a row of the specification:
 
 - **d1_loop_margin**: in the loop the hold's margin at the k = 1 decision reads up to 2.25 mV over
-  its steady value, so the search's upper side at ff_hot reads 0.92 dB against the plan's 0.8 dB
-  budget (the 1 dB limit is met over every sample); the cause is not found, and offset
-  cancellation is not built.
-- **device_stress**: at the -25 dBm tone the detector's follower sees 2.00 V gate to body at tt,
-  and at ff_hot the off bank switches see 2.02 V drain to source at any input: over the 1.98 V
+  its steady value (8.15 mV at ff_hot, run D), so the search's upper side at ff_hot reads 0.92 dB
+  against the plan's 0.8 dB budget (the 1 dB limit is met over every sample); the cause is not
+  found, and offset cancellation is not built.
+- **device_stress**: at the -25 dBm tone the fixed MIM and the detector's follower see 2.00 V at
+  tt, and at ff_hot the off bank switches see 2.02 V drain to gate at any input: over the 1.98 V
   that this datasheet reads as each device's limit.
 - **tone_range**: the search's loss is within 1 dB at -25 dBm, not at -35 dBm; above -25 dBm the
   cal transient does not run (doc/failures.md 43).
+- **search_code_settings**: at the solver settings CI can carry, the search at tt keeps code 4
+  where a reltol 1e-5 run of the same bench keeps 7 (0.36 dB against 0): the decision at code 7
+  sits 0.7 mV over its threshold, and the trapezoid's warping of the tank at 15 ps moves det by
+  1.7 mV there; reltol 1e-4 gives the reference's codes at 2.5 times the cost.
 
 What the sign-off does not cover: the detector, the hold and the comparator are not drawn, so
 signoff's table calls every row "schematic"; the p1db row is taken at the transistors' best code,
-where the search chooses a code up to 0.61 dB below it; and the model row compares peak gains
-only (the model's NF reads up to 0.2 dB high, its S11 within 0.6 dB, run C).
+where the search chooses a code up to 0.42 dB below it (run D); and the model row compares peak
+gains only (the model's NF reads up to 0.2 dB high, its S11 within 0.6 dB, run C).

@@ -259,11 +259,12 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     admittance as before. Failure 43's stop at -15 and -10 dBm was met at the same diodes.
 45. **A 10 ps step stopped the cal transient.** Symptom: "timestep too small" at 100 ns, trouble
     at vpd#branch, with tran 10p (and at 451 ns with a 10 ps step and 5 ps points); 12, 15 and
-    20 ps ran to the end, and so did 10 ps with the bench's bridge delay at 7 ps (cal, tt, deck
-    run by hand). Cause, as far as found: the controller's input bridge delays each event by
-    10 ps, one step after the clock edge's breakpoint, and the two breakpoints collide. Fix: the
-    transients run at 15 ps (the gain within 0.05 dB of the reference, `make step-run`); the
-    bridge's delay is left as it was.
+    20 ps ran to the end, and so did 10 ps with the bench's bridge delay at 7 ps, while 7 ps with
+    a 5 ps bridge delay stopped at 100 ns again (cal, tt, decks run by hand). Cause not found: 100
+    ns is a falling edge of the bench clock, and the same trouble at vpd#branch stops the cal
+    transient at -15 and -10 dBm (43). Fix: none; the transients run at 15 ps (the gain within
+    0.05 dB of the reference at the best code, `make step-run`), which ran at every corner and
+    sample in CI.
 46. **One instance of the schematic's w and nf simulated unlike the drawn fingers.** Symptom: the
     joined lna and capbank with w = 600, nf = 120 (and the schematic's sizes for M2 and the bank
     switches) read the gain at code 7 0.29 to 0.32 dB low, NF 0.16 to 0.22 dB high and S11 up to
