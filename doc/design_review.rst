@@ -333,4 +333,8 @@ controller built with WAIT = 40 cycles) gave a wake of 2.132 us at tt, the wake 
 must be; ``make o2-run`` (8 mismatch seeds at ss_hot) lost 0.068-0.272 dB; ``make case1-run``
 (a 5 mV adverse offset at ss_hot) chose code 1 against a best of 2, 0.07 dB; ``make l3-run`` (a
 5 ns pd pulse at k = 7): 7 strobes before the pulse, 16 after, no done before it, done 1.656 us
-after it. They were not repeated on the extracted core.
+after it. Until T1 they were not repeated on the extracted core.
+
+``make l3-run`` again on the extracted core, on commit 1a072b9 (after T1: the joined netlist, the
+kit's ESD devices, 15 ps): 7 strobes before the pulse, 16 after, no done before it, done 1.656 us
+after it, code 4. The others above were not repeated.
