@@ -7,7 +7,8 @@ SETTINGS (reltol, largest step; trapezoidal) and at the reference, reltol 1e-5 w
 -25 dBm at the code three under the best, on the tank's slope, where the trapezoid's frequency
 warping moves the gain most (the search compares such codes with the best). Prints the .ac gain
 at each code, the reference's gain, and for each setting its gain less the reference's and its
-wall time, and cal_err_db at the cal bench's own setting (calbench.TRAN_RELTOL, TRAN_STEP). Run by `make step-run` (runs/step.toml), outside CI.
+wall time, and cal_err_db at the cal bench's own setting (calbench.TRAN_RELTOL, TRAN_STEP).
+Run by `make step-run` (runs/step.toml), outside CI.
 """
 import concurrent.futures
 import pathlib
@@ -29,6 +30,8 @@ def name(reltol, step, p_dbm, code_tag=""):
 
 
 def main():
+    if (cb.TRAN_RELTOL, cb.TRAN_STEP) not in SETTINGS:
+        raise cb.BenchError("the cal bench's own setting is not among SETTINGS")
     c = cb.corner()
     gain16, _, _, _ = cb.small_signal(c, 0)
     code = max(range(16), key=lambda k: gain16[k])
@@ -40,8 +43,6 @@ def main():
         got = dict(zip(runs, pool.map(lambda x: cb.tone_gain(c, x[3], x[2], x[0], x[1],
                                                               name(x[0], x[1], x[2], x[4])),
                                       runs)))
-    if (cb.TRAN_RELTOL, cb.TRAN_STEP) not in SETTINGS:
-        raise cb.BenchError("the cal bench's own setting is not among SETTINGS")
     print(f"code = {code}")
     print(f"ac_gain_db = {gain16[code]:.4f}")
     print(f"code_low = {low}")

@@ -218,11 +218,17 @@ def joined_mos(sch, where, sizes):
             f"{sch.name} {' '.join(sch.nodes)} {sch.model} {line} {areas}")
 
 
-def joined_mim(sch, where, sizes):
-    units = sum(f.m for f in sch.fingers)
-    if not same(units, sch.m):
-        raise JoinError(f"{where}: {sch.name} has {fmt(units)} units in the layout, "
+def drawn_count(sch, where, what):
+    """The layout's count of a device's units (m summed), which must be the schematic's m."""
+    count = sum(f.m for f in sch.fingers)
+    if not same(count, sch.m):
+        raise JoinError(f"{where}: {sch.name} has {fmt(count)} {what} in the layout, "
                         f"the schematic {fmt(sch.m)}")
+    return count
+
+
+def joined_mim(sch, where, sizes):
+    units = drawn_count(sch, where, "units")
     first = sch.fingers[0]
     return (f"* {sch.name}: {plural(len(sch.fingers), 'drawn unit')} joined\n"
             f"{sch.name} {' '.join(first.nodes)} {sch.model} w={first.text['w']} "
@@ -230,10 +236,7 @@ def joined_mim(sch, where, sizes):
 
 
 def copied_res(sch, where, sizes):
-    count = sum(f.m for f in sch.fingers)
-    if not same(count, sch.m):
-        raise JoinError(f"{where}: {sch.name} is {fmt(count)} resistors in the layout, "
-                        f"the schematic {fmt(sch.m)}")
+    drawn_count(sch, where, "resistors")
     return "\n".join(f.line for f in sch.fingers)
 
 
