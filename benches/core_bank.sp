@@ -5,8 +5,8 @@ core_bank: the capbank cell alone, its capacitance and Q on d at codes 0 and 15
 Vdd vdd 0 {vdd}
 Vd0 d0 0 dc {vdd} ac 1
 Vd15 d15 0 dc {vdd} ac 1
-Xb0 vdd 0 d0 0 0 0 0 capbank
-Xb15 vdd 0 d15 vdd vdd vdd vdd capbank
+Xb0 vdd 0 d0 0 0 0 0 0 capbank
+Xb15 vdd 0 d15 vdd vdd vdd vdd 0 capbank
 .control
 set num_threads=1
 ac lin 1 2.44e9 2.44e9

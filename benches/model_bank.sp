@@ -5,22 +5,22 @@
 .include @NETLIST@
 Vdd vdd 0 {vdd}
 Vd0 d0 0 DC {vdd} AC 1
-Xoff vdd 0 d0 0 0 0 0 capbank
+Xoff vdd 0 d0 0 0 0 0 0 capbank
 Vd1 d1 0 DC {vdd} AC 1
-Xb0 vdd 0 d1 0 0 0 vdd capbank
+Xb0 vdd 0 d1 0 0 0 vdd 0 capbank
 Vd2 d2 0 DC {vdd} AC 1
-Xb1 vdd 0 d2 0 0 vdd 0 capbank
+Xb1 vdd 0 d2 0 0 vdd 0 0 capbank
 Vd3 d3 0 DC {vdd} AC 1
-Xb2 vdd 0 d3 0 vdd 0 0 capbank
+Xb2 vdd 0 d3 0 vdd 0 0 0 capbank
 Vd4 d4 0 DC {vdd} AC 1
-Xb3 vdd 0 d4 vdd 0 0 0 capbank
+Xb3 vdd 0 d4 vdd 0 0 0 0 capbank
 * the peak detector's follower on d, its sink from the bias cell
 Iref vdd iref DC @IREF@
 Vpd pd 0 0
-Xb vdd 0 iref pd vg vbn bias
+Xb vdd 0 iref pd vg vbn vcas bias
 Cvg vg 0 1p
 Vdp dp 0 DC {vdd} AC 1
-Xpk vdd 0 dp det vbn peakdet
+Xpk vdd 0 dp det vbn vcas peakdet
 
 .control
 set num_threads=1
