@@ -1,7 +1,8 @@
 * capbank: 4-bit binary MIM bank on the tank node d, with a fixed MIM share
-* The rails vsw (0.9 vdd) and voff (0.5 vdd) come on with pd low. An on switch's gate sits at vsw,
-* so gate to drain stays under vdd with the drain's RF; an off switch's drain sits at voff through
-* 100 kohm, so it swings about voff and no DC current flows. Powered down every rail and gate is at vss.
+* The rails vsw (0.9 vdd) and voff (0.5 vdd) come on with pd low. Bit k's gate gk sits at vsw
+* when on, so gate to drain stays under vdd with the drain's RF; an off unit's drain is held at
+* voff through 100 kohm, so it swings about voff and no DC current flows. Only b's own inverter
+* sees vdd on a gate, and its output carries no RF. Powered down every rail and gate is at vss.
 .subckt capbank vdd vss d b3 b2 b1 b0 pd
 * fixed share of the tank, re-sized on the extracted core
 XCfix d vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
@@ -22,13 +23,13 @@ XC0 d x0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=1
 XMS0 x0 g0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=1
 + ad={2/2*0.29*5} as={(2/2+1)*0.29*5} pd={2/2*2*(5+0.29)} ps={(2/2+1)*2*(5+0.29)}
 XR0 x0 p0 vss sky130_fd_pr__res_high_po_0p35 l=100
-XMN0 p0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XMN0 p0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP0 p0 b0 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMP0 p0 g0 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMAN0 n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMAP0 n0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMAP0 n0 b0 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN0 g0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -39,13 +40,13 @@ XC1 d x1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=2
 XMS1 x1 g1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=2
 + ad={2/2*0.29*5} as={(2/2+1)*0.29*5} pd={2/2*2*(5+0.29)} ps={(2/2+1)*2*(5+0.29)}
 XR1 x1 p1 vss sky130_fd_pr__res_high_po_0p35 l=100
-XMN1 p1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XMN1 p1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP1 p1 b1 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMP1 p1 g1 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMAN1 n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMAP1 n1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMAP1 n1 b1 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN1 g1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -56,13 +57,13 @@ XC2 d x2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=4
 XMS2 x2 g2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=4
 + ad={2/2*0.29*5} as={(2/2+1)*0.29*5} pd={2/2*2*(5+0.29)} ps={(2/2+1)*2*(5+0.29)}
 XR2 x2 p2 vss sky130_fd_pr__res_high_po_0p35 l=100
-XMN2 p2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XMN2 p2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP2 p2 b2 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMP2 p2 g2 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMAN2 n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMAP2 n2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMAP2 n2 b2 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN2 g2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -73,13 +74,13 @@ XC3 d x3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=8
 XMS3 x3 g3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=8
 + ad={2/2*0.29*5} as={(2/2+1)*0.29*5} pd={2/2*2*(5+0.29)} ps={(2/2+1)*2*(5+0.29)}
 XR3 x3 p3 vss sky130_fd_pr__res_high_po_0p35 l=100
-XMN3 p3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XMN3 p3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP3 p3 b3 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMP3 p3 g3 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMAN3 n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMAP3 n3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMAP3 n3 b3 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN3 g3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
