@@ -15,9 +15,9 @@ iref vdd vbn 10u
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpd pd 0 pwl(0 1 20n 1 20.1n 0)
 spd vbn 0 pd 0 swpd
-* vcas as the bias block builds it: 0 in power-down, then 0.85 vdd from its divider (3.8 kohm)
+* vcas as the bias block builds it: 0 in power-down, then 0.80 vdd from its divider (3.8 kohm)
 * with its decap, and M2's gate (10 kohm, 1.7 pF)
-vcs vcs 0 pwl(0 0 20n 0 20.1n {0.85*vdd})
+vcs vcs 0 pwl(0 0 20n 0 20.1n {0.80*vdd})
 rcs vcs vcas 3.8k
 ccs vcas 0 0.2p
 rgc vcas gc 10k

@@ -2,7 +2,8 @@
 * The rails vsw (0.9 vdd) and voff (0.5 vdd) come on with pd low. Bit k's gate gk sits at vsw
 * when on, so gate to drain stays under vdd with the drain's RF; an off unit's drain is held at
 * voff through 100 kohm, so it swings about voff and no DC current flows. Only b's own inverter
-* sees vdd on a gate, and its output carries no RF. Powered down every rail and gate is at vss.
+* sees vdd on a gate, and its output carries no RF; each pfet's n-well sits on its own rail, so an
+* off gate's RF never adds to vdd. Powered down every rail and gate is at vss.
 .subckt capbank vdd vss d b3 b2 b1 b0 pd
 * fixed share of the tank, re-sized on the extracted core
 XCfix d vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
@@ -25,15 +26,15 @@ XMS0 x0 g0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=1
 XR0 x0 p0 vss sky130_fd_pr__res_high_po_0p35 l=100
 XMN0 p0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP0 p0 g0 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMP0 p0 g0 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMAN0 n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMAP0 n0 b0 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMAP0 n0 b0 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN0 g0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGP0 g0 n0 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMGP0 g0 n0 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 * bit 1
 XC1 d x1 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=2
@@ -42,15 +43,15 @@ XMS1 x1 g1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=2
 XR1 x1 p1 vss sky130_fd_pr__res_high_po_0p35 l=100
 XMN1 p1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP1 p1 g1 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMP1 p1 g1 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMAN1 n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMAP1 n1 b1 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMAP1 n1 b1 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN1 g1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGP1 g1 n1 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMGP1 g1 n1 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 * bit 2
 XC2 d x2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=4
@@ -59,15 +60,15 @@ XMS2 x2 g2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=4
 XR2 x2 p2 vss sky130_fd_pr__res_high_po_0p35 l=100
 XMN2 p2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP2 p2 g2 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMP2 p2 g2 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMAN2 n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMAP2 n2 b2 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMAP2 n2 b2 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN2 g2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGP2 g2 n2 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMGP2 g2 n2 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 * bit 3
 XC3 d x3 sky130_fd_pr__cap_mim_m3_1 w=4 l=4 m=8
@@ -76,14 +77,14 @@ XMS3 x3 g3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 m=8
 XR3 x3 p3 vss sky130_fd_pr__res_high_po_0p35 l=100
 XMN3 p3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMP3 p3 g3 voff vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMP3 p3 g3 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMAN3 n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMAP3 n3 b3 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMAP3 n3 b3 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN3 g3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGP3 g3 n3 vsw vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XMGP3 g3 n3 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends capbank

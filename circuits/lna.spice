@@ -7,7 +7,7 @@ XM1 n1 g s vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=120
 * M2, cascode: 0.4 x M1 keeps Cdb + Cgd on the tank low and leaves M1 ~1.1 V of Vds
 XM2 d gc n1 vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=48
 + ad=34.8 as=36.3 pd=13.9 ps=24.5
-* cascode gate: 10 kohm to vcas (0.85 vdd, from bias), RF ground by Cgc (17 ns, far below the band)
+* cascode gate: 10 kohm to vcas (0.80 vdd, from bias), RF ground by Cgc (17 ns, far below the band)
 XRgc vcas gc vss sky130_fd_pr__res_high_po_0p35 l=9.5
 XCgc gc vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 * Rq, tank load: sets the swing at d and the gain (no DC current, d sits at vdd)
