@@ -1,7 +1,8 @@
 * cmp_trip: the comparator's trip point with the real source impedances, at three common modes
 * inp = det through r_det (the peak detector's 0.5 + 1 kOhm filter) with c_det to vss; inn = held,
 * a floating c_hold. det ramps from vcm - span/2 to vcm + span/2 over n_dec decisions; clk (stb) is
-* high 20 ns of every 80 ns. Common modes: 0.87 V (det at ss_cold), 1.0 V, 1.4 V (near ff_hot).
+* high 20 ns of every 80 ns. Common modes: 0.6 V (det's lowest: ss_cold, -35 dBm), 1.0 V, and
+* vdd - 0.2 V (det's highest at each corner, -10 dBm).
 * pd is low throughout. The first strobe (at t_0 - t_per) stands for the search's k = 0 strobe,
 * whose decision is not used, and is not judged; held tracks its source until after it (trk high
 * through slot 0's cycle 3 in the search) and floats from then on. A fourth comparator with clk
@@ -29,8 +30,8 @@ Xc vd vss inp inn clk vss out comparator
 
 Vdd vdd 0 {vdd}
 Xcm1p0 vdd 0 clk trkc out_cm1p0 cmpbench vcm=1.0
-Xcm0p87 vdd 0 clk trkc out_cm0p87 cmpbench vcm=0.87
-Xcm1p4 vdd 0 clk trkc out_cm1p4 cmpbench vcm=1.4
+Xcmlo vdd 0 clk trkc out_cmlo cmpbench vcm=0.6
+Xcmhi vdd 0 clk trkc out_cmhi cmpbench vcm={vdd-0.2}
 * input capacitance: inn driven by an ac source, inp and clk still, at 1.0 V
 Vcp cinp 0 1.0
 Vcn cinn 0 dc 1.0 ac 1
@@ -38,8 +39,8 @@ Xcin vdd 0 cinp cinn vdd 0 out_cin comparator
 
 .control
 set num_threads=1
-save vdd clk out_cm1p0 out_cm0p87 out_cm1p4 xcm1p0.inp xcm1p0.inn xcm0p87.inp xcm0p87.inn xcm1p4.inp xcm1p4.inn
-save v.xcm1p0.vmeas#branch v.xcm0p87.vmeas#branch v.xcm1p4.vmeas#branch vcn#branch
+save vdd clk out_cm1p0 out_cmlo out_cmhi xcm1p0.inp xcm1p0.inn xcmlo.inp xcmlo.inn xcmhi.inp xcmhi.inn
+save v.xcm1p0.vmeas#branch v.xcmlo.vmeas#branch v.xcmhi.vmeas#branch vcn#branch
 tran 0.05n 4.92u
 linearize
 let tstep = 0.05n
@@ -49,15 +50,15 @@ let n = 60
 let tend = t0 + n*tper
 let vhalf = v(vdd)[0]/2
 let dv_cm1p0 = v(xcm1p0.inp) - v(xcm1p0.inn)
-let dv_cm0p87 = v(xcm0p87.inp) - v(xcm0p87.inn)
-let dv_cm1p4 = v(xcm1p4.inp) - v(xcm1p4.inn)
+let dv_cmlo = v(xcmlo.inp) - v(xcmlo.inn)
+let dv_cmhi = v(xcmhi.inp) - v(xcmhi.inn)
 let ib_cm1p0 = v.xcm1p0.vmeas#branch
-let ib_cm0p87 = v.xcm0p87.vmeas#branch
-let ib_cm1p4 = v.xcm1p4.vmeas#branch
+let ib_cmlo = v.xcmlo.vmeas#branch
+let ib_cmhi = v.xcmhi.vmeas#branch
 * per common mode (vectors on the linearized 0.05 ns grid, an index truncates): sample
 * inp - inn at each clk rise and out 19 ns later; the trip is the mean
 * of the last input decided 0 and the first decided 1; flips counts every change of out
-foreach cm cm1p0 cm0p87 cm1p4
+foreach cm cm1p0 cmlo cmhi
   let trip = 1000
   let flips = 0
   let last = -1
@@ -96,17 +97,17 @@ foreach cm cm1p0 cm0p87 cm1p4
   let i1 = tend/tstep + 0.5
   let i_ua_$cm = mean(ivv[i0,i1])*1e6
 end
-* figures: the trip at a common mode of 1.0 V (trip_mv) and at 0.87 V and 1.4 V; out's changes
+* figures: the trip at a common mode of 1.0 V (trip_mv), at 0.6 V and at vdd - 0.2 V; out's changes
 * over the ramp (1 for a clean trip); the supply current at 12.5 MHz decisions, 1.0 V
 echo "trip_mv = $&trip_mv_cm1p0"
-echo "trip_mv_cm0p87 = $&trip_mv_cm0p87"
-echo "trip_mv_cm1p4 = $&trip_mv_cm1p4"
+echo "trip_mv_cmlo = $&trip_mv_cmlo"
+echo "trip_mv_cmhi = $&trip_mv_cmhi"
 echo "trip_flips = $&flips_cm1p0"
-echo "trip_flips_cm0p87 = $&flips_cm0p87"
-echo "trip_flips_cm1p4 = $&flips_cm1p4"
+echo "trip_flips_cmlo = $&flips_cmlo"
+echo "trip_flips_cmhi = $&flips_cmhi"
 echo "i_ua = $&i_ua_cm1p0"
-echo "i_ua_cm0p87 = $&i_ua_cm0p87"
-echo "i_ua_cm1p4 = $&i_ua_cm1p4"
+echo "i_ua_cmlo = $&i_ua_cmlo"
+echo "i_ua_cmhi = $&i_ua_cmhi"
 * input capacitance from inn (held) with inp (det) still, preamp enabled (clk high), at 1 MHz
 ac lin 1 1meg 1meg
 let cin_ff = -imag(vcn#branch)/(2*pi*1e6)*1e15

@@ -7,13 +7,15 @@ th_step: track-and-hold settling, margin step over det's range, and droop
 *   100      the source steps +10 mV while holding; 120-140 trk high for 20 ns (a code win):
 *            settle_ns is from trk's rise to held within 1 mV of the new det
 *   140-1440 hold: droop_mv from 200 ns (the margin's rail settled) to 1440 ns
-*   1500/1600/1700  track at 0.8 / 1.2 / 1.4 V, trk falls 60 ns later: margin_mv_0p8 ...
+*   1500/1600/1700  track at 0.6 V (det's lowest: ss_cold, -35 dBm) / 1.2 / 1.4 V, trk falls
+*            60 ns later: margin_mv_lo, margin_mv_1p2, margin_mv_1p4
 *   1800-1900 track at 1.0 V, +10 mV step while tracking at 1850: settle_trk_ns
-*   1900-2000 track at 1.5 V (det's top at ff_hot with 0.3 V on d), trk falls at 1960: margin_mv_1p5
+*   1900-2000 track at vdd - 0.2 V (det's highest at each corner, -10 dBm), trk falls at 1960:
+*            margin_mv_hi
 
 vdd vdd 0 {vdd}
-vsrc pks 0 pwl(0 1.0 100n 1.0 100.1n 1.01 1500n 1.01 1500.1n 0.8 1600n 0.8 1600.1n 1.2
-+ 1700n 1.2 1700.1n 1.4 1800n 1.4 1800.1n 1.0 1850n 1.0 1850.1n 1.01 1900n 1.01 1900.1n 1.5 2000n 1.5)
+vsrc pks 0 pwl(0 1.0 100n 1.0 100.1n 1.01 1500n 1.01 1500.1n 0.6 1600n 0.6 1600.1n 1.2
++ 1700n 1.2 1700.1n 1.4 1800n 1.4 1800.1n 1.0 1850n 1.0 1850.1n 1.01 1900n 1.01 1900.1n {vdd-0.2} 2000n {vdd-0.2})
 * det's filter, as in peakdet
 XR1 pks n1 0 sky130_fd_pr__res_high_po_1p41 l=0.96
 XC1 n1 0 sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
@@ -46,6 +48,7 @@ meas tran h14a find v(held) at=1759.5n > /dev/null
 meas tran h14b find v(held) at=1799n > /dev/null
 meas tran h15a find v(held) at=1959.5n > /dev/null
 meas tran h15b find v(held) at=1999n > /dev/null
+meas tran vhi find v(pks) at=1959.5n > /dev/null
 * droop: from 60 ns after the fall at 140 ns, when the margin's rail has settled, to 1440 ns
 meas tran hd0 find v(held) at=200n > /dev/null
 meas tran hd1 find v(held) at=1440n > /dev/null
@@ -57,26 +60,26 @@ meas tran h_end find v(held) at=139.9n > /dev/null
 let e_trk = (abs(v(held) - 1.01) gt 1m) * (time gt 1850n) * (time lt 1900n)
 let t_trk = vecmax(time * e_trk)
 
-let margin_mv_0p8 = (h08b - h08a) * 1000
+let margin_mv_lo = (h08b - h08a) * 1000
 let margin_mv_1p0 = (h10b - h10a) * 1000
 let margin_mv_1p2 = (h12b - h12a) * 1000
 let margin_mv_1p4 = (h14b - h14a) * 1000
-let margin_mv_1p5 = (h15b - h15a) * 1000
-let held_err_0p8_mv = (h08a - 0.8) * 1000
+let margin_mv_hi = (h15b - h15a) * 1000
+let held_err_lo_mv = (h08a - 0.6) * 1000
 let held_err_1p4_mv = (h14a - 1.4) * 1000
-let held_err_1p5_mv = (h15a - 1.5) * 1000
+let held_err_hi_mv = (h15a - vhi) * 1000
 let droop_mv = (hd0 - hd1) * 1000
 let settle_ns = (t_win - 120n) * 1e9
 let win_err_mv = (h_end - 1.01) * 1000
 let settle_trk_ns = (t_trk - 1850n) * 1e9
-echo "margin_mv_0p8 = $&margin_mv_0p8"
+echo "margin_mv_lo = $&margin_mv_lo"
 echo "margin_mv_1p0 = $&margin_mv_1p0"
 echo "margin_mv_1p2 = $&margin_mv_1p2"
 echo "margin_mv_1p4 = $&margin_mv_1p4"
-echo "margin_mv_1p5 = $&margin_mv_1p5"
-echo "track_err_mv_0p8 = $&held_err_0p8_mv"
+echo "margin_mv_hi = $&margin_mv_hi"
+echo "track_err_mv_lo = $&held_err_lo_mv"
 echo "track_err_mv_1p4 = $&held_err_1p4_mv"
-echo "track_err_mv_1p5 = $&held_err_1p5_mv"
+echo "track_err_mv_hi = $&held_err_hi_mv"
 echo "droop_mv = $&droop_mv"
 echo "settle_ns = $&settle_ns"
 echo "win_err_mv = $&win_err_mv"
