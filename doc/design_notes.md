@@ -17,7 +17,7 @@ while its Vgs (~0.65 V) leaves M1 ~1.1 V of Vds, and it isolates the tank from M
 
 | element | size | figure |
 |---|---|---|
-| Rgc | 10 kohm of poly | with Cgc, 10 kohm x 1.7 pF = 17 ns, far below the band; no DC current |
+| Rgc | 10 kohm of poly, from vcas | with Cgc, 10 kohm x 1.7 pF = 17 ns, far below the band; no DC current. vcas = 0.80 vdd (bias), so M2's gate to body stays under 1.98 V with d's swing coupled through Cgd (61 fF into Cgc's 38 ohm: ~7 mV at -25 dBm), and M2's drain-source is d's crest less n1 = vcas - Vgs2; vcas is at vss while powered down, so M2 is off |
 | Cgc | MIM 29 x 29 um = 1.7 pF | 38 ohm at 2.44 GHz, well under the gate's own impedance |
 | Rq | 1.41 um poly, 1.6 kohm, d to vdd | d swings ~0.21 V at -25 dBm at tt (budget 0.15-0.3 V over corners), gain near 27 dB; its noise ~2% of the source's at the output (.noise: ~0.1 dB); +14% at the res-high (slow) corners partly offsets the slow gm |
 
@@ -43,18 +43,33 @@ own 4.5 ohm. A stack at every gap would add ~40 fF to g for 0.15 ohm.
 
 ## capbank (circuits/capbank.spice)
 
-Each unit is a MIM from d to xk and an nfet switch from xk to vss with gate bk; xk is held at the
-inverse of bk through 100 kohm of poly from an inverter inside the bank. On (bk = 1), the switch
-and the resistor hold xk at 0; off (bk = 0), xk sits at vdd, so the drain junction is reverse
-biased by vdd (least off capacitance). No DC current flows in either state. Power-down holds
-b = 1111: all drains at vss, no off-leakage. b = 1 adds capacitance: code 15 is the most C and
-the lowest f.
+Each unit is a MIM from d to xk and an nfet switch from xk to vss with gate gk; xk is held at
+pk through 100 kohm of poly. Per bit three inverters: bk -> nk and nk -> gk on the rail vsw
+(0.9 vdd), gk -> pk on the rail voff (0.5 vdd). On (bk = 1), gk = vsw and pk = 0; off (bk = 0),
+gk = 0 and xk sits at voff. No DC current flows in either state. b = 1 adds capacitance: code
+15 is the most C and the lowest f. The rails come from a divider that pd turns off: powered down
+(b = 1111) every rail, gate and drain is at vss.
+
+Why the rails (device voltages, every corner at the -25 dBm tone). The off unit's drain takes
+about 0.8 of d's swing A through the unit MIM (Cu against the off switch's ~10 fF): held at vdd,
+as before, its drain-to-gate read vdd + 0.8 A, 2.02 V at ff_hot already at -35 dBm. Held at
+voff = 0.5 vdd it reads voff + 0.8 A, under 1.98 V up to A = 1.2 V at ff_hot, and its drain stays
+above -0.3 V (no junction forward bias) up to A = 1.2 V at ss. An on switch's drain swings by
+w Cu Ron A, about 0.02 A, below vss, so a gate at vdd would read vdd + 0.02 A: 1.984 V at ff_hot,
+-25 dBm; at vsw it reads 0.9 vdd + 0.02 A. An off gate takes about 30 mV of RF at -25 dBm
+through the switch's Cgd, so no device on gk has vdd on its other terminal: nk is on vsw (bk's
+inverter's pfet on vsw), pk's inverter takes gk, and each pfet's n-well sits on its own rail.
+Only bk's own inverter has vdd on a gate (bk = 1), and its output nk carries 0.1 mV of RF at
+-25 dBm.
 
 | element | size | figure |
 |---|---|---|
 | unit (LSB) MIM | 4 x 4 um | 34.4 fF (2 fF/um2 on (w + 0.15)(l + 0.15)); bit k is 2^k parallel units (m), so the perimeter scales with the area and the binary ratio holds with the edge term |
 | switch, per unit | 10 um (2 x 5 um), L 0.15 | Ron ~50 ohm: on-unit Q ~18 at 2.44 GHz (1 / (w Ron Cu)); off capacitance ~8 fF (drain junction at vdd + Cgd) leaves ~80% of the unit switched. A wider switch raises Q but eats the switched share: this is the knee. Bit k's switch is 2^k copies of bit 0's (m), drawn so, so the ratio holds over the process |
 | pull resistor | 100 kohm of poly | >> 1 / (w C_off) (~8 kohm): an off unit keeps a Q ~10 and the whole off bank loads the tank by > 10 kohm; settles xk in 100 k x 45 fF = 4.5 ns |
+| inverters | nfet 0.42, pfet 0.84 um | bit 3's gate (eight 10 um switches, ~150 fF) in under 1 ns; no static current |
+| rail divider | pfet 4/0.15 (pd), 9 + 36 + 45 kohm (high_po 0.35, l 8.2, 37.3, 47) | 20 uA at 1.8 V; vsw = 0.9 vdd, voff = 0.5 vdd; resistors of one width, so the ratios hold over the poly corner |
+| XCsw, XCoff | MIM 22 x 22 (1 pF), 15 x 15 (0.47 pF) | vsw gives bit 3's gate charge (~0.25 pC): a 0.25 V dip gone in 8 kohm x 1 pF = 8 ns x 5, before the decision 30 ns after b changes; an on switch's Ron moves by a few % meanwhile, and the bank's share of the tank's loss is ~1/50 |
 | XCfix | 18.3 x 18.3 um = 0.68 pF | sized on the extracted core (which adds ~0.2 pF on d): best code 7 at tt, 3 at ss_cold and ss_hot, 12 at ff_hot (lna_ac); the window is 2 to 13 |
 | XCdec | 6 x 6 MIMs of 25 x 25 um, about 46 pF | the tank's RF current returns from vss (bank, fixed MIM, loads) to vdd (the primary) through it, not through the supply pins; at 1.4 ohm in series with the tank's ~1.7 pF it lowers that share by 3.6% (f up 1.8%) |
 
@@ -75,7 +90,16 @@ gain peak moves 21 MHz from code 7 to 8 (0.86% of f0, limit 1%); the span of 15 
 | MS1-MS3 | W 1 L 0.15 | only DC to hold |
 | MI1, MI2 | minimum | static current zero |
 
-Current: 102 uA (iref) + ~10 uA (nfet to pfet) + ~10 uA (vbn) = ~0.12 mA of the 0.2 mA budget.
+| vcas divider | pfet 4/0.15 (pd), 5.6 + 24 kohm (high_po 0.35, l 4.6 and 24.4) | vcas = 0.80 vdd for M2's gate and the detector's gate bias; 60 uA, so that vcas (Thevenin 4.8 kohm, with Cgc behind Rgc and the detector's 0.6 pF behind 20 kohm) settles det's bias within WAIT; off, and at vss, while powered down |
+| XCC | MIM 10 x 10 um, 0.2 pF | the detector's gate bias returns 0.8 A / 20 kohm of RF (40 uA at -10 dBm) to vcas: 330 ohm |
+
+Current: 102 uA (iref) + ~10 uA (nfet to pfet) + ~10 uA (vbn) + 60 uA (vcas) = ~0.18 mA of the
+0.2 mA budget; the bank's rails add 20 uA.
+
+vcas's ratio is set by det's window (peakdet, below): 0.80 vdd is the one ratio that keeps det
+inside the preamplifier's window at -35 dBm at ss_cold and under the follower's drain at -10 dBm
+at every corner; M2's gate would rather sit higher (E5's 0.2 V below vdd), which lowers M2's
+drain-source at large swing, but the input at which M2 passes 1.98 V moves by under 1 dB.
 
 Gate bias RC: on M1's gate node hang the board DC block 6.8 pF (in series with the gate coil),
 M1's Cgg and its drawn wiring ~0.55 pF, and the pad and ESD ~0.07 pF. Rb = 6.2 kohm gives
@@ -84,12 +108,18 @@ M1's Cgg and its drawn wiring ~0.55 pF, and the pad and ESD ~0.07 pF. Rb = 6.2 k
 
 ## peakdet (circuits/peakdet.spice)
 
-in sits at vdd DC and swings 0.15-0.3 V at 2.44 GHz. Two sink units draw 20 uA from vdd, inside
-the 0.05 mA detector budget. Power-down pulls vbn to vss and the sink is off.
+in sits at vdd DC and swings 0.07 V (-35 dBm) to 1.25 V (-10 dBm) at 2.44 GHz. The follower's
+gate takes 0.8 of it through Cc and sits at vcas (0.80 vdd) DC; its body sits on its source in
+an isolated p-well, so gate to body is its own Vgs and no terminal pair sees vdd plus the swing.
+Two sink units draw 20 uA from vdd, inside the 0.05 mA detector budget. Power-down pulls vbn and
+vcas to vss: the sink and the follower are off, and the clamp pulls pk down to a threshold.
 
 | element | size | figure |
 |---|---|---|
-| follower MF | 20 / 0.15 (4 fingers of 5 um) | keeps the crest current (about 5 x the 20 uA mean) in weak inversion, where det moves most per dB of swing; minimum L for speed at 2.44 GHz; body on vss (substrate), so det's slope carries the body factor; its Cgs (about 25 fF) is the tank's load |
+| follower MF | 20 / 0.15 (4 fingers of 5 um) | keeps the crest current (about 5 x the 20 uA mean) in weak inversion, where det moves most per dB of swing; minimum L for speed at 2.44 GHz; body on pk (a p-well in a deep n-well on vdd when drawn), which lifts det by 0.1 V over a body on vss at the same gate bias |
+| Cc, Csh | MIM 15.5 x 15.5 (0.5 pF), 6.2 x 6.2 (0.085 pF) | tap Cc / (Cc + Csh + ~40 fF of gate) = 0.8: the least that keeps det's slope at -35 dBm (AZ4), and the most that keeps det under the follower's drain at -10 dBm; a MIM ratio, so it holds over the cap corner. Cc's bottom plate on in. Cc in series with the rest loads the tank by ~0.1 pF |
+| RG | 20 kohm (high_po 0.35, l 20.1) | gate bias from vcas: 20 kohm x 0.6 pF = 12 ns, so det's bias follows a change of the follower's duty at once (50 kohm left a 30 mV tail of 60 ns after det settled); 20 kohm / 0.8^2 across the tank's ~180 ohm costs 0.05 dB |
+| clamp MCL | pfet 2/0.15, source pk, gate vcas, drain vss | powered down (vcas at vss) it pulls pk to about |Vtp|, so after the release det settles from below, where the follower charges it at once; running, vcas stands above pk and it is off |
 | sink | two 2/1 units of the bias diode's geometry, 20 uA | slews pk + C1 + Cf + Chold (4.7 pF) down at 4.3 mV/ns from the power-down level, so det settles well within WAIT (320 ns); L = 1 for mirror accuracy and output resistance |
 | CPK | 2 pF MIM, 31.5 x 31.5 um | sawtooth I / (C f) = 20 u / (2 p x 2.44 G) = 4.1 mV p-p, and the crest's Cgs feedthrough under 3 mV: both kept out of the filter's reach |
 | pole 1 | 0.5 kohm (high_po 1.41, l 0.96) with 0.7 pF (18.6 x 18.6 um) | tau 0.35 ns, x5.4 at 2.44 GHz; small so that it adds little to the hold's settling (R1 (C1 + Cf + Chold)) |
