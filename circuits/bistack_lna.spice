@@ -8,11 +8,29 @@
 * inside each junction; that node left ngspice's operating point 2.3 uA off at rfin and made the
 * transient's gain at the tone move by up to 0.3 dB with the step and the tolerance
 * (doc/failures.md 44).
+* Each junction's 24 um of sidewall is a diode of its own (pw2nd_sw, pd2nw_sw below), the kit's
+* device keeping the area: ngspice 45 continues a sidewall's depletion charge past fcs * php from
+* the bottom junction's F1, so the kit's device steps its charge by 0.275 fC (pw2nd) where the
+* junction crosses 0.1 V forward, and a transient whose pad swings below -0.1 V stops there with
+* "timestep too small" (doc/failures.md 43). Same C (6 digits) and DC current (0.1 % to 50 uA) as
+* the kit's whole device at -40 to 125 C, tt/ss/ff; one more 1 pS gmin across each diode.
 .subckt rfpad pad vdd vss
 Cpad pad vss 32f                                                 ; pad estimate
-XDn vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=20 perim=24   ; ESD to vss
-XDp pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=20 perim=24   ; ESD to vdd
+XDn  vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=20 perim=0   ; ESD to vss: area
+DDns vss pad pw2nd_sw area=24 pj=24                              ; and its sidewall
+XDp  pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=20 perim=0   ; ESD to vdd: area
+DDps pad vdd pd2nw_sw area=24 pj=24                              ; and its sidewall
 .ends rfpad
+
+* the sidewall junctions of the kit's ndiode (pw2nd) and pdiode (pd2nw), each written as a junction
+* of its own: the kit's cjsw, php, mjsw, ctp, tphp as cjo, vj, m, cta, tpb, and its jsw as jsw
+* (no area current); the corner's sw_func_* scales C as in the kit.
+.model pw2nd_sw d level=3 tlevc=1 tref=30
++ is=0 jsw=6e-016 n=1.2928 eg=1.05 xti=2
++ cjo={3.6001e-011*1e-6*sw_func_nsd_pw_cj} vj=0.2 m=0.0009 cta=1e-005 tpb=0 cjp=0
+.model pd2nw_sw d level=3 tlevc=1 tref=30
++ is=0 jsw=8.04e-016 n=1.3632 eg=1.05 xti=5.2
++ cjo={9.88e-011*1e-6*sw_func_psd_nw_cj} vj=0.7418 m=0.29781 cta=0.00037357 tpb=0.001246 cjp=0
 
 * run: a straight metal5 run over field (the kit's figures), half its capacitance at each end
 .subckt run a b vss params: len=100 w=5
