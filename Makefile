@@ -220,15 +220,19 @@ step-run: rtl joined $(PYTHON)
 	done; [ $$fail = 0 ] && echo "step-run: within 0.1 dB of the reference and the same code at tt and ff_hot" \
 	  || { echo "step-run: an error over 0.1 dB, a code that differs, or a run with no figures"; exit 1; }
 
-# The tone range: the cal bench at tt with the tone at -35, -25, -15 and -10 dBm; the search's
-# loss against the best code is printed for each (the datasheet gives the range within 1 dB).
+# The tone range: the cal bench at tt with the tone at -35 to -10 dBm in 5 dB steps, two runs at
+# a time; the search's loss against the best code is printed for each (the datasheet gives the
+# range within 1 dB).
+RANGE_DBM := -35 -30 -25 -20 -15 -10
 range-run: rtl layout
 	@mkdir -p build
-	@for p in -35 -25 -15 -10; do \
-	  CAL_PIN_DBM=$$p signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0 \
-	    --out build/range-run.$$p > build/range-run.$$p.log 2>&1 & \
-	done; wait
-	@fail=0; for p in -35 -25 -15 -10; do \
+	@set -- $(RANGE_DBM); while [ $$# -gt 0 ]; do \
+	  for p in $$1 $$2; do \
+	    CAL_PIN_DBM=$$p signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0 \
+	      --out build/range-run.$$p > build/range-run.$$p.log 2>&1 & \
+	  done; wait; shift 2; \
+	done
+	@fail=0; for p in $(RANGE_DBM); do \
 	  line=$$(grep "^cal tt:" build/range-run.$$p.log); \
 	  fig=$$(echo "$$line" | grep -o "code=[0-9]*, best_code=[0-9]*, loss_db=[-0-9.e+]*"); \
 	  if [ -n "$$fig" ]; then echo "range-run $$p dBm: $$fig"; \
