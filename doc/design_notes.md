@@ -188,7 +188,7 @@ theirs so that only fringe fields couple it capacitively (neglected here).
 | element | value | figure |
 |---|---|---|
 | Cpad | 32 fF, an estimate | 60 x 60 um of metal5 over field: 3600 um2 x 6.32 aF/um2 + 240 um x 38.85 aF/um (sky130A.tech, allm5) |
-| ESD diodes | one to each rail, the kit's ESD devices (sky130_fd_pr__diode_pw2nd_05v5_esd, _pd2nw_05v5_esd), 10 x 2 um drawn (area 20, perim 24) | about 20 fF apiece at the pad's 0.9 V, 1.54 times the drawn junction inside the kit's model, and its 1.11 ohm in series; the plain pw2nd and pd2nw models hide a 1e-9 ohm resistance inside the junction that unbalanced the operating point and made the transients' gain move with the solver's step (doc/failures.md 23, 44) |
+| ESD diodes | one to each rail, the kit's ESD devices (sky130_fd_pr__diode_pw2nd_05v5_esd, _pd2nw_05v5_esd), 10 x 2 um drawn (area 20, perim 24) | about 20 fF apiece at the pad's 0.9 V, 1.54 times the drawn junction inside the kit's model, and its 1.11 ohm in series; the plain pw2nd and pd2nw models hide a 1e-9 ohm resistance inside the junction that unbalanced the operating point and made the transients' gain move with the solver's step (doc/failures.md 23, 44); each diode's 24 um of sidewall is simulated as a diode of its own beside the kit's device (area only), since ngspice 45 steps the sidewall's charge by 0.275 fC at 0.1 V forward and a transient that crosses it stops (doc/failures.md 43; project rows esd_cross, esd_c_match, esd_i_match) |
 | Rg | 5.73 ohm | the drawn M1's gates: see lna above |
 | run | straight metal5 over field | 29 mOhm/sq, 6.32 aF/um2 and 38.85 aF/um of edge (sky130A.tech); the straight bar's self-inductance 0.2 nH/mm x (ln(2 len / w) + 0.5); half its capacitance at each end |
 

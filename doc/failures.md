@@ -222,17 +222,32 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
 42. **The flow ran four times at three threads each.** Symptom: a `signoff sim` of the flow bench
     used twelve threads. Cause: signoff runs a no_corners bench once for each corner its rows
     name, side by side. Fix: one thread in flow/run.py, so that signoff's -j is the core budget.
-43. **The cal transient stops at -15 and -10 dBm.** Symptom: "timestep too small" at 9.9 ns at
-    -15 dBm, while the LNA is still powered down, and at 68.9 ns at -10 dBm, 19 ns after pd's
-    release (`make range-run`, tt). Cause, as far as found: with the bias off the pad sits at 0 V,
-    and the larger tone swings it far enough to drive the ESD diodes' model into a region where
-    ngspice's step control fails. On a 30 ns copy of the -15 dBm deck run by hand, the run passed
-    with the two diodes removed and failed with Gear integration, a 20 ohm series resistance, a
-    10 ps step, rshunt or a smaller gmin. The trapezoidal damping xmu = 0.4 let it pass but damps
-    the 2.44 GHz tone (d's swing at -25 dBm read 145 mV against 219 mV), so it was not taken. Not
-    mended: the tone range above -25 dBm is unknown (signoff/pending, tone_range). With the kit's
-    ESD devices on the pad (44) the run still stops, at 37 ns at -15 dBm and at 65 ns at -10 dBm,
-    now with trouble at vpd#branch (`make range-run`, tt).
+43. **The cal transient stopped at -15 and -10 dBm.** Symptom: "timestep too small", trouble at
+    vpd#branch, at 37.3 ns at -15 dBm, with the LNA still powered down, and at 64.8 ns at -10 dBm,
+    15 ns after pd's release; the pad read -0.0999 and -0.0998 V at the stop both times (`make
+    range-run`, tt). Removing the pad's two diodes let a copy pass; Gear, a 20 ohm series
+    resistance, a 10 ps step, rshunt and a smaller gmin did not, and xmu = 0.4, which passed, damps
+    the tone. Cause: ngspice 45's diode model. Past fcs * php forward it continues a junction's
+    sidewall depletion charge from the bottom junction's F1 in place of the sidewall's own, so the
+    charge steps there by cjsw P (F1 - F1sw); for the kit's pw2nd (php 0.2 V, mjsw 0.0009; pb 0.729
+    V, mj 0.44) that is 0.864 fF x 0.319 V = 0.275 fC at 0.1 V forward, while C stays continuous.
+    With the bias off the pad sits at 0 V and the tone swings it under -0.1 V (+-0.17 V at -15 dBm,
+    +-0.29 V at -10 dBm); a crossing passes when the step is long enough to carry the charge, and
+    one that falls on a short step has no solution. The kit's ESD device alone, ramped by an ideal
+    source, stops at 0.1000 V forward (trouble at its inner node), and its stored charge reads
+    4378.5 aC at 0.09999 V and 4654.8 aC at 0.10001 V; hand copies of the -15 and -10 dBm decks
+    with perim = 0 on both diodes ran through 120 ns. vpd#branch only reports a stop, as the first
+    unknown out of tolerance (at 45's stop, 1 ohm in series with Vpd, on the same time points,
+    moves the report to vss#branch). Fix: each diode's 24 um of sidewall is a diode of its own
+    (pw2nd_sw, pd2nw_sw in circuits/bistack_lna.spice: the kit's cjsw, php, mjsw, ctp, tphp and jsw
+    written as a junction's own), and the kit's device keeps the area (perim = 0). Against the
+    kit's whole devices at the four corners: C at 2.44 GHz within 1.3 ppm, the DC current 0.6 V
+    forward within 0.15 % less one more 1 pS gmin for each diode; a transient that takes the pad
+    0.5 V under vss and back runs to its end (project rows esd_cross, esd_c_match, esd_i_match,
+    benches/esd_pad.sp; fault pad_sidewall_merged stops it at 5.0 ns). cal at -25 dBm, tt, prints
+    every figure as before (det within 4 uV on the same time points); `make range-run` runs from
+    -35 to -10 dBm (doc/datasheet.md). Remove the split when signoff's ngspice continues the
+    sidewall from its own F1.
 
 ## Transients that agree with .ac, and the joined extraction
 
@@ -257,14 +272,22 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     0.04 dB at 15 ps and 0.02 dB at 10 ps against it (`make step-run`, doc/design_review.rst T1);
     .ac gain at tt, code 7, 27.262 to 27.247 dB (the larger junction), the model reads the pad's
     admittance as before. Failure 43's stop at -15 and -10 dBm was met at the same diodes.
-45. **A 10 ps step stopped the cal transient.** Symptom: "timestep too small" at 100 ns, trouble
-    at vpd#branch, with tran 10p (and at 451 ns with a 10 ps step and 5 ps points); 12, 15 and
-    20 ps ran to the end, and so did 10 ps with the bench's bridge delay at 7 ps, while 7 ps with
-    a 5 ps bridge delay stopped at 100 ns again (cal, tt, decks run by hand). Cause not found: 100
-    ns is a falling edge of the bench clock, and the same trouble at vpd#branch stops the cal
-    transient at -15 and -10 dBm (43). Fix: none; the transients run at 15 ps (the gain within
-    0.05 dB of the reference at the best code, `make step-run`), which ran at every corner and
-    sample in CI.
+45. **A 10 ps step stopped the cal transient.** Symptom: "timestep too small" at 100 ns, trouble at
+    vpd#branch, with tran 10p (and at 451 ns with a 10 ps step and 5 ps points); 12, 15 and 20 ps
+    ran to the end, and so did 10 ps with the bench's bridge delay at 7 ps, while 7 ps with a 5 ps
+    bridge delay stopped at 100 ns again (cal, tt, decks run by hand). Not 43's cause: at 100 ns
+    the pad sits at 0.36-0.46 V, both diodes reverse-biased, and with 43's fix it stops there as
+    before (CAL_STEP_PS=10, -25 dBm, tt). On a 120 ns copy by hand: the run reaches the clock's
+    falling-edge breakpoint at 100.000 ns by a whole 10 ps step from 99.990 ns, and a 3 ps later
+    clock moves the stop to 100.003 ns; an unconnected source with a breakpoint at 99.995 ns (the
+    same time points up to 99.99 ns) lets it run through 120 ns; abstol 1e-10, itl4 40, KLU, 0.2 ns
+    clock edges, 0.1 ns dac ramps and a 20 ps bridge delay leave it at 100 ns; 1 ohm in series with
+    Vpd, or Vpd as a 1 ohm Norton source, moves the report to vss#branch; a 1 ps bridge delay, a 1
+    ns pd edge or pd from a 1 kOhm Norton source let it pass, but each changes the time points
+    before 100 ns (the run then reaches 100 ns by a shorter step). Cause not found: the stop
+    follows the time points, and every change that still landed a whole 10 ps step on the clock's
+    breakpoint stopped there. Fix: none; the transients run at 15 ps (the gain within 0.05 dB of
+    the reference at the best code, `make step-run`), which ran at every corner and sample in CI.
 46. **One instance of the schematic's w and nf simulated unlike the drawn fingers.** Symptom: the
     joined lna and capbank with w = 600, nf = 120 (and the schematic's sizes for M2 and the bank
     switches) read the gain at code 7 0.29 to 0.32 dB low, NF 0.16 to 0.22 dB high and S11 up to
