@@ -5,9 +5,9 @@ Every finding of the project's reviews, in one table: the plan's first review (O
 operation, L1-L5 limits and mode changes, B1-B2 budgets, C1-C5 checked from the reviewers'
 reckoning), a second review's case 1, the review of the drawn core's plan (D1-D4), and the
 review of the plan beyond the specification (E1-E5, with T1, the transients' bench error that was
-measured beside it; E1-E3 and E5 belong to later steps and are not in the table yet). For each:
-the failing case, its severity, the fix or the reason for none, the test or run that covers it,
-and its result now.
+measured beside it, and T2, the cal transient that stopped at -15 and -10 dBm; E1-E3 and E5
+belong to later steps and are not in the table yet). For each: the failing case, its severity,
+the fix or the reason for none, the test or run that covers it, and its result now.
 
 Severity: **critical**, the IP fails its job (a row missed by a wide margin, or a search that
 cannot work); **major**, a row missed or met by luck at some corner, or a check that could pass a
@@ -244,6 +244,20 @@ the end.
        -1.06 mV against +0.68 mV): open, signoff/pending search_code_settings, with the attempts.
        One cal transient 149 s at the cal's setting, 741 s at the reference's. Run D:
        row tran_gain_error 0.043, 0.063, 0.064 and 0.028 dB at tt, ss_cold, ss_hot and ff_hot
+   * - T2
+     - the cal transient stopped at -15 and -10 dBm ("timestep too small" where the pad crosses
+       -0.1 V with the bias off), so the tone range above -25 dBm was unknown
+     - major
+     - cause found: ngspice 45 continues a junction's sidewall charge past fcs * php from the
+       bottom junction's F1, a 0.275 fC step at 0.1 V forward in the kit's pw2nd; each pad
+       diode's sidewall is a diode of its own beside the kit's device (doc/failures.md 43)
+     - project rows esd_cross (a transient through the transition runs to its end), esd_c_match
+       and esd_i_match (C and DC current against the kit's whole devices) at every corner; fault
+       pad_sidewall_merged; ``make range-run``
+     - ``signoff sim`` esd_pad at the four corners: runs to 41 ns, C within 1.3 ppm, current
+       within 0.15 %; the fault stops at 5.0 ns. cal at -25 dBm, tt: every figure as before.
+       ``make range-run``: loss within 1 dB from -30 to -10 dBm, 1.69 dB at -35 dBm. A 10 ps step
+       still stops at 100 ns (doc/failures.md 45, cause not found)
 
 The margin's budget (D1 and case 1)
 -----------------------------------
@@ -288,10 +302,12 @@ ff_hot), -35 to -5 dBm in 2.5 dB steps. Input P1dB of the transistors -8.66 dBm 
 off bank switches' drain to source reads 2.02 V already at -35 dBm (signoff/pending,
 device_stress).
 
-``make range-run`` (cal at tt at four tone powers; commit 49a1e87): -35 dBm, code 0 against a best
-of 7, 1.67 dB lost (det's slope 3.5 mV/dB, no code beats the margin); -25 dBm, code 4 against 7,
-0.35 dB; -15 and -10 dBm, no result: the transient stops in its first 70 ns (doc/failures.md 43;
-signoff/pending, tone_range).
+``make range-run`` (cal at tt at six tone powers, two at a time; commit faf3f63's tree, run on
+2026-12-26): -35 dBm, code 0 against a best of 7, 1.69 dB lost (det's slope 3.7 mV/dB, no code
+beats the margin); -30 dBm, code 3, 0.64 dB; -25 dBm, code 4, 0.36 dB; -20 dBm, code 6, 0.04 dB;
+-15 dBm, code 5, 0.16 dB; -10 dBm, code 3, 0.64 dB (det 27 mV under vdd, slope 22 mV/dB). Every
+transient ran to its end (T2; signoff/pending, tone_range). Before T2 (commit 49a1e87): -35 dBm
+1.67 dB and -25 dBm 0.35 dB; -15 and -10 dBm stopped in their first 70 ns.
 
 ``make crossings-run`` (runs/crossings.toml, SIGNOFF PASS, 13 of 13 rows; before Rb went from 7.5
 to 6.2 kOhm, which moves the gate's settling and NF by 0.02 dB): the block benches at ss -40 C

@@ -61,7 +61,9 @@ and no setting that CI can carry gives the reference's code (the decision sits 0
 threshold); the hold's margin in the loop reads up to 2.25 mV over its steady value (the
 search's upper side 0.92 dB against a 0.8 dB budget); at the -25 dBm tone the fixed MIM and the
 detector's follower see 2.00 V at tt, and at ff_hot the off bank switches 2.02 V, over 1.98 V;
-and the search's tone range above -25 dBm is not known (the transient stops there). The review
+and the search's loss stays within 1 dB from -30 to -10 dBm but not at -35 dBm (`make
+range-run`; each pad diode's sidewall is simulated as a diode of its own, without which ngspice
+45 stopped the transient at -15 and -10 dBm, doc/failures.md 43). The review
 findings, their runs and the recorded runs are in doc/design_review.rst.
 
 ## Commands

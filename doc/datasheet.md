@@ -149,7 +149,7 @@ The drawn core alone (signoff/core.toml):
 | input P1dB, model (stretch row p1db: at least -22 dBm) | -6.86 dBm | -7.48 dBm | `make b1-run` (model bench) |
 | largest input at which no device sees more than 1.98 V between two terminals | -27.5 dBm | none: 2.02 V already at -35 dBm | `make b1-run` |
 | the device and pair that first exceed 1.98 V | the fixed MIM (d to vss) and the detector follower's gate to body, 2.00 V at -25 dBm | an off bank switch's drain to gate | `make b1-run` |
-| search's loss against the best code, at -35 / -25 / -15 / -10 dBm | 1.69 dB (missed) / 0.36 dB / no result / no result | | `make range-run` |
+| search's loss against the best code, at -35 / -30 / -25 / -20 / -15 / -10 dBm | 1.69 dB (missed) / 0.64 / 0.36 / 0.04 / 0.16 / 0.64 dB | | `make range-run` |
 
 `make b1-run` ran once on 2026-12-25 on the tree of commit ca3d0f9 (run before the commit, on the
 same circuits and benches): the whole circuit as transistors (extracted core, joined) at its
@@ -168,11 +168,15 @@ another on vss sees vdd plus the swing. At tt that stays within 1.98 V up to -27
 at vdd by design, read 2.02 V drain to gate already at -35 dBm. The specification binds no
 device-voltage row; this is listed on signoff/pending (device_stress) with the fixes not built.
 
-Tone range: the search needs det to move by more than the hold's margin (about 6-8 mV) between
-codes; at -35 dBm no code wins and the search keeps code 0 (1.69 dB lost). Above -25 dBm the range
-is not known: the cal transient stops at -15 dBm at 37 ns and at -10 dBm at 65 ns (ngspice's
-"timestep too small", trouble at the pd source; doc/failures.md 43). `make range-run` ran once
-on 2026-12-25 on the tree of commit ca3d0f9 (run before the commit).
+Tone range: the search needs det to move by more than the hold's margin (about 7-9 mV) between
+codes. At -35 dBm det's slope over the codes is 3.7 mV/dB, no code wins and the search keeps code 0
+(1.69 dB lost). From -30 to -10 dBm the loss stays within 1 dB: 0.64, 0.36, 0.04, 0.16 and 0.64 dB
+at -30, -25, -20, -15 and -10 dBm, the slope rising to 62 mV/dB at -15 dBm; at -10 dBm det sits 27
+mV under vdd, its slope falls to 22 mV/dB and the loss rises again. d swings 0.70 V at -15 dBm and
+1.10 V at -10 dBm about vdd, so a device from d to vss sees up to 2.5 and 2.9 V, over the 1.98 V
+figure (device_stress). Each pad diode's sidewall is simulated as a diode of its own, without which
+the transient stopped at -15 and -10 dBm (doc/failures.md 43). `make range-run` ran once on
+2026-12-26 on commit faf3f63's tree, two powers at a time.
 
 ## Curves
 
@@ -248,8 +252,8 @@ Open, on signoff/pending, which CI prints; none is a row of the specification:
 - **device_stress**: at the -25 dBm tone the fixed MIM and the detector's follower see 2.00 V at
   tt, and at ff_hot the off bank switches see 2.02 V drain to gate at any input: over the 1.98 V
   that this datasheet reads as each device's limit.
-- **tone_range**: the search's loss is within 1 dB at -25 dBm, not at -35 dBm; above -25 dBm the
-  cal transient does not run (doc/failures.md 43).
+- **tone_range**: the search's loss is within 1 dB from -30 to -10 dBm, not at -35 dBm, where
+  det's slope is under the hold's margin.
 - **search_code_settings**: at the solver settings CI can carry, the search at tt keeps code 4
   where a reltol 1e-5 run of the same bench keeps 7 (0.36 dB against 0): the decision at code 7
   sits 0.7 mV over its threshold, and the trapezoid's warping of the tank at 15 ps moves det by
