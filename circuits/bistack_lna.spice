@@ -38,8 +38,9 @@ Xbank   vdd vss d b3 b2 b1 b0 pd capbank            ; 4-bit bank and the vdd-vss
 Xr_d2   d p1 vss                 run len=79.6 w=8    ; bank to the primary
 Xt      p1 p2 outp vct outn vss  xfmr               ; 1:2 stacked-spiral transformer, lumped Q 6
 Xr_ret  p2 vdd vss               run len=86 w=10    ; the primary's return to the bank's decap
-Xbias   vdd vss iref pd vg vbn vcas bias            ; mirror; vg through Rb onto the pad; vcas
+Xbias   vdd vss iref pd vg vbn vcb bias             ; mirror; vg through Rb onto the pad; vcas
 Xr_vg   vg rfin vss              run len=39.6 w=1    ; bias to the pad (DC)
+Xr_cas  vcb vcas vss             run len=27.9 w=1    ; bias's vcas to the lna's Rgc and the detector (DC)
 * ---- calibration sensing ------------------------------------------------------------------
 Xpk     vdd vss d det vbn vcas   peakdet            ; follower peak detector on the primary
 Xth     vdd vss det held trk vbn trackhold          ; keeps the best detector level, plus margin

@@ -195,8 +195,9 @@ proc draw_lna {} {
 # metal3) leave on the left edge beside d, where the primary's vdd end arrives, so the tank's
 # return through the decap stays short. Above it, left to right: XCfix; the unit array (the 15
 # units in the inner 4 x 4 sites, a dummy ring round them); the bottom-plate buses up to the
-# switch row; the inverters; the four resistors in a band on top. d is one metal5 plate over
-# XCfix and the inner units; b3..b0 leave on metal2 at the right edge.
+# switch row; the rails' decaps XCoff and XCsw, the inverters over them; the four resistors in a
+# band, the rails' divider on top of it. d is one metal5 plate over XCfix and the inner units;
+# b3..b0 and pd leave on metal2 at the right edge.
 proc draw_capbank {} {
     set fix 18.3                        ;# XCfix w = l, re-sized after extraction
     load capbank
@@ -280,12 +281,20 @@ proc draw_capbank {} {
     rect metal3 $SX0+26 159.0 $SX0+30 $SY-0.95
     via via2 $SX0+26.1 $SY-2.2 $SX0+29.9 $SY-1.0
     # resistors: turned to run along x, rings shared
-    dev r0 res_high_po_0p35 0 0 l 100
-    select cell r0; rotate 90; select clear
-    place r0 $RX $ry(0)
+    hres r0 100 $RX $ry(0)
     for {set k 1} {$k < 4} {incr k} {place r0 $RX $ry($k) copy}
-    # per bit: switch gates, bus, inverter (mn under mp)
-    set IYn 187.5; set IYp 192.5
+    # per bit: switch gates and bus; three inverters (nfet under pfet, gates joined in metal1,
+    # drains in metal2) at xg, xa, xp: A makes nk from bk, G the switches' gates gk from nk (its
+    # pfet on vsw), P the units' far ends pk (its pfet on voff). The nfets' sources are tied to
+    # their rings and go down to the vss rail, A's pfet likewise up to the vdd rail; G's and P's
+    # pfet sources leave left over their rings and rise in metal3 to the vsw and voff rails
+    # (metal4). One nwell for the twelve pfets, tied by A's rings. bk comes from the right edge
+    # to A and P on its track; gk leaves G to the switches on the same track, further left.
+    set IYn 187.5; set IYp 192.5; set YSW 197.3; set YOFF 198.5
+    # drawn once at the origin and copied into place; the originals are deleted after
+    dev mn nfet_01v8 0 0 w 0.42 l 0.15 nf 1 viagl 100
+    dev mp pfet_01v8 0 0 w 0.84 l 0.15 nf 1 viagl 100
+    dev mq pfet_01v8 0 0 w 0.84 l 0.15 nf 1
     for {set k 0} {$k < 4} {incr k} {
         lassign [lindex $grp $k] n0 n1
         set x0 [expr {$SX0 + 2.1*$n0}]; set x1 [expr {$SX0 + 2.1*$n1}]; set bl [expr {204.6 + $k}]
@@ -294,7 +303,6 @@ proc draw_capbank {} {
         rect metal1 $x0+0.85 $SY-4.0 $x0+1.25 $SY+4.0               ;# bars joined at n0
         rect metal1 $x0+0.095 $SY+4.0 $x0+0.385 $bl+0.4
         via via1 $x0+0.11 $bl+0.07 $x0+0.37 $bl+0.33
-        rect metal2 $x0 $bl $XE $bl+0.4                             ;# bk to the right edge
         # drains' bar into bus k, up from its lowest track to resistor k's left end
         rect metal2 $x0-0.18 $SY+0.95 $x1+1.35 $SY+2.25
         via via2 $bx($k) $SY+1.0 $bx($k)+0.8 $SY+2.2
@@ -302,43 +310,113 @@ proc draw_capbank {} {
         via via2 $bx($k) $ry($k)-0.25 $bx($k)+0.8 $ry($k)+0.25
         rect metal2 $RX-51.5 $ry($k)-0.25 $bx($k)+0.8 $ry($k)+0.25
         via via1 $RX-51.5 $ry($k)-0.13 $RX-50.5 $ry($k)+0.13
-        # inverter: sources by their ring's metal1 to the rails, drains (nbk) on metal2 and
-        # metal3 up to resistor k's right end; gates joined, bk from above
-        set ix [expr {146.0 + 5*$k}]
-        if {$k} {place mn $ix $IYn copy; place mp $ix $IYp copy} else {
-            dev mn nfet_01v8 $ix $IYn w 0.42 l 0.15 nf 1 viagl 100
-            dev mp pfet_01v8 $ix $IYp w 0.84 l 0.15 nf 1 viagl 100
+        # inverters
+        set xg [expr {130.5 + 8.5*$k}]; set xa [expr {$xg + 2.3}]; set xp [expr {$xg + 5.4}]
+        foreach ix [list $xg $xa $xp] p {mq mp mq} yr [list $YSW - $YOFF] {
+            place mn $ix $IYn copy; place $p $ix $IYp copy
+            foreach yd [list $IYn $IYp] rail [list [expr {$IYn-2.2}] [expr {$IYp+2.2}]] {
+                via via1 $ix+0.09 $yd-0.13 $ix+0.35 $yd+0.13
+                if {$yd == $IYp && $p eq "mq"} continue
+                rect locali $ix-0.79 $yd-0.1 $ix-0.2 $yd+0.1
+                via via1 $ix-0.92 $yd-0.13 $ix-0.66 $yd+0.13
+                rect metal2 $ix-0.97 min($yd,$rail) $ix-0.61 max($yd,$rail)
+            }
+            if {$p eq "mq"} {
+                rect metal1 $ix-1.63 $IYp-0.18 $ix-0.2 $IYp+0.18
+                cut via1 $ix-1.45 $IYp; cut via2 $ix-1.45 $IYp
+                rect metal3 $ix-1.64 $IYp $ix-1.26 $yr
+                cut via3 $ix-1.45 $yr
+            }
+            rect metal1 $ix-0.145 $IYn+0.37 $ix+0.145 $IYp-0.625
+            rect metal1 $ix-0.2 $IYn-0.7 $ix+0.2 $IYn-0.37          ;# spare pad to metal1 area
+            rect metal2 $ix+0.04 $IYn-0.18 $ix+0.4 $IYp+0.18
+            rect metal2 $ix+0.04 189.7 $ix+1.1 190.3
+            via via2 $ix+0.55 189.75 $ix+1.05 190.25
         }
-        foreach yd [list $IYn $IYp] rail [list [expr {$IYn-2.2}] [expr {$IYp+2.2}]] {
-            rect locali $ix-0.79 $yd-0.1 $ix-0.2 $yd+0.1
-            via via1 $ix-0.92 $yd-0.13 $ix-0.66 $yd+0.13
-            rect metal2 $ix-0.97 min($yd,$rail) $ix-0.61 max($yd,$rail)
-            via via1 $ix+0.09 $yd-0.13 $ix+0.35 $yd+0.13
+        # bk from the right edge to A's and P's gates
+        rect metal2 $xa-0.2 $bl $XE $bl+0.4
+        foreach ix [list $xa $xp] {
+            rect metal1 $ix-0.145 $IYp+0.625 $ix+0.145 $bl+0.4
+            via via1 $ix-0.13 $bl+0.07 $ix+0.13 $bl+0.33
         }
-        rect metal1 $ix-0.145 $IYn+0.37 $ix+0.145 $IYp-0.625
-        rect metal1 $ix-0.2 $IYn-0.7 $ix+0.2 $IYn-0.37              ;# spare pad to metal1 area
-        rect metal1 $ix-0.145 $IYp+0.625 $ix+0.145 $bl+0.4
-        via via1 $ix-0.13 $bl+0.07 $ix+0.13 $bl+0.33
-        rect metal2 $ix+0.04 $IYn-0.18 $ix+0.4 $IYp+0.18
-        rect metal2 $ix+0.04 189.7 $ix+1.1 190.3
-        via via2 $ix+0.55 189.75 $ix+1.05 190.25
-        rect metal3 $ix+0.55 189.75 $ix+1.05 $ry($k)+0.25
-        via via2 $ix+0.55 $ry($k)-0.25 $ix+1.05 $ry($k)+0.25
-        rect metal2 $ix+0.55 $ry($k)-0.25 $RX+51.5 $ry($k)+0.25
+        # nk: A's drain up in metal3, over the vdd rail in metal2 to G's gate
+        rect metal3 $xa+0.55 189.75 $xa+1.05 196.0
+        cut via2 $xa+0.8 196.0
+        rect metal2 $xg-0.18 195.82 $xa+0.99 196.18
+        rect metal1 $xg-0.145 $IYp+0.625 $xg+0.145 196.0
+        cut via1 $xg 196.0
+        # gk: G's drain up in metal3 to the track, left to the switches' gates
+        rect metal3 $xg+0.55 189.75 $xg+1.05 $bl+0.4
+        via via2 $xg+0.55 $bl $xg+1.05 $bl+0.4
+        rect metal2 $x0 $bl $xg+1.1 $bl+0.4
+        # pk: P's drain up in metal3 to resistor k's right end
+        rect metal3 $xp+0.55 189.75 $xp+1.05 $ry($k)+0.25
+        via via2 $xp+0.55 $ry($k)-0.25 $xp+1.05 $ry($k)+0.25
+        rect metal2 $xp+0.55 $ry($k)-0.25 $RX+51.5 $ry($k)+0.25
         via via1 $RX+50.5 $ry($k)-0.13 $RX+51.5 $ry($k)+0.13
     }
-    # rails: vss under the mn, down onto XCdec's bottom plates; vdd over the mp, up to metal4
-    # and down onto XCdec's top plate
-    rect metal2 141.0 $IYn-2.8 162.0 $IYn-2.2
+    foreach c {mn mp mq} {select cell $c; delete}
+    rect nwell 129.445 $IYp-1.515 162.455 $IYp+1.515
+    # rails: vss under the nfets, down onto XCdec's bottom plates; vdd over the pfets, up to
+    # metal3 and metal4, down onto XCdec's top plate; vsw and voff (metal4) above
+    rect metal2 129.5 $IYn-2.8 162.0 $IYn-2.2
     rect metal2 141.0 $IYn-3.2 143.0 $IYn-2.2
     via via2 141.2 $IYn-3.1 142.8 $IYn-2.3
     rect metal3 141.0 159.0 143.0 $IYn-2.25
-    rect metal2 145.0 $IYp+2.2 165.0 $IYp+2.8
+    rect metal2 129.5 $IYp+2.2 165.0 $IYp+2.8
     via via2 163.2 $IYp+2.25 164.8 $IYp+2.75
-    rect metal3 163.0 $IYp+2.2 165.0 $IYp+4.25
+    rect metal3 163.0 $IYp+2.2 165.0 223.75
     via via3 163.2 $IYp+3.0 164.8 $IYp+4.2
     rect metal4 163.0 150.0 165.0 $IYp+4.25
-    # ports in the subcircuit's order: vdd, vss, d on the left edge; b3..b0 at the right
+    rect metal4 119.0 $YSW-0.3 161.8 $YSW+0.3                     ;# vsw
+    rect metal4 100.0 $YOFF-0.3 160.2 $YOFF+0.3                   ;# voff
+    # rail decaps beside the array, bottom plates onto XCdec's; top plates up to the rails
+    dev XCoff cap_mim_m3_1 107.0 168.0 w 15 l 15
+    dev XCsw cap_mim_m3_1 128.5 171.5 w 22 l 22
+    rect metal3 98.57 159.0 140.43 160.4
+    rect metal4 100.0 174.0 101.0 $YOFF+0.3
+    rect metal4 119.0 180.0 120.0 $YSW+0.3
+    # the rails' divider: XMPD (on while pd is low), then XRa, XRb, XRc turned along x over the
+    # bank's resistors, right ends aligned and rings shared. nt: XRa's left end; vsw: XRa's and
+    # XRb's right ends; voff: XRb's and XRc's left ends; vss: XRc's right end, down the right
+    # edge in metal4 onto XCdec's bottom plates
+    set RE [expr {$RX + 51.0}]
+    foreach {n l j} {XRc 47 4 XRb 37.3 5 XRa 8.2 6} {
+        hres $n $l $RE-$l/2-1.0 210.0+1.48*$j grc 0             ;# its lower ring side is shared
+        set left($n) [expr {$RE - $l - 2.0}]
+    }
+    set yc [expr {210.0 + 1.48*4}]; set yb [expr {$yc + 1.48}]; set ya [expr {$yb + 1.48}]
+    stack $RE+0.6 $yc {via1 via2 via3}
+    rect metal4 166.64 159.0 167.16 $yc+0.22
+    via via1 $RE-0.5 $yb-0.13 $RE+0.5 $yb+0.13
+    via via1 $RE-0.5 $ya-0.13 $RE+0.5 $ya+0.13
+    rect metal2 $RE-0.55 $yb-0.18 $RE+0.55 $ya+0.18
+    rect metal2 161.2 $yb-0.2 $RE $yb+0.2                         ;# over XRb to the vsw riser
+    stack 161.5 $yb {via2 via3}
+    rect metal4 161.2 $YSW-0.3 161.8 $yb+0.22
+    set xl $left(XRc)
+    via via1 $xl-0.5 $yc-0.13 $xl+0.5 $yc+0.13
+    via via1 $left(XRb)-0.5 $yb-0.13 $left(XRb)+0.5 $yb+0.13
+    rect metal2 $xl-0.55 $yb-0.18 $left(XRb)+0.55 $yb+0.18
+    rect metal2 $xl-0.55 $yc-0.18 $xl+0.55 $yb+0.18
+    stack $xl $yc+0.88 {via2 via3}
+    rect metal4 $xl-0.3 $YOFF-0.3 $xl+0.3 $yc+1.1
+    # XMPD: source and ring to the vdd column; drain down to XRa's left end; pd to the right edge
+    set xm 152.0; set ym 223.5
+    dev XMPD pfet_01v8 $xm $ym w 4 l 0.15 nf 1 viagr 100
+    rect locali $xm+0.2 $ym-0.1 $xm+0.79 $ym+0.1
+    via via1 $xm+0.66 $ym-0.13 $xm+0.92 $ym+0.13
+    rect metal2 $xm+0.61 $ym-0.18 165.0 $ym+0.18
+    via via2 163.2 $ym-0.2 164.8 $ym+0.2
+    cut via1 $xm-0.22 $ym-1.5
+    rect metal2 $xm-0.38 $ya-0.18 $xm-0.06 $ym-1.34
+    via via1 $left(XRa)-0.5 $ya-0.13 $left(XRa)+0.5 $ya+0.13
+    rect metal2 $xm-0.38 $ya-0.18 $left(XRa)+0.55 $ya+0.18
+    rect metal1 $xm-0.145 $ym-2.6 $xm+0.145 $ym-2.205             ;# spare pad to metal1 area
+    rect metal1 $xm-0.145 $ym+2.205 $xm+0.145 $ym+3.7
+    cut via1 $xm $ym+3.5
+    rect metal2 $xm-0.16 $ym+3.34 $XE $ym+3.66
+    # ports in the subcircuit's order: vdd, vss, d on the left edge; b3..b0 and pd at the right
     # ends of their runs
     set n 0
     foreach {p l y1 y2} [list vdd metal5 135 155  vss metal3 157.0 167.0 \
@@ -348,6 +426,7 @@ proc draw_capbank {} {
     foreach k {3 2 1 0} {
         rect metal2 $XE-0.5 204.6+$k $XE 205.0+$k; pin capbank [incr n] b$k metal2
     }
+    rect metal2 $XE-0.5 $ym+3.34 $XE $ym+3.66; pin capbank [incr n] pd metal2
 }
 
 # ---- bias ---------------------------------------------------------------------------------

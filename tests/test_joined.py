@@ -190,5 +190,5 @@ def test_refuses_a_missing_finger(tmp_path):
 
 def test_refuses_a_finger_of_no_device(tmp_path):
     rc, err = refused(tmp_path, "capbank", lambda t: re.sub(
-        r"^(X\d+) x3 b3 vss vss", r"\1 x3 b2 vss vss", t, count=1, flags=re.M))
+        r"^(X\d+) x3 g3 vss vss", r"\1 x3 g2 vss vss", t, count=1, flags=re.M))
     assert rc != 0 and "matches no device of the schematic" in err, err

@@ -282,3 +282,20 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     Cause: linear interpolation of a 2.44 GHz tone between time points up to 20 ps apart. Fix:
     benches/calbench.py tone_phasor() takes the Fourier component by the trapezoidal rule on the
     solver's own points (power_sweep, step_study, tran_gain).
+
+## Device voltages in the drawn core (vcas, the bank's rails)
+
+48. **Two resistors of unequal length broke licon.2 where they shared a ring side.** Symptom: 22
+    licon.2 errors (KLayout and Magic) along the side that XRC1 (l 3) and XRC2 (l 26) share in
+    the bias cell (`signoff run signoff/core.toml --only drc`). Cause: each generator ring puts its
+    own row of contacts on that side, centred on its own resistor, so two rows out of step overlap;
+    the bank's four l 100 resistors share sides cleanly because their rows coincide. Fix: the upper
+    resistor of each shared pair is drawn without contacts on its lower ring side (`grc 0` once
+    turned), in the bias and in the bank's rail divider: DRC clean.
+49. **The vcas decap's bottom plate sat too close to XCnb's.** Symptom: capm.2b (1.2 um between
+    bottom plates) with 1.4 um between the two MIMs' capm. Cause: the deck measures the bottom
+    plates as the capm grown by its enclosure, 1.12 um apart. Fix: XCC 0.2 um higher (1.6 um of
+    capm gap), its bottom plate joined to XCnb's by a metal3 strap; single via stacks (resistor
+    ends to metal4) also failed met3.6 (0.14 um2 of metal3) until `stack` in layout/core.tcl
+    padded their metal3 to 0.25 um2.
+
