@@ -322,3 +322,36 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     ends to metal4) also failed met3.6 (0.14 um2 of metal3) until `stack` in layout/core.tcl
     padded their metal3 to 0.25 um2.
 
+
+## Device voltages: the detector, vcas and the bank's gates
+
+50. **The isolated well's diode held det at vdd.** Symptom: with the follower's body on pk and the
+    kit's sky130_fd_pr__model__parasitic__diode_pw2dn from pk to vdd (area 80, perim 36) in the
+    schematic, det stayed at vdd at ss_cold and ss_hot, the follower drew no current, and ff_hot
+    stopped with "timestep too small" (pd_step, schematic); ngspice warned "IKR too small". Cause
+    not found in full: the model puts rs = 9e-10 ohm inside the junction, as the plain ESD models
+    did (44), and its area units were not checked against the kit's scale. Fix: the schematic
+    leaves the well's junction out (about 10 fF on pk's 2 pF); extraction gives it once the
+    detector is drawn.
+51. **det's gate bias crept after det had settled.** Symptom: det settled in 297-336 ns (limit
+    320) and, after its undershoot, crept up by 30 mV over 200 ns (pd_step, ss_hot, waveform).
+    Cause: the follower's gate bias came through 50 kohm from vcas, itself 11.5 kohm behind M2's
+    Cgc: a change of the follower's duty moves the gate's mean charge, which the bias restores
+    only with R (Cc + Csh) and vcas's own time constant. Fix: vcas from a 60 uA divider (4.8 kohm)
+    and 20 kohm of gate bias (12 ns): det settles in 187-229 ns at the four corners.
+52. **The bank's gate drivers saw vdd plus an off gate's RF.** Symptom: the first cut's gate
+    driver (nk on vdd, gk = 0 for an off bit) read 1.828 V drain to gate at tt, -25 dBm, and the
+    pull inverter on b read 1.9802 V at ff_hot (scratch device-voltage run on the schematic).
+    Cause: an off switch's gate takes ~30 mV of RF from its drain's 0.8 A through Cgd against a
+    0.42 um driver, and any device with vdd on its other terminal adds it; the pull inverter's
+    output carries the on unit's RF through 100 kohm. Fix: bk's inverter on vsw, the pull
+    inverter driven from gk, and each bank pfet's n-well on its own rail (vsw, voff): only bk's
+    inverter has vdd on a gate, and its output carries about 0.1 mV of RF.
+53. **det left the preamplifier's window at -10 dBm.** Symptom: with a tap of 0.9 and vcas at
+    0.85 vdd the follower's drain-source at the crest read 17-57 mV at -10 dBm at every corner
+    (det clamped under vdd), while at ss_cold -35 dBm det read 0.69 V, at the preamplifier's
+    lower edge (scratch power runs, schematic). Cause: d's swing runs from 0.07 to 1.25 V over
+    the tone range, so det spans ~0.9 V against a window of ~0.9 V at 1.62 V. Fix: a tap of 0.8
+    (Cc and Csh, the least AZ4 allows) and vcas at 0.80 vdd: det from 0.60 V (ss_cold, -35 dBm)
+    to 1.75 V (ff_hot, -10 dBm), the follower keeping 0.14 V or more at the crest. det's slope at
+    -35 dBm falls with the tap's square (2.1 mV/dB at tt on the schematic).
