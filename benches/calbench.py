@@ -363,17 +363,30 @@ def tone_phasor(t, v, t0, t1):
     return 2 * acc / (pts[-1][0] - pts[0][0])
 
 
-def tone_gain(c, code, p_dbm, reltol, step, tag, t_end=300e-9, cycles=49):
-    """The whole circuit at a fixed code with one tone (benches/tone_gain.sp): the gain from the
-    available voltage to v(outp) - v(outn) at F0 over the last `cycles` whole cycles before
-    t_end. Returns (gain_db, seconds of wall time)."""
-    wave_file = c["dir"] / f"{tag}.txt"
-    deck = fill("tone_gain.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT,
-                CODE=code, AMP=tone_emf(p_dbm), RELTOL=reltol, STEP=step, T_END=t_end,
-                WAVE=wave_file)
+def tone_tran(c, code, p_dbm, tag, out, reltol=TRAN_RELTOL, step=TRAN_STEP, t_end=300e-9,
+              t_start=0.0):
+    """Runs benches/tone_tran.sp once: the whole circuit at a fixed code with one tone, kept from
+    t_start to t_end. A .raw `out` gets every vector (ASCII), any other v(outp) and v(outn)
+    (wrdata). Returns the run's wall time in seconds."""
+    if pathlib.Path(out).suffix == ".raw":
+        save, write = "", f"set filetype=ascii\nwrite {out}"
+    else:
+        save = "save v(outp) v(outn)"
+        write = f"set wr_singlescale\nset wr_vecnames\nwrdata {out} v(outp) v(outn)"
+    deck = fill("tone_tran.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT, CODE=code,
+                AMP=tone_emf(p_dbm), RELTOL=reltol, STEP=step, T_END=f"{t_end:g}",
+                T_START=f"{t_start:g}", SAVE=save, WRITE=write)
     start = time.monotonic()
-    run_ngspice(deck, tag, c["dir"], "tone_gain_finished")
-    seconds = time.monotonic() - start
+    run_ngspice(deck, tag, c["dir"], "tone_tran_finished")
+    return time.monotonic() - start
+
+
+def tone_gain(c, code, p_dbm, reltol, step, tag, t_end=300e-9, cycles=49):
+    """The whole circuit at a fixed code with one tone (tone_tran): the gain from the available
+    voltage to v(outp) - v(outn) at F0 over the last `cycles` whole cycles before t_end.
+    Returns (gain_db, seconds of wall time)."""
+    wave_file = c["dir"] / f"{tag}.txt"
+    seconds = tone_tran(c, code, p_dbm, tag, wave_file, reltol, step, t_end)
     wave = read_wave(wave_file)
     wave_file.unlink()                                # waveforms are not kept
     t = wave["time"]

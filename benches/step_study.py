@@ -2,7 +2,7 @@
 """step_study: the transient's gain at the tone against the solver's settings, at one corner.
 
 At the corner's best code (the 16-code .ac of benches/cal_ac.sp), the whole circuit runs for
-300 ns with one 2.44 GHz tone (benches/tone_gain.sp) at -35 and -25 dBm, at each setting of
+300 ns with one 2.44 GHz tone (benches/tone_tran.sp) at -35 and -25 dBm, at each setting of
 SETTINGS (reltol, largest step; trapezoidal) and at the reference, reltol 1e-5 with 20 ps; and at
 -25 dBm at the code three under the best, on the tank's slope, where the trapezoid's frequency
 warping moves the gain most (the search compares such codes with the best). Prints the .ac gain

@@ -2,7 +2,7 @@
 """tran_gain: the transient's gain error at the cal bench's solver settings, at one corner.
 
 At the corner's best code (the 16-code .ac of benches/cal_ac.sp) and the calibration tone
-(-25 dBm at 2.44 GHz), the whole circuit runs twice for 300 ns (benches/tone_gain.sp): at the
+(-25 dBm at 2.44 GHz), the whole circuit runs twice for 300 ns (benches/tone_tran.sp): at the
 settings of the cal, warm and pdpulse transients (calbench.TRAN_RELTOL, TRAN_STEP) and at the
 reference (reltol 1e-5, the same largest step). Prints the gain of each over the last 49 cycles,
 the .ac gain at the code, and error_db, the first less the reference, which the project's row
