@@ -132,23 +132,21 @@ d2-run: rtl layout
 crossings-run: rtl layout
 	signoff run runs/crossings.toml | tee build/crossings-run.log
 
-# B1: the whole circuit as transistors at its best code from -35 to -5 dBm at tt and ff_hot
-# (runs/b1.toml, benches/power_sweep.py), beside the model's input P1dB at the same corner.
-b1-run: rtl layout $(PYTHON)
+# B1: the whole circuit as transistors at its best code from -35 to -5 dBm at the four corners
+# (runs/b1.toml, benches/power_sweep.py), beside the model's input P1dB at the same corner; two
+# corners at a time (each sweep runs two ngspice at once). runs/b1_report.py prints the P1dB and
+# the largest input that keeps every MOS device within 1.98 V; fails when a run gave no result.
+b1-run: rtl joined $(PYTHON)
 	@mkdir -p build
-	@for c in tt ff_hot; do \
-	  signoff sim runs/b1.toml power_sweep --corner $$c --out build/b1-run.$$c > build/b1-run.$$c.log 2>&1 & \
-	  signoff sim signoff/bistack_lna.toml model --corner $$c --out build/b1-model.$$c \
-	    > build/b1-model.$$c.log 2>&1 & \
-	done; wait
-	@for c in tt ff_hot; do \
-	  t=$$(grep "^power_sweep $$c:" build/b1-run.$$c.log | grep -o "p1db_dbm=[-0-9.e+]*"); \
-	  m=$$(grep "^model $$c:" build/b1-model.$$c.log | grep -o "p1db_dbm=[-0-9.e+]*"); \
-	  [ -n "$$t" ] && [ -n "$$m" ] \
-	    || { echo "b1-run: no P1dB at $$c (build/b1-run.$$c.log, build/b1-model.$$c.log)"; exit 1; }; \
-	  echo "b1-run $$c: input P1dB of the transistors $${t#*=} dBm, of the model $${m#*=} dBm"; \
-	  grep "^power_sweep $$c:" build/b1-run.$$c.log; \
+	@for pair in "tt ss_cold" "ss_hot ff_hot"; do \
+	  for c in $$pair; do \
+	    rm -rf build/b1-run.$$c build/b1-model.$$c; \
+	    signoff sim runs/b1.toml power_sweep --corner $$c --out build/b1-run.$$c > build/b1-run.$$c.log 2>&1 & \
+	    signoff sim signoff/bistack_lna.toml model --corner $$c --out build/b1-model.$$c \
+	      > build/b1-model.$$c.log 2>&1 & \
+	  done; wait; \
 	done
+	@set -o pipefail; python3 runs/b1_report.py tt ss_cold ss_hot ff_hot | tee build/b1-run.txt
 
 # E4: the joined netlist (make joined) against Magic's extraction of lna and capbank: the whole
 # circuit's small-signal figures at the 16 codes (runs/e4.toml, benches/ac16.py) on each, at the

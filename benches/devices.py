@@ -144,4 +144,4 @@ def worst(pairs, mos=False):
     chosen = [p for p in pairs if p.mos or not mos]
     if not chosen:
         raise cb.BenchError(f"no {'MOS ' * mos}device of the kit in the top")
-    return max(chosen)
+    return max(chosen, key=lambda p: p.v)            # the first of equals: d-g before d-s

@@ -47,7 +47,7 @@ def stress_ok(rows, key, pair):
     ok = None
     for r in rows:
         if r[key] > dv.V_MAX:
-            return ok, f"{r[key]:.3g} V at {r['p_dbm']} dBm, {r[pair]}"
+            return ok, f"{r[key]:.4g} V at {r['p_dbm']} dBm, {r[pair]}"
         ok = r["p_dbm"]
     return ok, "none over the sweep"
 

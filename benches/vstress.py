@@ -30,7 +30,8 @@ def main():
     cb.tone_tran(c, code, P_DBM, "vstress", raw, t_end=T_END, t_start=T_KEPT)
     wave = dv.read_raw(raw)
     raw.unlink()                                      # waveforms are not kept
-    pairs = sorted((p for p in dv.pair_maxima(wave, devs) if p.mos), reverse=True)
+    pairs = sorted((p for p in dv.pair_maxima(wave, devs) if p.mos), key=lambda p: p.v,
+                   reverse=True)
     w = dv.worst(pairs, mos=True)
     halves = [dv.worst(dv.pair_maxima(dv.window(wave, t0, t1), devs), mos=True).v
               for t0, t1 in ((T_KEPT, (T_KEPT + T_END) / 2), ((T_KEPT + T_END) / 2, T_END))]
@@ -40,8 +41,11 @@ def main():
     print(f"code = {code}")
     print(f"v_mos_max_v = {w.v:.4g}")
     print(f"vstress: the largest, {w.v:.4g} V: {w.path} {w.pair} ({w.model})", file=sys.stderr)
-    others = {p.path: p for p in reversed(pairs) if p.path != w.path}     # each device's largest
-    for p in sorted(others.values(), reverse=True)[:3]:
+    others = {}                                       # each other device's largest pair
+    for p in pairs:
+        if p.path != w.path:
+            others.setdefault(p.path, p)
+    for p in list(others.values())[:3]:
         print(f"vstress: then {p.v:.4g} V: {p.path} {p.pair} ({p.model})", file=sys.stderr)
 
 
