@@ -218,20 +218,19 @@ step-run: rtl joined $(PYTHON)
 	done; [ $$fail = 0 ] && echo "step-run: within 0.1 dB of the reference and the same code at tt and ff_hot" \
 	  || { echo "step-run: an error over 0.1 dB, a code that differs, or a run with no figures"; exit 1; }
 
-# The tone range: the cal bench at tt with the tone at -35, -25, -15 and -10 dBm; the search's
-# loss against the best code is printed for each (the datasheet gives the range within 1 dB).
-range-run: rtl layout
+# The tone range: the cal bench at tt with the tone at -35 to -10 dBm, three at a time; the
+# search's loss against the best code is printed for each (the datasheet gives the range within
+# 1 dB). runs/range_report.py fails when a power gave no result; a loss over 1 dB is a miss.
+range-run: rtl joined
 	@mkdir -p build
-	@for p in -35 -25 -15 -10; do \
-	  CAL_PIN_DBM=$$p signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0 \
-	    --out build/range-run.$$p > build/range-run.$$p.log 2>&1 & \
-	done; wait
-	@fail=0; for p in -35 -25 -15 -10; do \
-	  line=$$(grep "^cal tt:" build/range-run.$$p.log); \
-	  fig=$$(echo "$$line" | grep -o "code=[0-9]*, best_code=[0-9]*, loss_db=[-0-9.e+]*"); \
-	  if [ -n "$$fig" ]; then echo "range-run $$p dBm: $$fig"; \
-	  else echo "range-run $$p dBm: no result: $${line:-no line} (build/range-run.$$p.log)"; fail=1; fi; \
-	done; [ $$fail = 0 ] || { echo "range-run: a tone power gave no result"; exit 1; }
+	@for set in "-35 -30 -25" "-20 -15 -10"; do \
+	  for p in $$set; do \
+	    rm -rf build/range-run.$$p; \
+	    CAL_PIN_DBM=$$p signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0 \
+	      --out build/range-run.$$p > build/range-run.$$p.log 2>&1 & \
+	  done; wait; \
+	done
+	@set -o pipefail; python3 runs/range_report.py -35 -30 -25 -20 -15 -10 | tee build/range-run.txt
 
 # ---- the datasheet's plots and table, from `make test`'s signoff run and `make b1-run` -----
 SIGNOFF_RUN ?= build/signoff
