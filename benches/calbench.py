@@ -86,8 +86,10 @@ def run_ngspice(deck_text, name, rundir, marker):
         rc = subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir, stdout=out,
                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
     text = log.read_text(errors="replace")
+    # an aborted analysis lets the .control lines after it run on: its words are errors too
     errors = [ln for ln in text.splitlines()
-              if re.search(r"\berror\b", ln, re.I) and "error(s)" not in ln.lower()]
+              if re.search(r"\berror\b|timestep too small|simulation\(s\) aborted", ln, re.I)
+              and "error(s)" not in ln.lower()]
     if rc != 0 or errors or f"{marker} = 1" not in text:
         detail = "; ".join(errors[:3]) or f"exit {rc}, no '{marker}' line"
         raise BenchError(f"ngspice {name} failed ({detail}); see {log}")
