@@ -83,8 +83,9 @@ Recorded runs, longer than CI needs, with their results in doc/design_review.rst
 (the transient's gain at the tone against the solver's settings, beside .ac and a reltol 1e-5
 reference, and the cal at its settings and at the reference's), `make e4-run` (Magic's extraction
 against the joined one at the four corners), `make b1-run`
-(the transistors' power sweep against the model's P1dB), `make range-run` (the search at four tone
-powers), `make o4-run` (a longer WAIT must fail the wake row), `make o2-run` (8 mismatch seeds at
+(the transistors' power sweep at the four corners: P1dB against the model's, and the largest input
+that keeps every MOS device within 1.98 V), `make range-run` (the search at six tone powers from
+-35 to -10 dBm), `make o4-run` (a longer WAIT must fail the wake row), `make o2-run` (8 mismatch seeds at
 ss_hot), `make case1-run` (an adverse comparator offset at ss_hot), `make l3-run` (a 5 ns pd pulse
 in mid-search), `make d1-run` (4.5 mV of offset against the win at ff_hot, the fixed MIM stepped
 half an LSB each way), `make d2-run` (bond wires on vdd and vss), `make crossings-run` (each
@@ -142,8 +143,8 @@ gate bias (0.8 V).
 | rtl/ | cal_ctrl.sv (the controller) and cal_ctrl_cosim.sv (its d_cosim wrapper) |
 | flow/ | the controller's OpenROAD flow on sky130hd: config.mk, constraint.sdc and run.py (the flow bench) |
 | model/ | lna_model.py (the LNA's model: gain against code, NF, S11, compression), spiral.py (the stacked spiral's winding capacitance and self-resonance) |
-| benches/ | plain ngspice decks, the command benches (cal, warm, pdpulse, model, power_sweep, logic, tran_gain, step_study, ac16) with their deck templates, and the controller's SystemVerilog benches (logic_tb.sv, logic_reset_tb.sv) |
+| benches/ | plain ngspice decks, the command benches (cal, warm, pdpulse, model, power_sweep, vstress, logic, tran_gain, step_study, ac16) with their deck templates and what they share (calbench.py, devices.py), and the controller's SystemVerilog benches (logic_tb.sv, logic_reset_tb.sv) |
 | signoff/ | bistack_lna.toml (the whole circuit), core.toml (the drawn core, kind analog), bistack_lna.limits.toml (the specification's locked limits, an equal copy), pending |
-| runs/ | configurations of recorded runs, outside CI: crossings.toml, b1.toml, step.toml, e4.toml |
+| runs/ | configurations of recorded runs, outside CI: crossings.toml, b1.toml, step.toml, e4.toml; the reports of make b1-run and make range-run (b1_report.py, range_report.py, runlog.py) |
 | tests/ | pytest (the model, coils, spiral, Rg from the layout, the joined extraction's capacitance); tests/cases (own inputs), tests/faults (planted bugs as patches) |
 | doc/ | datasheet.md with img/ (made by datasheet.py), design_review.rst (the review table), design_notes.md (sizes and budgets), failures.md (design failures met) |
