@@ -132,23 +132,21 @@ d2-run: rtl layout
 crossings-run: rtl layout
 	signoff run runs/crossings.toml | tee build/crossings-run.log
 
-# B1: the whole circuit as transistors at its best code from -35 to -5 dBm at tt and ff_hot
-# (runs/b1.toml, benches/power_sweep.py), beside the model's input P1dB at the same corner.
-b1-run: rtl layout $(PYTHON)
+# B1: the whole circuit as transistors at its best code from -35 to -5 dBm at the four corners
+# (runs/b1.toml, benches/power_sweep.py), beside the model's input P1dB at the same corner; two
+# corners at a time (each sweep runs two ngspice at once). runs/b1_report.py prints the P1dB and
+# the largest input that keeps every MOS device within 1.98 V; fails when a run gave no result.
+b1-run: rtl joined $(PYTHON)
 	@mkdir -p build
-	@for c in tt ff_hot; do \
-	  signoff sim runs/b1.toml power_sweep --corner $$c --out build/b1-run.$$c > build/b1-run.$$c.log 2>&1 & \
-	  signoff sim signoff/bistack_lna.toml model --corner $$c --out build/b1-model.$$c \
-	    > build/b1-model.$$c.log 2>&1 & \
-	done; wait
-	@for c in tt ff_hot; do \
-	  t=$$(grep "^power_sweep $$c:" build/b1-run.$$c.log | grep -o "p1db_dbm=[-0-9.e+]*"); \
-	  m=$$(grep "^model $$c:" build/b1-model.$$c.log | grep -o "p1db_dbm=[-0-9.e+]*"); \
-	  [ -n "$$t" ] && [ -n "$$m" ] \
-	    || { echo "b1-run: no P1dB at $$c (build/b1-run.$$c.log, build/b1-model.$$c.log)"; exit 1; }; \
-	  echo "b1-run $$c: input P1dB of the transistors $${t#*=} dBm, of the model $${m#*=} dBm"; \
-	  grep "^power_sweep $$c:" build/b1-run.$$c.log; \
+	@for pair in "tt ss_cold" "ss_hot ff_hot"; do \
+	  for c in $$pair; do \
+	    rm -rf build/b1-run.$$c build/b1-model.$$c; \
+	    signoff sim runs/b1.toml power_sweep --corner $$c --out build/b1-run.$$c > build/b1-run.$$c.log 2>&1 & \
+	    signoff sim signoff/bistack_lna.toml model --corner $$c --out build/b1-model.$$c \
+	      > build/b1-model.$$c.log 2>&1 & \
+	  done; wait; \
 	done
+	@set -o pipefail; python3 runs/b1_report.py tt ss_cold ss_hot ff_hot | tee build/b1-run.txt
 
 # E4: the joined netlist (make joined) against Magic's extraction of lna and capbank: the whole
 # circuit's small-signal figures at the 16 codes (runs/e4.toml, benches/ac16.py) on each, at the
@@ -220,24 +218,19 @@ step-run: rtl joined $(PYTHON)
 	done; [ $$fail = 0 ] && echo "step-run: within 0.1 dB of the reference and the same code at tt and ff_hot" \
 	  || { echo "step-run: an error over 0.1 dB, a code that differs, or a run with no figures"; exit 1; }
 
-# The tone range: the cal bench at tt with the tone at -35 to -10 dBm in 5 dB steps, two runs at
-# a time; the search's loss against the best code is printed for each (the datasheet gives the
-# range within 1 dB).
-RANGE_DBM := -35 -30 -25 -20 -15 -10
-range-run: rtl layout
+# The tone range: the cal bench at tt with the tone at -35 to -10 dBm, three at a time; the
+# search's loss against the best code is printed for each (the datasheet gives the range within
+# 1 dB). runs/range_report.py fails when a power gave no result; a loss over 1 dB is a miss.
+range-run: rtl joined
 	@mkdir -p build
-	@set -- $(RANGE_DBM); while [ $$# -gt 0 ]; do \
-	  for p in $$1 $$2; do \
+	@for set in "-35 -30 -25" "-20 -15 -10"; do \
+	  for p in $$set; do \
+	    rm -rf build/range-run.$$p; \
 	    CAL_PIN_DBM=$$p signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0 \
 	      --out build/range-run.$$p > build/range-run.$$p.log 2>&1 & \
-	  done; wait; shift 2; \
+	  done; wait; \
 	done
-	@fail=0; for p in $(RANGE_DBM); do \
-	  line=$$(grep "^cal tt:" build/range-run.$$p.log); \
-	  fig=$$(echo "$$line" | grep -o "code=[0-9]*, best_code=[0-9]*, loss_db=[-0-9.e+]*"); \
-	  if [ -n "$$fig" ]; then echo "range-run $$p dBm: $$fig"; \
-	  else echo "range-run $$p dBm: no result: $${line:-no line} (build/range-run.$$p.log)"; fail=1; fi; \
-	done; [ $$fail = 0 ] || { echo "range-run: a tone power gave no result"; exit 1; }
+	@set -o pipefail; python3 runs/range_report.py -35 -30 -25 -20 -15 -10 | tee build/range-run.txt
 
 # ---- the datasheet's plots and table, from `make test`'s signoff run and `make b1-run` -----
 SIGNOFF_RUN ?= build/signoff
