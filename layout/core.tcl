@@ -284,17 +284,16 @@ proc draw_capbank {} {
     hres r0 100 $RX $ry(0)
     for {set k 1} {$k < 4} {incr k} {place r0 $RX $ry($k) copy}
     # per bit: switch gates and bus; three inverters (nfet under pfet, gates joined in metal1,
-    # drains in metal2) at xg, xa, xp: A makes nk from bk, G the switches' gates gk from nk (its
-    # pfet on vsw), P the units' far ends pk (its pfet on voff). The nfets' sources are tied to
-    # their rings and go down to the vss rail, A's pfet likewise up to the vdd rail; G's and P's
-    # pfet sources leave left over their rings and rise in metal3 to the vsw and voff rails
-    # (metal4). One nwell for the twelve pfets, tied by A's rings. bk comes from the right edge
-    # to A and P on its track; gk leaves G to the switches on the same track, further left.
+    # drains in metal2): A makes nk from bk, G the switches' gates gk from nk, P the units' far
+    # ends pk from gk. Each source is tied to its ring and goes down to the vss rail or up to
+    # its pfet's rail (metal2): vsw over G and A (xg, xa, bit by bit), voff over the four P (xp,
+    # left of them), each rising to its metal4 rail. Two nwells, each tied by its pfets' rings:
+    # vsw's and voff's. bk comes from the right edge to A on its track; gk leaves G on the same
+    # track, further left, to P and the switches.
     set IYn 187.5; set IYp 192.5; set YSW 197.3; set YOFF 198.5
     # drawn once at the origin and copied into place; the originals are deleted after
     dev mn nfet_01v8 0 0 w 0.42 l 0.15 nf 1 viagl 100
     dev mp pfet_01v8 0 0 w 0.84 l 0.15 nf 1 viagl 100
-    dev mq pfet_01v8 0 0 w 0.84 l 0.15 nf 1
     for {set k 0} {$k < 4} {incr k} {
         lassign [lindex $grp $k] n0 n1
         set x0 [expr {$SX0 + 2.1*$n0}]; set x1 [expr {$SX0 + 2.1*$n1}]; set bl [expr {204.6 + $k}]
@@ -311,21 +310,14 @@ proc draw_capbank {} {
         rect metal2 $RX-51.5 $ry($k)-0.25 $bx($k)+0.8 $ry($k)+0.25
         via via1 $RX-51.5 $ry($k)-0.13 $RX-50.5 $ry($k)+0.13
         # inverters
-        set xg [expr {130.5 + 8.5*$k}]; set xa [expr {$xg + 2.3}]; set xp [expr {$xg + 5.4}]
-        foreach ix [list $xg $xa $xp] p {mq mp mq} yr [list $YSW - $YOFF] {
-            place mn $ix $IYn copy; place $p $ix $IYp copy
+        set xg [expr {130.5 + 4.6*$k}]; set xa [expr {$xg + 2.3}]; set xp [expr {119.1 + 2.3*$k}]
+        foreach ix [list $xg $xa $xp] {
+            place mn $ix $IYn copy; place mp $ix $IYp copy
             foreach yd [list $IYn $IYp] rail [list [expr {$IYn-2.2}] [expr {$IYp+2.2}]] {
                 via via1 $ix+0.09 $yd-0.13 $ix+0.35 $yd+0.13
-                if {$yd == $IYp && $p eq "mq"} continue
                 rect locali $ix-0.79 $yd-0.1 $ix-0.2 $yd+0.1
                 via via1 $ix-0.92 $yd-0.13 $ix-0.66 $yd+0.13
                 rect metal2 $ix-0.97 min($yd,$rail) $ix-0.61 max($yd,$rail)
-            }
-            if {$p eq "mq"} {
-                rect metal1 $ix-1.63 $IYp-0.18 $ix-0.2 $IYp+0.18
-                cut via1 $ix-1.45 $IYp; cut via2 $ix-1.45 $IYp
-                rect metal3 $ix-1.64 $IYp $ix-1.26 $yr
-                cut via3 $ix-1.45 $yr
             }
             rect metal1 $ix-0.145 $IYn+0.37 $ix+0.145 $IYp-0.625
             rect metal1 $ix-0.2 $IYn-0.7 $ix+0.2 $IYn-0.37          ;# spare pad to metal1 area
@@ -333,13 +325,13 @@ proc draw_capbank {} {
             rect metal2 $ix+0.04 189.7 $ix+1.1 190.3
             via via2 $ix+0.55 189.75 $ix+1.05 190.25
         }
-        # bk from the right edge to A's and P's gates
+        # bk from the right edge to A's gate; P's gate on gk's part of the track
         rect metal2 $xa-0.2 $bl $XE $bl+0.4
         foreach ix [list $xa $xp] {
             rect metal1 $ix-0.145 $IYp+0.625 $ix+0.145 $bl+0.4
             via via1 $ix-0.13 $bl+0.07 $ix+0.13 $bl+0.33
         }
-        # nk: A's drain up in metal3, over the vdd rail in metal2 to G's gate
+        # nk: A's drain up in metal3, over the vsw rail in metal2 to G's gate
         rect metal3 $xa+0.55 189.75 $xa+1.05 196.0
         cut via2 $xa+0.8 196.0
         rect metal2 $xg-0.18 195.82 $xa+0.99 196.18
@@ -355,21 +347,26 @@ proc draw_capbank {} {
         rect metal2 $xp+0.55 $ry($k)-0.25 $RX+51.5 $ry($k)+0.25
         via via1 $RX+50.5 $ry($k)-0.13 $RX+51.5 $ry($k)+0.13
     }
-    foreach c {mn mp mq} {select cell $c; delete}
-    rect nwell 129.445 $IYp-1.515 162.455 $IYp+1.515
-    # rails: vss under the nfets, down onto XCdec's bottom plates; vdd over the pfets, up to
-    # metal3 and metal4, down onto XCdec's top plate; vsw and voff (metal4) above
-    rect metal2 129.5 $IYn-2.8 162.0 $IYn-2.2
+    foreach c {mn mp} {select cell $c; delete}
+    rect nwell 118.045 $IYp-1.515 127.055 $IYp+1.515              ;# voff's: the four P
+    rect nwell 129.445 $IYp-1.515 147.655 $IYp+1.515              ;# vsw's, 2.39 um on (nwell.2a)
+    # rails: vss under the nfets, down onto XCdec's bottom plates; voff and vsw over the pfets,
+    # each up in metal3 to its metal4 rail above; vdd from XCdec's top plate up in metal4 and
+    # metal3 to XMPD
+    rect metal2 117.6 $IYn-2.8 148.0 $IYn-2.2
     rect metal2 141.0 $IYn-3.2 143.0 $IYn-2.2
     via via2 141.2 $IYn-3.1 142.8 $IYn-2.3
     rect metal3 141.0 159.0 143.0 $IYn-2.25
-    rect metal2 129.5 $IYp+2.2 165.0 $IYp+2.8
-    via via2 163.2 $IYp+2.25 164.8 $IYp+2.75
-    rect metal3 163.0 $IYp+2.2 165.0 223.75
+    foreach {x1 x2 xr yr} [list 117.0 127.0 117.3 $YOFF 129.5 148.8 148.5 $YSW] {
+        rect metal2 $x1 $IYp+2.2 $x2 $IYp+2.8
+        rect metal3 $xr-0.3 $IYp+2.2 $xr+0.3 $yr+0.3
+        cut via2 $xr $IYp+2.5; cut via3 $xr $yr
+    }
+    rect metal3 163.0 $IYp+2.9 165.0 223.75
     via via3 163.2 $IYp+3.0 164.8 $IYp+4.2
     rect metal4 163.0 150.0 165.0 $IYp+4.25
     rect metal4 119.0 $YSW-0.3 161.8 $YSW+0.3                     ;# vsw
-    rect metal4 100.0 $YOFF-0.3 160.2 $YOFF+0.3                   ;# voff
+    rect metal4 100.0 $YOFF-0.3 117.6 $YOFF+0.3                   ;# voff
     # rail decaps beside the array, bottom plates onto XCdec's; top plates up to the rails
     dev XCoff cap_mim_m3_1 107.0 168.0 w 15 l 15
     dev XCsw cap_mim_m3_1 128.5 171.5 w 22 l 22
@@ -543,8 +540,8 @@ proc draw_bias {} {
     # vcas: XMSC (on while pd is low) into XRC1 and XRC2, turned along x, one over the other,
     # left ends aligned and rings shared, so that the ratio holds; XCC's bottom plate on XCnb's
     dev XMSC pfet_01v8 7.5 24.5 w 4 l 0.15 nf 1 viagl 100
-    hres XRC2 26 17.0 33.4
-    hres XRC1 3 5.5 34.88 grc 0
+    hres XRC2 24.4 16.2 33.4
+    hres XRC1 4.6 6.3 34.88 grc 0
     dev XCC cap_mim_m3_1 28.0 26.8 w 10 l 10
     rect metal3 22.07 20.3 33.86 21.7
     # XMSC: source and ring down to the vdd rail; pd from its column to the lower gate pad
@@ -556,11 +553,12 @@ proc draw_bias {} {
     rect metal1 7.355 26.705 7.645 27.05              ;# upper gate pad to the metal1 area
     # nc: the drain up to XRC1's right end
     cut via1 7.72 26.0
-    rect metal2 7.56 26.0 7.88 34.88
-    via via1 7.5 34.75 8.5 35.01
+    rect metal2 7.56 25.84 9.76 26.16
+    rect metal2 9.44 25.84 9.76 34.88
+    via via1 9.1 34.75 10.1 35.01
     # vss: XRC2's right end onto XCC's bottom-plate strap
-    stack 31.0 33.4 {via1 via2 via3}
-    rect metal4 30.78 33.18 33.91 33.62
+    stack 29.4 33.4 {via1 via2 via3}
+    rect metal4 29.18 33.18 33.91 33.62
     rect metal4 33.43 31.5 33.91 33.62
     # vcas: the left ends joined, up to metal4, over the resistors to the right edge, with XCC's
     # top plate
