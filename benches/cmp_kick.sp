@@ -16,17 +16,17 @@ Vd d 0 sin({vdd} {a_rf} {f_rf})
 Ib vdd vbn 10u
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the detector's gate bias, 0.80 vdd from the bias cell's divider
-Vcas vcas 0 {0.80*vdd}
+Vdb vdb 0 {0.80*vdd}
 * trk: high, falls once at t_trk; clk: n_stb strobes, then low
 Vtrk trk 0 pwl(0 {vdd} {t_trk} {vdd} {t_trk+0.2n} 0)
 Vclk clk 0 pulse(0 {vdd} {t_s0} 0.2n 0.2n {t_hi-0.2n} {t_per} {n_stb})
 
 * strobed chain
-Xpds vdd 0 d dets vbn vcas peakdet
+Xpds vdd 0 d dets vbn vdb peakdet
 Xths vdd 0 dets helds trk vbn trackhold
 Xcs vdd 0 dets helds clk 0 outs comparator
 * idle chain: the same, clk held low
-Xpdi vdd 0 d deti vbn vcas peakdet
+Xpdi vdd 0 d deti vbn vdb peakdet
 Xthi vdd 0 deti heldi trk vbn trackhold
 Xci vdd 0 deti heldi 0 0 outi comparator
 

@@ -15,8 +15,8 @@ Rs emf src 50 temp=16.85                  ; the source at 290 K whatever the cor
 Xlg src rfin gate_coil
 Xpad rfin vdd 0 rfpad
 Rg rfin g 5.73                            ; the drawn gate's resistance, as in the top
-Xbias vdd 0 iref pd rfin vbn vcas bias
-Xlna vdd 0 g s d vcas lna
+Xbias vdd 0 iref pd rfin vbn vcg vdb bias
+Xlna vdd 0 g s d vcg lna
 Xls s 0 src_coil
 Cbank d 0 1.2p                            ; the bank and fixed MIM at mid-code
 Xt d vdd outp vct outn 0 xfmr

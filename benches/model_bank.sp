@@ -17,10 +17,10 @@ Xb3 vdd 0 d4 vdd 0 0 0 0 capbank
 * the peak detector's follower on d, its sink from the bias cell
 Iref vdd iref DC @IREF@
 Vpd pd 0 0
-Xb vdd 0 iref pd vg vbn vcas bias
+Xb vdd 0 iref pd vg vbn vcg vdb bias
 Cvg vg 0 1p
 Vdp dp 0 DC {vdd} AC 1
-Xpk vdd 0 dp det vbn vcas peakdet
+Xpk vdd 0 dp det vbn vdb peakdet
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref DC @IREF@                     ; bench reference, fed from vdd
 Vpd pd 0 0
-Xb vdd 0 iref pd vgb vbn vcas bias             ; sets vg for every gate below
+Xb vdd 0 iref pd vgb vbn vcg vdb bias             ; sets vg for every gate below
 Cvgb vgb 0 1p                               ; the pad side of Rb, as in the top
 
 * Y at f0: copy k drives port k (g, s, d) with 1 V AC and shorts the other two; each gate is fed
@@ -17,19 +17,19 @@ Cg1 g1 cg1 1
 Vg1 cg1 0 DC 0 AC 1
 Vs1 s1 0 DC 0
 Vd1 d1 0 DC {vdd}
-Xl1 vdd 0 g1 s1 d1 vcas lna
+Xl1 vdd 0 g1 s1 d1 vcg lna
 Lg2 vgb g2 1
 Cg2 g2 cg2 1
 Vg2 cg2 0 DC 0
 Vs2 s2 0 DC 0 AC 1
 Vd2 d2 0 DC {vdd}
-Xl2 vdd 0 g2 s2 d2 vcas lna
+Xl2 vdd 0 g2 s2 d2 vcg lna
 Lg3 vgb g3 1
 Cg3 g3 cg3 1
 Vg3 cg3 0 DC 0
 Vs3 s3 0 DC 0
 Vd3 d3 0 DC {vdd} AC 1
-Xl3 vdd 0 g3 s3 d3 vcas lna
+Xl3 vdd 0 g3 s3 d3 vcg lna
 
 * short-circuit noise currents at s and d: noiseless 10 mohm to AC ground on each
 Lgn vgb gn 1
@@ -38,11 +38,11 @@ Vgn cgn 0 DC 0 AC 1
 Rsn sn 0 0.01 noisy=0
 Rdn dn ddc 0.01 noisy=0
 Vdn ddc 0 DC {vdd}
-Xln vdd 0 gn sn dn vcas lna
+Xln vdd 0 gn sn dn vcg lna
 
 * the bias cell's vg port and the rfin pad (with its ESD diodes), each at the gate's DC level
 Ib2 vdd iref2 DC @IREF@
-Xb2 vdd 0 iref2 pd vg2 vbn2 vcas2 bias
+Xb2 vdd 0 iref2 pd vg2 vbn2 vcg2 vdb2 bias
 Cv2 vg2 cv2 1
 Vv2 cv2 0 DC 0 AC 1
 Lp vgb pad 1

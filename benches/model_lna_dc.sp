@@ -7,10 +7,10 @@ Vdd vdd 0 {vdd}
 Vgl gl 0 DC 0
 Vsl sl 0 DC 0
 Vdl dl 0 DC {vdd}
-Iref vdd iref DC 100u                     ; the bias cell's vcas for M2's gate
+Iref vdd iref DC 100u                     ; the bias cell's vcg for M2's gate
 Vpd pd 0 0
-Xb vdd 0 iref pd vgb vbn vcas bias
-Xll vdd 0 gl sl dl vcas lna
+Xb vdd 0 iref pd vgb vbn vcg vdb bias
+Xll vdd 0 gl sl dl vcg lna
 
 .control
 set num_threads=1

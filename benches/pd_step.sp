@@ -15,12 +15,14 @@ iref vdd vbn 10u
 XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpd pd 0 pwl(0 1 20n 1 20.1n 0)
 spd vbn 0 pd 0 swpd
-* vcas as the bias block builds it: 0 in power-down, then 0.80 vdd from its divider (3.8 kohm)
-* with its decap, and M2's gate (10 kohm, 1.7 pF)
-vcs vcs 0 pwl(0 0 20n 0 20.1n {0.80*vdd})
-rcs vcs vcas 3.8k
-ccs vcas 0 0.2p
-rgc vcas gc 10k
+* vdb as the bias block builds it: its divider (3.3, 2.7 and 24 kohm) off in power-down, then
+* from vdd; M2's gate (10 kohm, 1.7 pF) on the upper tap, the decap on vdb
+vcs vcs 0 pwl(0 0 20n 0 20.1n {vdd})
+rc1 vcs vcg 3.3k
+rc2 vcg vdb 2.7k
+rc3 vdb 0 24k
+ccs vdb 0 0.2p
+rgc vcg gc 10k
 cgc gc 0 1.7p
 .model swpd sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
@@ -29,7 +31,7 @@ vamp amp 0 pwl(0 0 20n 0 21n 0.15 440n 0.15 441n 0.1588 540n 0.1588 541n 0.15
 + 640n 0.15 641n 0.25 740n 0.25 741n 0.2648 900n 0.2648)
 bin in 0 v = {vdd} + v(amp) * sin(6.283185307e0 * 2.44e9 * time)
 
-Xpd vddpd 0 in det vbn vcas peakdet
+Xpd vddpd 0 in det vbn vdb peakdet
 * the hold on det as in the loop: trk high from the release to the end of slot 0
 vtrk trk 0 pwl(0 0 20n 0 20.2n {vdd} 420n {vdd} 420.2n 0)
 Xth vdd 0 det held trk vbn trackhold

@@ -1,5 +1,5 @@
 * bias: current mirror for M1's gate and the vbn sinks, with power-down
-.subckt bias vdd vss iref pd vg vbn vcas
+.subckt bias vdd vss iref pd vg vbn vcg vdb
 * MB1: three of M1's fingers, 40:1
 XMB1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3
 + ad=2.18 as=2.18 pd=1.16 ps=11.74
@@ -33,13 +33,15 @@ XMI1 pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI2 pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-* vcas = 0.80 vdd, off in power-down: M2's gate (below vdd, so its gate to body stays under
-* 1.98 V with d's swing) and the detector follower's gate bias (det inside the comparator's window
-* from -35 to -10 dBm at every corner); 60 uA, so that det's gate bias settles within WAIT
+* one divider, off in power-down (both taps at vss): vcg = 0.89 vdd for M2's gate, 0.2 V below
+* vdd so that its gate to body stays under 1.98 V with d's swing, and vdb = 0.80 vdd for the
+* detector follower's gate (det inside the comparator's window from -35 to -10 dBm at every
+* corner); 60 uA, so that M2's gate and det's bias settle within WAIT
 XMSC nc pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRC1 nc vcas vss sky130_fd_pr__res_high_po_0p35 l=4.6
-XRC2 vcas vss vss sky130_fd_pr__res_high_po_0p35 l=24.4
-* decap: the follower's gate bias returns d's swing to vcas through 50 kohm
-XCC vcas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRC1 nc vcg vss sky130_fd_pr__res_high_po_0p35 l=1.66
+XRC2 vcg vdb vss sky130_fd_pr__res_high_po_0p35 l=1.44
+XRC3 vdb vss vss sky130_fd_pr__res_high_po_0p35 l=24.4
+* decap: the follower's gate bias returns d's swing to vdb through 20 kohm
+XCC vdb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends bias

@@ -48,7 +48,7 @@ Xr_g    rfin gr vss              run len=51.8 w=5    ; pad to M1's gates
 * gate one node. The drawn M1, 120 fingers of 5 um at L 0.15, each contacted at one end:
 *   Rg = R_sheet W / L / 3 / nf + R_contact / nf = 48.2 x 5 / 0.15 / 3 / 120 + 152 / 120
 Rg      gr g                     5.73
-Xlna    vdd vss g sl dl vcas     lna                ; cascode M1/M2
+Xlna    vdd vss g sl dl vcg      lna                ; cascode M1/M2
 Xr_s    sl s vss                 run len=42 w=10    ; M1's sources to the source coil
 Xls     s vss                    src_coil           ; source degeneration, lumped Q 6
 Xr_d1   dl d vss                 run len=64.3 w=8   ; M2's drains to the bank
@@ -56,11 +56,11 @@ Xbank   vdd vss d b3 b2 b1 b0 pd capbank            ; 4-bit bank and the vdd-vss
 Xr_d2   d p1 vss                 run len=79.6 w=8    ; bank to the primary
 Xt      p1 p2 outp vct outn vss  xfmr               ; 1:2 stacked-spiral transformer, lumped Q 6
 Xr_ret  p2 vdd vss               run len=86 w=10    ; the primary's return to the bank's decap
-Xbias   vdd vss iref pd vg vbn vcb bias             ; mirror; vg through Rb onto the pad; vcas
+Xbias   vdd vss iref pd vg vbn vcgb vdb bias        ; mirror; vg through Rb onto the pad; vcg, vdb
 Xr_vg   vg rfin vss              run len=39.6 w=1    ; bias to the pad (DC)
-Xr_cas  vcb vcas vss             run len=27.9 w=1    ; bias's vcas to the lna's Rgc and the detector (DC)
+Xr_cg   vcgb vcg vss             run len=27.9 w=1    ; bias's vcg to the lna's Rgc (DC)
 * ---- calibration sensing ------------------------------------------------------------------
-Xpk     vdd vss d det vbn vcas   peakdet            ; follower peak detector on the primary
+Xpk     vdd vss d det vbn vdb    peakdet            ; follower peak detector on the primary
 Xth     vdd vss det held trk vbn trackhold          ; keeps the best detector level, plus margin
 Xcmp    vdd vss det held stb pd dec comparator      ; dec = 1 when det > held at stb's rise
 .ends bistack_lna

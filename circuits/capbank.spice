@@ -6,7 +6,7 @@
 * off gate's RF never adds to vdd. Powered down every rail and gate is at vss.
 .subckt capbank vdd vss d b3 b2 b1 b0 pd
 * fixed share of the tank, re-sized on the extracted core
-XCfix d vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+XCfix d vss sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
 * local decap: closes the tank's RF loop between vss and vdd inside the core
 XCdec vdd vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=36
 * rails: 20 uA at 1.8 V; each tap settles within 25 ns of pd's release

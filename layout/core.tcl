@@ -199,7 +199,7 @@ proc draw_lna {} {
 # band, the rails' divider on top of it. d is one metal5 plate over XCfix and the inner units;
 # b3..b0 and pd leave on metal2 at the right edge.
 proc draw_capbank {} {
-    set fix 18.3                        ;# XCfix w = l, re-sized after extraction
+    set fix 17.6                        ;# XCfix w = l, re-sized after extraction
     load capbank
     snap internal
     # XCdec: the generator joins each column only; bottom plates joined in metal3 in the
