@@ -8,8 +8,9 @@ against the available voltage; the cal bench's solver settings) and
 the largest voltage between two terminals of any kit device over the kept 150 ns, over all
 pairs and over the MOS devices' gate and channel pairs (g-d, g-s, g-b, d-s) alone. Prints the
 input P1dB (gain 1 dB under the -35 dBm gain, interpolated) and the largest input at which no
-device sees more than 1.98 V, each way, with the device pair that binds; writes
-power_sweep.csv.
+device sees more than 1.98 V, each way, with the device pair that binds (to the mV, the
+transient's resolution); det's level at -35 and -10 dBm and the follower's least drain-source
+voltage over that range (det's window); writes power_sweep.csv.
 """
 import concurrent.futures
 import pathlib
@@ -23,6 +24,7 @@ POWERS_DBM = [-35 + 2.5 * i for i in range(13)]      # -35 to -5 dBm
 JOBS = 2                                              # ngspice runs at once
 CYCLES = 49                                           # Fourier window, whole cycles before 300 ns
 T_KEPT = 150e-9                                       # the gate's bias RC settled (tone_tran.sp)
+WINDOW_DBM = (-35, -10)                               # the search's tone range: det's window
 
 
 def one_power(c, code, p_dbm, devs):
@@ -37,16 +39,18 @@ def one_power(c, code, p_dbm, devs):
     gain_db = cb.db20(abs(phasor) / (cb.tone_emf(p_dbm) / 2))
     pairs = dv.pair_maxima(wave, devs)
     w_all, w_mos = dv.worst(pairs), dv.worst(pairs, mos=True)
+    det = float(dv.node_voltage(wave, "xtop.det").mean())
+    fol_vds = float((dv.node_voltage(wave, "vdd") - dv.node_voltage(wave, "xtop.xpk.pk")).min())
     return {"p_dbm": p_dbm, "gain_db": gain_db, "vmax": w_all.v,
             "pair": f"{w_all.path} {w_all.pair}", "vmos": w_mos.v,
-            "pair_mos": f"{w_mos.path} {w_mos.pair}"}
+            "pair_mos": f"{w_mos.path} {w_mos.pair}", "det": det, "fol_vds": fol_vds}
 
 
 def stress_ok(rows, key, pair):
     """The largest input, from -35 dBm up, before any run exceeds V_MAX; and the first pair over."""
     ok = None
     for r in rows:
-        if r[key] > dv.V_MAX:
+        if round(r[key], 3) > dv.V_MAX:               # reltol 1e-3 leaves ~2 mV near 2 V
             return ok, f"{r[key]:.4g} V at {r['p_dbm']} dBm, {r[pair]}"
         ok = r["p_dbm"]
     return ok, "none over the sweep"
@@ -67,10 +71,10 @@ def main():
             p1db = a["p_dbm"] + f * (b["p_dbm"] - a["p_dbm"])
             break
     with open(c["dir"] / "power_sweep.csv", "w") as out:
-        out.write("p_in_dbm,gain_db,v_max_v,pair,v_max_mos_v,pair_mos\n")
+        out.write("p_in_dbm,gain_db,v_max_v,pair,v_max_mos_v,pair_mos,det_v,fol_vds_min_v\n")
         for r in rows:
             out.write(f"{r['p_dbm']},{r['gain_db']:.4f},{r['vmax']:.4f},{r['pair']},"
-                      f"{r['vmos']:.4f},{r['pair_mos']}\n")
+                      f"{r['vmos']:.4f},{r['pair_mos']},{r['det']:.4f},{r['fol_vds']:.4f}\n")
     if p1db is None:
         raise cb.BenchError(f"no 1 dB compression up to {POWERS_DBM[-1]} dBm")
     print(f"code = {code}")
@@ -81,6 +85,12 @@ def main():
         if ok is not None:                            # none: over already at the sweep's start
             print(f"{name} = {ok:.4g}")
         print(f"{name}: first over {dv.V_MAX} V: {over}", file=sys.stderr)
+    span = [r for r in rows if WINDOW_DBM[0] <= r["p_dbm"] <= WINDOW_DBM[1]]
+    if [span[0]["p_dbm"], span[-1]["p_dbm"]] != list(WINDOW_DBM):
+        raise cb.BenchError(f"the sweep does not hold {WINDOW_DBM} dBm")
+    print(f"det_lo_v = {span[0]['det']:.4g}")
+    print(f"det_hi_v = {span[-1]['det']:.4g}")
+    print(f"fol_vds_min_v = {min(r['fol_vds'] for r in span):.4g}")
     print(f"v_max_at_start_v = {rows[0]['vmax']:.4g}")
     print(f"v_max_mos_at_start_v = {rows[0]['vmos']:.4g}")
 

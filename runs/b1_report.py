@@ -41,6 +41,10 @@ def corner_report(c):
     miss = ok < TONE_DBM
     lines.append(f"b1-run {c}: every MOS device within 1.98 V up to {ok:.1f} dBm"
                  f"{' (miss: under the -25 dBm tone)' * miss}; first over: {binding}")
+    if not all(k in sweep for k in ("det_lo_v", "det_hi_v", "fol_vds_min_v")):
+        return lines + [f"b1-run {c}: the power sweep printed no det window"], misses + miss, failures + 1
+    lines.append(f"b1-run {c}: det {sweep['det_lo_v']:.3f} V at -35 dBm to {sweep['det_hi_v']:.3f} V "
+                 f"at -10 dBm; the follower's least drain-source {sweep['fol_vds_min_v']:.3f} V")
     return lines, misses + miss, failures
 
 
