@@ -10,7 +10,7 @@ controller), and gives at least 12 dB of gain within 2 us.
                 off-chip          |  rfin pad + ESD  |  core: lna, capbank (+ vdd-vss decap), bias  |  lumped coils, Q 6
  50 ohm, -25 dBm -- Cdc -- Lg (Q 30) -- rfin -- Rg (drawn gate, 5.73 ohm) -- M1 gate                    vdd
                                          |     M1 source -- Lsrc -- vss                                  |
-                             bias: vg --Rb-+   M1 drain -- M2 (gate on vdd) -- d -- Lp ===k=== Ls1 -- outp -- 100 fF
+                             bias: vg --Rb-+   M1 drain -- M2 (gate on vcg) -- d -- Lp ===k=== Ls1 -- outp -- 100 fF
                              (iref, pd)                                     |              ct --- vct
                                                                             |      Ls2 -- outn -- 100 fF
                                    capbank b[3:0] ---------------------------+
@@ -123,10 +123,10 @@ The top, `bistack_lna vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk dec
 
 | block | ports | notes |
 |---|---|---|
-| lna | vdd vss g s d | g: M1's gate (Rg in the top, Rb in bias); s: M1's source, to src_coil; d: M2's drain, the tank node (primary to vdd, capbank, peak detector) |
-| capbank | vdd vss d b3 b2 b1 b0 | b = 1 adds capacitance (code 15: most C, lowest f); power-down holds b = 1111 |
-| bias | vdd vss iref pd vg vbn | iref: the bench reference into the pin (100 uA, fed from vdd); pd high = off (shunts iref, pulls vg and vbn to vss); vg: the far end of Rb, to rfin; vbn: a 2/1 diode at 10 uA, mirrored by the detector's and the hold's sinks |
-| peakdet | vdd vss in out vbn | in sits at vdd DC and swings 0.15-0.3 V |
+| lna | vdd vss g s d vcg | g: M1's gate (Rg in the top, Rb in bias); s: M1's source, to src_coil; d: M2's drain, the tank node (primary to vdd, capbank, peak detector); vcg: M2's gate level, through Rgc |
+| capbank | vdd vss d b3 b2 b1 b0 pd | b = 1 adds capacitance (code 15: most C, lowest f); pd high turns its rails off (every gate and drain at vss); power-down holds b = 1111 |
+| bias | vdd vss iref pd vg vbn vcg vdb | iref: the bench reference into the pin (100 uA, fed from vdd); pd high = off (shunts iref, pulls vg, vbn, vcg and vdb to vss); vg: the far end of Rb, to rfin; vbn: a 2/1 diode at 10 uA, mirrored by the detector's and the hold's sinks; vcg (0.89 vdd) and vdb (0.80 vdd): M2's gate and the detector's gate bias |
+| peakdet | vdd vss in out vbn vdb | in sits at vdd DC and swings 0.07-1.25 V from -35 to -10 dBm; the follower's gate takes 0.8 of it through a MIM tap, on vdb |
 | trackhold | vdd vss in out trk vbn | trk high = track |
 | comparator | vdd vss inp inn clk pd out | out = 1 when inp > inn at clk's rise, held until the next rise; pd high = off |
 | gate_coil, src_coil, xfmr | a b; a b; p1 p2 s1 ct s2 sub | gate_coil a: the 50 ohm source side, b: rfin; src_coil a: M1's source, b: vss (circuits/coils.spice) |

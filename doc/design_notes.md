@@ -17,7 +17,7 @@ while its Vgs (~0.65 V) leaves M1 ~1.1 V of Vds, and it isolates the tank from M
 
 | element | size | figure |
 |---|---|---|
-| Rgc | 10 kohm of poly, from vcas | with Cgc, 10 kohm x 1.7 pF = 17 ns, far below the band; no DC current. vcas = 0.80 vdd (bias), so M2's gate to body stays under 1.98 V with d's swing coupled through Cgd (61 fF into Cgc's 38 ohm: ~7 mV at -25 dBm), and M2's drain-source is d's crest less n1 = vcas - Vgs2; vcas is at vss while powered down, so M2 is off |
+| Rgc | 10 kohm of poly, from vcg | with Cgc, 10 kohm x 1.7 pF = 17 ns, far below the band; no DC current. vcg = 0.89 vdd (bias), 0.2 V under vdd, so M2's gate to body stays under 1.98 V with d's swing coupled through Cgd (61 fF into Cgc's 38 ohm: ~7 mV at -25 dBm), and M2's drain-source is d's crest less n1 = vcg - Vgs2; vcg is at vss while powered down, so M2 is off. At 0.80 vdd M1 carried 8 % less current and the gain read 0.2 dB lower (lna_ac, schematic, tt) |
 | Cgc | MIM 29 x 29 um = 1.7 pF | 38 ohm at 2.44 GHz, well under the gate's own impedance |
 | Rq | 1.41 um poly, 1.6 kohm, d to vdd | d swings ~0.21 V at -25 dBm at tt (budget 0.15-0.3 V over corners), gain near 27 dB; its noise ~2% of the source's at the output (.noise: ~0.1 dB); +14% at the res-high (slow) corners partly offsets the slow gm |
 
@@ -90,36 +90,31 @@ gain peak moves 21 MHz from code 7 to 8 (0.86% of f0, limit 1%); the span of 15 
 | MS1-MS3 | W 1 L 0.15 | only DC to hold |
 | MI1, MI2 | minimum | static current zero |
 
-| vcas divider | pfet 4/0.15 (pd), 5.6 + 24 kohm (high_po 0.35, l 4.6 and 24.4) | vcas = 0.80 vdd for M2's gate and the detector's gate bias; 60 uA, so that vcas (Thevenin 4.8 kohm, with Cgc behind Rgc and the detector's 0.6 pF behind 20 kohm) settles det's bias within WAIT; off, and at vss, while powered down |
-| XCC | MIM 10 x 10 um, 0.2 pF | the detector's gate bias returns 0.8 A / 20 kohm of RF (40 uA at -10 dBm) to vcas: 330 ohm |
+| vcg, vdb divider | pfet 4/0.15 (pd), 2.9 + 2.7 + 24 kohm (high_po 0.35, l 1.66, 1.44 and 24.4) | vcg = 0.89 vdd for M2's gate, vdb = 0.80 vdd for the detector's gate bias; 60 uA, so that vdb (Thevenin 4.8 kohm, with Cgc behind Rgc on the tap above it and the detector's 0.6 pF behind 20 kohm) settles det's bias within WAIT; off, both taps at vss, while powered down |
+| XCC | MIM 10 x 10 um, 0.2 pF | the detector's gate bias returns 0.8 A / 20 kohm of RF (40 uA at -10 dBm) to vdb: 330 ohm |
 
-Current: 102 uA (iref) + ~10 uA (nfet to pfet) + ~10 uA (vbn) + 60 uA (vcas) = ~0.18 mA of the
+Current: 102 uA (iref) + ~10 uA (nfet to pfet) + ~10 uA (vbn) + 60 uA (vcg, vdb) = ~0.18 mA of the
 0.2 mA budget; the bank's rails add 20 uA.
 
-vcas's ratio is set by det's window (peakdet, below): 0.80 vdd is the one ratio that keeps det
+vdb's ratio is set by det's window (peakdet, below): 0.80 vdd is the one ratio that keeps det
 inside the preamplifier's window at -35 dBm at ss_cold and under the follower's drain at -10 dBm
-at every corner; M2's gate would rather sit higher (E5's 0.2 V below vdd), which lowers M2's
-drain-source at large swing, but the input at which M2 passes 1.98 V moves by under 1 dB.
-
-Gate bias RC: on M1's gate node hang the board DC block 6.8 pF (in series with the gate coil),
-M1's Cgg and its drawn wiring ~0.55 pF, and the pad and ESD ~0.07 pF. Rb = 6.2 kohm gives
-6.2 kohm x 7.4 pF = 46 ns at tt, 52 ns with the poly high (ss), within WAIT / 5 = 64 ns.
-7.5 kohm gave 65 ns at ss_hot on the extracted core and a 0.98% error at the end of WAIT.
+at every corner. M2's gate sits higher, at 0.89 vdd, which keeps M1's drain headroom and lowers
+M2's drain-source at large swing.
 
 ## peakdet (circuits/peakdet.spice)
 
 in sits at vdd DC and swings 0.07 V (-35 dBm) to 1.25 V (-10 dBm) at 2.44 GHz. The follower's
-gate takes 0.8 of it through Cc and sits at vcas (0.80 vdd) DC; its body sits on its source in
+gate takes 0.8 of it through Cc and sits at vdb (0.80 vdd) DC; its body sits on its source in
 an isolated p-well, so gate to body is its own Vgs and no terminal pair sees vdd plus the swing.
 Two sink units draw 20 uA from vdd, inside the 0.05 mA detector budget. Power-down pulls vbn and
-vcas to vss: the sink and the follower are off, and the clamp pulls pk down to a threshold.
+vdb to vss: the sink and the follower are off, and the clamp pulls pk down to a threshold.
 
 | element | size | figure |
 |---|---|---|
 | follower MF | 20 / 0.15 (4 fingers of 5 um) | keeps the crest current (about 5 x the 20 uA mean) in weak inversion, where det moves most per dB of swing; minimum L for speed at 2.44 GHz; body on pk (a p-well in a deep n-well on vdd when drawn), which lifts det by 0.1 V over a body on vss at the same gate bias |
 | Cc, Csh | MIM 15.5 x 15.5 (0.5 pF), 6.2 x 6.2 (0.085 pF) | tap Cc / (Cc + Csh + ~40 fF of gate) = 0.8: the least that keeps det's slope at -35 dBm (AZ4), and the most that keeps det under the follower's drain at -10 dBm; a MIM ratio, so it holds over the cap corner. Cc's bottom plate on in. Cc in series with the rest loads the tank by ~0.1 pF |
-| RG | 20 kohm (high_po 0.35, l 20.1) | gate bias from vcas: 20 kohm x 0.6 pF = 12 ns, so det's bias follows a change of the follower's duty at once (50 kohm left a 30 mV tail of 60 ns after det settled); 20 kohm / 0.8^2 across the tank's ~180 ohm costs 0.05 dB |
-| clamp MCL | pfet 2/0.15, source pk, gate vcas, drain vss | powered down (vcas at vss) it pulls pk to about |Vtp|, so after the release det settles from below, where the follower charges it at once; running, vcas stands above pk and it is off |
+| RG | 20 kohm (high_po 0.35, l 20.1) | gate bias from vdb: 20 kohm x 0.6 pF = 12 ns, so det's bias follows a change of the follower's duty at once (50 kohm left a 30 mV tail of 60 ns after det settled); 20 kohm / 0.8^2 across the tank's ~180 ohm costs 0.05 dB |
+| clamp MCL | pfet 2/0.15, source pk, gate vdb, drain vss | powered down (vdb at vss) it pulls pk to about |Vtp|, so after the release det settles from below, where the follower charges it at once; running, vdb stands above pk and it is off |
 | sink | two 2/1 units of the bias diode's geometry, 20 uA | slews pk + C1 + Cf + Chold (4.7 pF) down at 4.3 mV/ns from the power-down level, so det settles well within WAIT (320 ns); L = 1 for mirror accuracy and output resistance |
 | CPK | 2 pF MIM, 31.5 x 31.5 um | sawtooth I / (C f) = 20 u / (2 p x 2.44 G) = 4.1 mV p-p, and the crest's Cgs feedthrough under 3 mV: both kept out of the filter's reach |
 | pole 1 | 0.5 kohm (high_po 1.41, l 0.96) with 0.7 pF (18.6 x 18.6 um) | tau 0.35 ns, x5.4 at 2.44 GHz; small so that it adds little to the hold's settling (R1 (C1 + Cf + Chold)) |
