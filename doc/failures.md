@@ -355,3 +355,10 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     (Cc and Csh, the least AZ4 allows) and vcas at 0.80 vdd: det from 0.60 V (ss_cold, -35 dBm)
     to 1.75 V (ff_hot, -10 dBm), the follower keeping 0.14 V or more at the crest. det's slope at
     -35 dBm falls with the tap's square (2.1 mV/dB at tt on the schematic).
+54. **One level for M2's gate and the detector cost gain.** Symptom: with M2's gate on the
+    detector's 0.80 vdd level the whole circuit's best-code gain read 26.74 dB at tt against
+    27.25 dB in run D, and NF 0.25 dB higher (cal, extracted core); M1 carried 3.52 mA against
+    3.80 mA with the gate at 0.86 vdd (lna_ac, schematic). Cause: M1's drain sits at M2's gate
+    less its Vgs, 0.36 V lower than with the gate on vdd, and the short M1 loses current with its
+    drain voltage. Fix: the bias divider has two taps, vcg = 0.89 vdd for M2's gate (E5's 0.2 V
+    under vdd) and vdb = 0.80 vdd for the detector.
