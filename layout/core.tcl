@@ -80,7 +80,7 @@ proc pin {cell n name layer args} {
 # M1 is one 120-finger row along the bottom: sources down to the s plate (metal3, bottom edge),
 # drains up to the n1 bus that M2 (48 fingers, above on the left, on M1's drain pitch) shares
 # for its sources. M2's drains rise to the d bus and the d run (metal4, top edge). Cgc right of
-# M2, Rq and Rgc above it; vss up the right edge, vdd along the top left, vcas (Rgc's top end)
+# M2, Rq and Rgc above it; vss up the right edge, vdd along the top left, vcg (Rgc's top end)
 # at the left edge, towards the bias cell.
 
 # one row of fingers: sources (even strips) leave on metal2 from the lower half of the strip
@@ -158,11 +158,11 @@ proc draw_lna {} {
     rect metal1 26.225 $cy2-2.36 26.515 $cy2+2.36
     rect metal1 26.285 $cy2-0.5 65.0 $cy2+0.5
 
-    # Rgc (vcas to gc), Rq (d to vdd)
+    # Rgc (vcg to gc), Rq (d to vdd)
     rect metal2 4.2 30.8 28.5 31.6                  ;# gc to M2's strap
     rect metal1 4.37 30.8 4.63 33.0
     via via1 4.37 30.85 4.63 31.55
-    rect metal1 0.0 44.3 4.63 45.0                  ;# Rgc to vcas at the left edge
+    rect metal1 0.0 44.3 4.63 45.0                  ;# Rgc to vcg at the left edge
     rect metal1 9.6 28.0 10.4 33.0                  ;# Rq to the d bus
     via {via1 via2} 9.6 28.1 10.4 29.6
     rect metal1 9.6 41.36 10.4 46.4                 ;# Rq to vdd
@@ -184,7 +184,7 @@ proc draw_lna {} {
     foreach {name layer x1 y1 x2 y2} {
         vdd metal2 0.0 45.5 14.0 47.5   vss metal1 63.0 40.0 65.0 47.5
         g metal3 0.0 5.0 3.5 13.3       s metal3 4.0 0.0 62.0 4.0
-        d metal4 16.0 42.0 24.0 47.5    vcas metal1 0.0 44.3 0.5 45.0} {
+        d metal4 16.0 42.0 24.0 47.5    vcg metal1 0.0 44.3 0.5 45.0} {
         pin lna [incr n] $name $layer $x1 $y1 $x2 $y2
     }
     select clear
@@ -384,6 +384,7 @@ proc draw_capbank {} {
     }
     set yc [expr {210.0 + 1.48*4}]; set yb [expr {$yc + 1.48}]; set ya [expr {$yb + 1.48}]
     stack $RE+0.6 $yc {via1 via2 via3}
+    rect metal4 $RE+0.38 $yc-0.22 167.16 $yc+0.22                ;# XCdec's tap strip stays put
     rect metal4 166.64 159.0 167.16 $yc+0.22
     via via1 $RE-0.5 $yb-0.13 $RE+0.5 $yb+0.13
     via via1 $RE-0.5 $ya-0.13 $RE+0.5 $ya+0.13
@@ -428,9 +429,9 @@ proc draw_capbank {} {
 
 # ---- bias ---------------------------------------------------------------------------------
 # Devices at x 0..11.8, the MIM right of them; vss along the bottom, vdd along the top; vg on
-# the left edge towards the lna's gate. Above the vdd rail the vcas divider: XMSC, XCC right of
-# it, XRC2 and XRC1 over both; vcas leaves on metal4 at the right edge, towards the lna. Runs are
-# 0.3 um, rails 0.5 um: uA currents, widths for DRC, not for IR.
+# the left edge towards the lna's gate. Above the vdd rail the divider: XMSC, XCC right of it,
+# XRC3, XRC2 and XRC1 over both; vcg (towards the lna) and vdb (towards the detector) leave on
+# metal4 at the right edge. Runs are 0.3 um, rails 0.5 um: uA currents, widths for DRC, not for IR.
 proc draw_bias {} {
     load bias
     # MB1: three of M1's own fingers, drawn as M1 is, so that 40:1 tracks over process
@@ -537,11 +538,15 @@ proc draw_bias {} {
     rect metal2 10.34 0.09 11.29 0.49
     cut via1 10.5 0.25
 
-    # vcas: XMSC (on while pd is low) into XRC1 and XRC2, turned along x, one over the other,
-    # left ends aligned and rings shared, so that the ratio holds; XCC's bottom plate on XCnb's
+    # the divider: XMSC (on while pd is low) into XRC1, XRC2 and XRC3, turned along x, one over
+    # the other, left ends aligned and rings shared, so that the ratios hold; the string folds
+    # back and forth: nc at XRC1's right end, vcg at the left ends of XRC1 and XRC2, vdb at the
+    # right end of XRC2 and the left end of XRC3, vss at XRC3's right end; XCC's bottom plate on
+    # XCnb's
     dev XMSC pfet_01v8 7.5 24.5 w 4 l 0.15 nf 1 viagl 100
-    hres XRC2 24.4 16.2 33.4
-    hres XRC1 4.6 6.3 34.88 grc 0
+    hres XRC3 24.4 16.2 33.4
+    hres XRC2 1.44 4.72 34.88 grc 0
+    hres XRC1 1.66 4.83 36.36 grc 0
     dev XCC cap_mim_m3_1 28.0 26.8 w 10 l 10
     rect metal3 22.07 20.3 33.86 21.7
     # XMSC: source and ring down to the vdd rail; pd from its column to the lower gate pad
@@ -554,28 +559,36 @@ proc draw_bias {} {
     # nc: the drain up to XRC1's right end
     cut via1 7.72 26.0
     rect metal2 7.56 25.84 9.76 26.16
-    rect metal2 9.44 25.84 9.76 34.88
-    via via1 9.1 34.75 10.1 35.01
-    # vss: XRC2's right end onto XCC's bottom-plate strap
+    rect metal2 9.44 25.84 9.76 36.54
+    rect metal2 6.11 36.18 9.76 36.54
+    via via1 6.16 36.23 7.16 36.49
+    # vss: XRC3's right end onto XCC's bottom-plate strap
     stack 29.4 33.4 {via1 via2 via3}
     rect metal4 29.18 33.18 33.91 33.62
     rect metal4 33.43 31.5 33.91 33.62
-    # vcas: the left ends joined, up to metal4, over the resistors to the right edge, with XCC's
-    # top plate
-    via via1 2.5 33.27 3.5 33.53
+    # vcg: the left ends of XRC1 and XRC2 joined, up to metal4, over XRC1 to the right edge
     via via1 2.5 34.75 3.5 35.01
-    rect metal2 2.45 33.22 3.55 35.06
-    stack 3.0 34.14 {via2 via3}
-    rect metal4 2.7 33.9 3.3 36.8
+    via via1 2.5 36.23 3.5 36.49
+    rect metal2 2.45 34.7 3.55 36.54
+    stack 3.0 35.62 {via2 via3}
+    rect metal4 2.7 35.4 3.3 36.8
     rect metal4 2.7 36.2 34.5 36.8
-    rect metal4 23.0 31.0 24.0 36.8
+    # vdb: XRC2's right end down to XRC3's left end, up to metal4, over XRC3 to the right edge,
+    # with XCC's top plate
+    via via1 5.94 34.75 6.94 35.01
+    via via1 2.5 33.27 3.5 33.53
+    rect metal2 2.45 33.22 6.99 33.58
+    rect metal2 5.89 33.22 6.99 35.06
+    stack 6.44 34.3 {via2 via3}
+    rect metal4 6.2 34.0 34.5 34.6
+    rect metal4 23.0 31.0 24.0 34.6
 
     # ports in the subcircuit's order
     set n 0
     foreach {name layer x1 y1 x2 y2} {
         vdd metal1 6.0 20.0 6.5 20.4   vss metal1 5.5 0 6.0 0.5    iref metal1 0 7.09 0.3 7.41
         pd metal2 4.34 20.1 4.66 20.4  vg metal1 0 18.5 0.3 18.8   vbn metal1 11.5 20.1 11.8 20.4
-        vcas metal4 34.0 36.2 34.5 36.8
+        vcg metal4 34.0 36.2 34.5 36.8  vdb metal4 34.0 34.0 34.5 34.6
     } {
         pin bias [incr n] $name $layer $x1 $y1 $x2 $y2
     }
@@ -598,7 +611,7 @@ proc floorplan {} {
     array set p {rfin_pad {-50 9.15} src_pad {33 -40} xfmr_p1 {40 80} xfmr_p2 {60 80}}
     foreach {run a b} {r_g rfin_pad g@lna  r_vg vg@bias rfin_pad  r_s s@lna src_pad
                        r_d1 d@lna d@capbank  r_d2 d@capbank xfmr_p1  r_ret xfmr_p2 vdd@capbank
-                       r_cas vcas@bias vcas@lna} {
+                       r_cg vcg@bias vcg@lna} {
         lassign $p($a) xa ya; lassign $p($b) xb yb
         puts [format "run %-5s %6.1f um" $run [expr {abs($xa - $xb) + abs($ya - $yb)}]]
     }

@@ -355,3 +355,15 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     (Cc and Csh, the least AZ4 allows) and vcas at 0.80 vdd: det from 0.60 V (ss_cold, -35 dBm)
     to 1.75 V (ff_hot, -10 dBm), the follower keeping 0.14 V or more at the crest. det's slope at
     -35 dBm falls with the tap's square (2.1 mV/dB at tt on the schematic).
+
+## The drawn core to the two-tap divider (vcg, vdb) and XCfix 17.6 um
+
+54. **The rails' divider lost its vss end when XCfix shrank.** Symptom: with XCfix at 17.6 um,
+    met4.2 and met4.4a (KLayout and Magic) at (166.5, 215.8) in the capbank, and LVS: "port vss
+    lacks 1 res_high_po end" (`signoff run signoff/core.toml --only drc,lvs`). Cause: the unit
+    array, the switches, the bank's resistors and the rails' divider are placed from
+    AX = fix + 4, so they moved 0.7 um left with XCfix, while the metal4 riser down the right
+    edge lies on XCdec's tap strip at a fixed x (166.64); XRc's via stack at RE + 0.6 ended
+    0.22 um short of it, a metal4 island under the minimum area. Fix: a metal4 bar from the
+    stack to the strip, so the joint follows fix: DRC and LVS clean. The d pin moves with XCfix
+    too: r_d1 and r_d2 now print 64.7 and 79.9 um (were 64.3 and 79.6), and the top takes them.
