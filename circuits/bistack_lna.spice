@@ -51,9 +51,9 @@ Rg      gr g                     5.73
 Xlna    vdd vss g sl dl vcg      lna                ; cascode M1/M2
 Xr_s    sl s vss                 run len=42 w=10    ; M1's sources to the source coil
 Xls     s vss                    src_coil           ; source degeneration, lumped Q 6
-Xr_d1   dl d vss                 run len=64.3 w=8   ; M2's drains to the bank
+Xr_d1   dl d vss                 run len=64.7 w=8   ; M2's drains to the bank
 Xbank   vdd vss d b3 b2 b1 b0 pd capbank            ; 4-bit bank and the vdd-vss decap
-Xr_d2   d p1 vss                 run len=79.6 w=8    ; bank to the primary
+Xr_d2   d p1 vss                 run len=79.9 w=8    ; bank to the primary
 Xt      p1 p2 outp vct outn vss  xfmr               ; 1:2 stacked-spiral transformer, lumped Q 6
 Xr_ret  p2 vdd vss               run len=86 w=10    ; the primary's return to the bank's decap
 Xbias   vdd vss iref pd vg vbn vcgb vdb bias        ; mirror; vg through Rb onto the pad; vcg, vdb

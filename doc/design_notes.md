@@ -222,5 +222,5 @@ theirs so that only fringe fields couple it capacitively (neglected here).
 | Rg | 5.73 ohm | the drawn M1's gates: see lna above |
 | run | straight metal5 over field | 29 mOhm/sq, 6.32 aF/um2 and 38.85 aF/um of edge (sky130A.tech); the straight bar's self-inductance 0.2 nH/mm x (ln(2 len / w) + 0.5); half its capacitance at each end |
 
-The runs' lengths are those that layout/core.tcl prints: r_g 51.8, r_vg 39.6, r_s 42.0, r_d1 64.3,
-r_d2 79.6, r_ret 86.0, r_cas 27.9 um (r_cas, like r_vg, a DC run of 1 um).
+The runs' lengths are those that layout/core.tcl prints: r_g 51.8, r_vg 39.6, r_s 42.0, r_d1 64.7,
+r_d2 79.9, r_ret 86.0, r_cg 27.9 um (r_cg, like r_vg, a DC run of 1 um).
