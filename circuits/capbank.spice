@@ -28,8 +28,8 @@ XMN0 p0 g0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP0 p0 g0 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMAN0 n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAN0 n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAP0 n0 b0 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN0 g0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -45,8 +45,8 @@ XMN1 p1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP1 p1 g1 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMAN1 n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAN1 n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAP1 n1 b1 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN1 g1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -62,8 +62,8 @@ XMN2 p2 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP2 p2 g2 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMAN2 n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAN2 n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAP2 n2 b2 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN2 g2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
@@ -79,8 +79,8 @@ XMN3 p3 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP3 p3 g3 voff voff sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMAN3 n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAN3 n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMAP3 n3 b3 vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMGN3 g3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
