@@ -5,8 +5,8 @@ Every finding of the project's reviews, in one table: the plan's first review (O
 operation, L1-L5 limits and mode changes, B1-B2 budgets, C1-C5 checked from the reviewers'
 reckoning), a second review's case 1, the review of the drawn core's plan (D1-D4), and the
 review of the plan beyond the specification (E1-E5, with T1, the transients' bench error that was
-measured beside it, and T2, the cal transient that stopped at -15 and -10 dBm; E1-E3 and E5
-belong to later steps and are not in the table yet). For each: the failing case, its severity,
+measured beside it, and T2, the cal transient that stopped at -15 and -10 dBm; E2 and E3
+belong to later steps and say so). For each: the failing case, its severity,
 the fix or the reason for none, the test or run that covers it, and its result now.
 
 Severity: **critical**, the IP fails its job (a row missed by a wide margin, or a search that
@@ -207,6 +207,53 @@ the end.
        and lna_rg take the whole top; Lg 5.6 nH and Lsrc 1.6 nH tuned on the extracted core
      - rows gain, nf and s11 at every corner
      - run D with the pad in the top: gain 26.27-27.71 dB, NF 2.18-3.24 dB, S11 -20.7 to -18.7 dB at the four corners
+   * - E1
+     - det leaves the comparator's window once the detector is made safe: a gate biased low
+       enough for 1 V of swing cuts the preamplifier's tail off at ss_cold, a body on the source
+       lifts det to ~1.74 V at ff_hot where the follower stops following near -21 dBm; over -35
+       to -10 dBm d swings from 0.07 to 1.25 V, so det spans ~0.9 V
+     - major
+     - the follower's gate AC-coupled from d by a MIM tap of 0.8 (Cc over Cc + Csh: the least
+       AZ4 allows) and biased from vdb = 0.80 vdd (the bias cell's divider, off in power-down);
+       its body on its source (an isolated p-well when drawn); a power-down clamp pulls pk to a
+       threshold, so det settles from below. The window's budget is in doc/design_notes.md
+       (peakdet, det's window); the preamplifier is unchanged
+     - ``make b1-run`` prints det at -35 and -10 dBm and the follower's least drain-source at the
+       four corners; cmp_trip and th_step at det's lowest (0.6 V) and highest (vdd - 0.2 V)
+       level at every corner (rows cmp_trip, hold_settle; figures trip_mv_cmlo, trip_mv_cmhi,
+       margin_mv_lo, margin_mv_hi); row det_settle (pd_step)
+     - RESULT_E1
+   * - E2
+     - two decisions a code (offset cancellation by swapped inputs) break the four-cycle slot
+       or bring kickback back
+     - major
+     - concerns the auto-zeroed search (architecture.md step 6a), the issue after this one: the
+       comparator stores its offset during WAIT, four cycles a code. Not built here; the search
+       still decides once a code on an uncancelled offset
+     - none yet: the auto-zero's runs (cmp_trip after az, cal over 8 samples under 0.3 dB) come
+       with step 6a
+     - open: not built (step 6a)
+   * - E3
+     - the new modes (low power, gain step) leak into the search: a halved vbn halves the
+       hold's margin and slows det; the gain step cuts d's swing below the -35 dBm case
+     - major
+     - concerns the modes (architecture.md step 6b): the controller holds full bias and gain
+       until done, vbn from a leg no mode changes. Not built here; no mode pin exists yet
+     - none yet: cal and warm with each mode pin come with step 6b
+     - open: not built (step 6b)
+   * - E5
+     - M2's gate on vdd rides d's swing through Cgd: gate to body 1.987 V at ff_hot, -25 dBm, and
+       about 2.02 V at 1 V of swing; M2's drain-source vdd + A - n1
+     - major
+     - M2's gate from vcg = 0.89 vdd (0.2 V under vdd), the bias cell's divider, off in
+       power-down (M2 off); with it the bank's gates on a 0.9 vdd rail and its off drains on
+       0.5 vdd (an off drain at vdd read 2.02 V drain to gate at ff_hot), and the detector of E1.
+       The first cut shared the detector's 0.80 vdd and cost 0.5 dB of gain (doc/failures.md 54)
+     - project row device_voltage (benches/vstress.py: the largest gate-drain, gate-source,
+       gate-body or drain-source voltage of any MOS device in the whole top at the best code and
+       -25 dBm, every corner); ``make b1-run`` (the largest input within 1.98 V at each corner);
+       rows gain, nf, s11, idd_pd at every corner
+     - RESULT_E5
    * - E4
      - a joined extraction that loses the tank's capacitance: signoff accepts half of Magic's
        capacitance (100 fF on d, about 3.5 codes), and gain compared at each netlist's own code

@@ -124,6 +124,22 @@ vdb to vss: the sink and the follower are off, and the clamp pulls pk down to a 
 With the hold on, the Elmore delay R1 (C1 + Cf + Ch) + R2 (Cf + Ch) = 3.4 ns sets a code win's
 settling. The comparator sees at det Cf (1 pF) behind 1.5 kohm.
 
+det's window (E1). Over the search's tone range, -35 to -10 dBm, det must stay where the
+comparator's preamplifier and the hold's switch work and under the follower's drain. The
+preamplifier's pair (lvt, 20/2) with its tail needs det above about 0.6 V at ss_cold; the
+follower needs some 0.1 V of drain-source at the crest. det spans about 0.8 of d's swing's
+change, 0.75-0.85 V, against a window of about 0.9 V at 1.62 V: the tap of 0.8 and vdb = 0.80 vdd
+are the one pair that fits at every corner. Figures from `make b1-run` (extracted core, best
+code) and the benches named:
+
+| corner | det at -35 dBm | det at -10 dBm | follower's least drain-source | comparator's trip at 0.6 V, vdd - 0.2 V (cmp_trip) |
+|---|---|---|---|---|
+WINDOW_ROWS
+
+The hold tracks within 0.01 mV at both ends and its margin step holds there (th_step
+margin_mv_lo, margin_mv_hi). Above -10 dBm the follower runs out of drain (det's slope falls);
+below -35 dBm det's slope falls with the square of the swing.
+
 ## trackhold (circuits/trackhold.spice)
 
 The margin is vm (Cm1 - Cm2) / Ctot with vm = I Rm = 1.2 V at tt, whatever vdd: the drivers swing
