@@ -289,10 +289,12 @@ proc draw_capbank {} {
     # its pfet's rail (metal2): vsw over G and A (xg, xa, bit by bit), voff over the four P (xp,
     # left of them), each rising to its metal4 rail. Two nwells, each tied by its pfets' rings:
     # vsw's and voff's. bk comes from the right edge to A on its track; gk leaves G on the same
-    # track, further left, to P and the switches.
+    # track, further left, to P and the switches. A's nfet is 2 um, centred as the others, its
+    # gate pads 0.79 um further out (h: half the nfet's w).
     set IYn 187.5; set IYp 192.5; set YSW 197.3; set YOFF 198.5
     # drawn once at the origin and copied into place; the originals are deleted after
     dev mn nfet_01v8 0 0 w 0.42 l 0.15 nf 1 viagl 100
+    dev ma nfet_01v8 0 0 w 2 l 0.15 nf 1 viagl 100    ;# A's, as circuits/capbank.spice
     dev mp pfet_01v8 0 0 w 0.84 l 0.15 nf 1 viagl 100
     for {set k 0} {$k < 4} {incr k} {
         lassign [lindex $grp $k] n0 n1
@@ -311,16 +313,16 @@ proc draw_capbank {} {
         via via1 $RX-51.5 $ry($k)-0.13 $RX-50.5 $ry($k)+0.13
         # inverters
         set xg [expr {130.5 + 4.6*$k}]; set xa [expr {$xg + 2.3}]; set xp [expr {119.1 + 2.3*$k}]
-        foreach ix [list $xg $xa $xp] {
-            place mn $ix $IYn copy; place mp $ix $IYp copy
+        foreach ix [list $xg $xa $xp] mi {mn ma mn} h {0.21 1.0 0.21} {
+            place $mi $ix $IYn copy; place mp $ix $IYp copy
             foreach yd [list $IYn $IYp] rail [list [expr {$IYn-2.2}] [expr {$IYp+2.2}]] {
                 via via1 $ix+0.09 $yd-0.13 $ix+0.35 $yd+0.13
                 rect locali $ix-0.79 $yd-0.1 $ix-0.2 $yd+0.1
                 via via1 $ix-0.92 $yd-0.13 $ix-0.66 $yd+0.13
                 rect metal2 $ix-0.97 min($yd,$rail) $ix-0.61 max($yd,$rail)
             }
-            rect metal1 $ix-0.145 $IYn+0.37 $ix+0.145 $IYp-0.625
-            rect metal1 $ix-0.2 $IYn-0.7 $ix+0.2 $IYn-0.37          ;# spare pad to metal1 area
+            rect metal1 $ix-0.145 $IYn+$h+0.16 $ix+0.145 $IYp-0.625
+            rect metal1 $ix-0.2 $IYn-$h-0.49 $ix+0.2 $IYn-$h-0.16   ;# spare pad to metal1 area
             rect metal2 $ix+0.04 $IYn-0.18 $ix+0.4 $IYp+0.18
             rect metal2 $ix+0.04 189.7 $ix+1.1 190.3
             via via2 $ix+0.55 189.75 $ix+1.05 190.25
@@ -347,7 +349,7 @@ proc draw_capbank {} {
         rect metal2 $xp+0.55 $ry($k)-0.25 $RX+51.5 $ry($k)+0.25
         via via1 $RX+50.5 $ry($k)-0.13 $RX+51.5 $ry($k)+0.13
     }
-    foreach c {mn mp} {select cell $c; delete}
+    foreach c {mn ma mp} {select cell $c; delete}
     rect nwell 118.045 $IYp-1.515 127.055 $IYp+1.515              ;# voff's: the four P
     rect nwell 129.445 $IYp-1.515 147.655 $IYp+1.515              ;# vsw's, 2.39 um on (nwell.2a)
     # rails: vss under the nfets, down onto XCdec's bottom plates; voff and vsw over the pfets,

@@ -67,7 +67,7 @@ Only bk's own inverter has vdd on a gate (bk = 1), and its output nk carries 0.1
 | unit (LSB) MIM | 4 x 4 um | 34.4 fF (2 fF/um2 on (w + 0.15)(l + 0.15)); bit k is 2^k parallel units (m), so the perimeter scales with the area and the binary ratio holds with the edge term |
 | switch, per unit | 10 um (2 x 5 um), L 0.15 | Ron ~50 ohm: on-unit Q ~18 at 2.44 GHz (1 / (w Ron Cu)); off capacitance ~8 fF (drain junction at vdd + Cgd) leaves ~80% of the unit switched. A wider switch raises Q but eats the switched share: this is the knee. Bit k's switch is 2^k copies of bit 0's (m), drawn so, so the ratio holds over the process |
 | pull resistor | 100 kohm of poly | >> 1 / (w C_off) (~8 kohm): an off unit keeps a Q ~10 and the whole off bank loads the tank by > 10 kohm; settles xk in 100 k x 45 fF = 4.5 ns |
-| inverters | nfet 0.42, pfet 0.84 um | bit 3's gate (eight 10 um switches, ~150 fF) in under 1 ns; no static current |
+| inverters | nfet 0.42, pfet 0.84 um; bk's nfet 2 um | bit 3's gate (eight 10 um switches, ~150 fF) in under 1 ns; no static current; bk's wider nfet holds nk to under a quarter of the RF it took at 0.42 um |
 | rail divider | pfet 4/0.15 (pd), 9 + 36 + 45 kohm (high_po 0.35, l 8.2, 37.3, 47) | 20 uA at 1.8 V; vsw = 0.9 vdd, voff = 0.5 vdd; resistors of one width, so the ratios hold over the poly corner |
 | XCsw, XCoff | MIM 22 x 22 (1 pF), 15 x 15 (0.47 pF) | vsw gives bit 3's gate charge (~0.25 pC): a 0.25 V dip gone in 8 kohm x 1 pF = 8 ns x 5, before the decision 30 ns after b changes; an on switch's Ron moves by a few % meanwhile, and the bank's share of the tank's loss is ~1/50 |
 | XCfix | 18.3 x 18.3 um = 0.68 pF | sized on the extracted core (which adds ~0.2 pF on d): best code 7 at tt, 3 at ss_cold and ss_hot, 12 at ff_hot (lna_ac); the window is 2 to 13 |

@@ -374,3 +374,16 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     0.22 um short of it, a metal4 island under the minimum area. Fix: a metal4 bar from the
     stack to the strip, so the joint follows fix: DRC and LVS clean. The d pin moves with XCfix
     too: r_d1 and r_d2 now print 64.7 and 79.9 um (were 64.3 and 79.6), and the top takes them.
+
+## The capbank's bk inverters at 2 um
+
+56. **The drawn bank kept bk's inverters at 0.42 um.** Symptom: LVS of capbank: "XMAN0 is
+    nfet_01v8 W=2 L=0.15 in the schematic and W=0.42 L=0.15 in the layout", and the same for
+    XMAN1 to XMAN3 (`signoff run signoff/core.toml --only lvs` at f917088). Cause: the schematic
+    widened A's nfet (bk to nk) to 2 um, so that nk holds under a quarter of the RF it took, while
+    layout/core.tcl drew all twelve inverter nfets from one 0.42 um device. Fix: a second
+    generated nfet, w = 2, for A, centred on the same row as the others; its gate pads sit
+    0.79 um further out, so the metal1 from the upper pad to the pfet's gate and the spare lower
+    pad follow its half-width (left at 0.37 um off the row's centre, the gate line would have
+    landed on the 2 um device's source and drain strips). DRC, LVS (capbank 44 devices, 8 ports),
+    the four corners' rows and the bank fault pass; d did not move, so the runs keep their lengths.
