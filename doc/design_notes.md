@@ -70,7 +70,7 @@ Only bk's own inverter has vdd on a gate (bk = 1), and its output nk carries 0.1
 | inverters | nfet 0.42, pfet 0.84 um; bk's nfet 2 um | bit 3's gate (eight 10 um switches, ~150 fF) in under 1 ns; no static current; bk's wider nfet holds nk to under a quarter of the RF it took at 0.42 um |
 | rail divider | pfet 4/0.15 (pd), 9 + 36 + 45 kohm (high_po 0.35, l 8.2, 37.3, 47) | 20 uA at 1.8 V; vsw = 0.9 vdd, voff = 0.5 vdd; resistors of one width, so the ratios hold over the poly corner |
 | XCsw, XCoff | MIM 22 x 22 (1 pF), 15 x 15 (0.47 pF) | vsw gives bit 3's gate charge (~0.25 pC): a 0.25 V dip gone in 8 kohm x 1 pF = 8 ns x 5, before the decision 30 ns after b changes; an on switch's Ron moves by a few % meanwhile, and the bank's share of the tank's loss is ~1/50 |
-| XCfix | 18.3 x 18.3 um = 0.68 pF | sized on the extracted core (which adds ~0.2 pF on d): best code 7 at tt, 3 at ss_cold and ss_hot, 12 at ff_hot (lna_ac); the window is 2 to 13 |
+| XCfix | 17.6 x 17.6 um = 0.63 pF | sized on the extracted core (which adds ~0.2 pF on d): best code 7 at tt, 3 at ss_cold and ss_hot, 12 at ff_hot (cal, after the rails and the detector's tap; 18.3 um gave 5, 1, 1 and 10); the window is 2 to 13 |
 | XCdec | 6 x 6 MIMs of 25 x 25 um, about 46 pF | the tank's RF current returns from vss (bank, fixed MIM, loads) to vdd (the primary) through it, not through the supply pins; at 1.4 ohm in series with the tank's ~1.7 pF it lowers that share by 3.6% (f up 1.8%) |
 
 Step and span, figures of the schematic before extraction: the LSB is ~28 fF of ~1.9 pF, so the
