@@ -44,6 +44,10 @@ ROWS = {
     "det_settle": ("detector settling from power-down", "schematic"),
     "det_decay": ("detector decay to a lower level", "schematic"),
     "xfmr_srf": ("secondary self-resonance with its loads", "lumped model"),
+    "device_voltage": ("largest MOS gate-drain, gate-source, gate-body or drain-source voltage, "
+                       "-25 dBm, best code", "extracted core"),
+    "esd_c_match": ("pad diodes' capacitance against the kit's whole devices", "kit models"),
+    "esd_i_match": ("pad diodes' DC current against the kit's whole devices", "kit models"),
     "tran_gain_error": ("transient's gain at the tone, best code, less a reltol 1e-5 reference's",
                         "extracted core"),
     "logic_bench": ("logic bench failures", "RTL"),
@@ -202,7 +206,7 @@ def plot_cal_wave(run):
 
 def plot_gain_pin(b1):
     fig, ax = plt.subplots(figsize=(6.0, 3.6))
-    for i, corner in enumerate(("tt", "ff_hot")):
+    for i, corner in enumerate(CORNERS):
         tr = read_csv(b1 / f"b1-run.{corner}" / "spec" / "power_sweep" / corner / "power_sweep.csv")
         mo = read_csv(b1 / f"b1-model.{corner}" / "spec" / "model" / corner / "model_gain_pin.csv")
         ax.plot(tr["p_in_dbm"], tr["gain_db"], "o-", color=f"C{i}", ms=3, label=f"transistors, {corner}")

@@ -222,7 +222,13 @@ the end.
        four corners; cmp_trip and th_step at det's lowest (0.6 V) and highest (vdd - 0.2 V)
        level at every corner (rows cmp_trip, hold_settle; figures trip_mv_cmlo, trip_mv_cmhi,
        margin_mv_lo, margin_mv_hi); row det_settle (pd_step)
-     - RESULT_E1
+     - ``make b1-run`` (this issue's design, 2026-12-26): det 0.624 V (ss_cold) to 1.071 V
+       (ff_hot) at -35 dBm and 1.451 V (ss_hot) to 1.743 V (ff_hot) at -10 dBm; the follower
+       keeps 0.142 V (ss_cold) to 0.228 V (ff_hot) of drain-source at the crest. cmp_trip at
+       0.6 V and vdd - 0.2 V and th_step there: RESULT_E1_RUN_E. ``make range-run`` at tt:
+       loss within 1 dB from -30 to -10 dBm (0.12 dB at -10 dBm, det's slope 85 mV/dB); 1.61 dB
+       at -35 dBm, where det's slope (2.7 mV/dB) is under the margin: the low end waits for
+       step 6a (signoff/pending, tone_range)
    * - E2
      - two decisions a code (offset cancellation by swapped inputs) break the four-cycle slot
        or bring kickback back
@@ -253,7 +259,12 @@ the end.
        gate-body or drain-source voltage of any MOS device in the whole top at the best code and
        -25 dBm, every corner); ``make b1-run`` (the largest input within 1.98 V at each corner);
        rows gain, nf, s11, idd_pd at every corner
-     - RESULT_E5
+     - RESULT_E5_RUN_E. ``make b1-run``: every MOS device within 1.98 V up to -12.5 dBm at
+       tt, ss_cold and ss_hot and to -10 dBm at ff_hot; above that M2's drain-source binds
+       (2.04-2.14 V at -10 dBm; signoff/pending, device_stress_aim, the gain step of step 6b).
+       At ff_hot the largest at the tone is 1.980 V, bank bit k's first inverter (vdd on its
+       gate, 0.2 mV of RF on its drain); the device_voltage row reads to the mV, the transient's
+       resolution at reltol 1e-3
    * - E4
      - a joined extraction that loses the tank's capacitance: signoff accepts half of Magic's
        capacitance (100 fF on d, about 3.5 codes), and gain compared at each netlist's own code
@@ -300,7 +311,7 @@ the end.
        diode's sidewall is a diode of its own beside the kit's device (doc/failures.md 43)
      - project rows esd_cross (a transient through the transition runs to its end), esd_c_match
        and esd_i_match (C and DC current against the kit's whole devices) at every corner; fault
-       pad_sidewall_merged; ``make range-run``
+       pad_sidewall_dropped (caught by esd_c_match); ``make range-run``
      - ``signoff sim`` esd_pad at the four corners: runs to 41 ns, C within 1.3 ppm, current
        within 0.15 %; the fault stops at 5.0 ns. cal at -25 dBm, tt: every figure as before.
        ``make range-run``: loss within 1 dB from -30 to -10 dBm, 1.69 dB at -35 dBm. A 10 ps step
@@ -340,41 +351,81 @@ Run records
 
 Each recorded run below ran once, on 2026-12-25, on the design named with it.
 
-``make b1-run`` (runs/b1.toml and the model bench; the files of commit 0e804d2, before it was
-made): the whole circuit as transistors on the extracted core at its best code (7 at tt, 12 at
-ff_hot), -35 to -5 dBm in 2.5 dB steps. Input P1dB of the transistors -8.66 dBm at tt and
--8.65 dBm at ff_hot, of the model -6.86 and -7.46 dBm. The gain rises up to 0.35 dB from -35 to
--17.5 dBm before it compresses. No device sees more than 1.98 V between two terminals up to
--27.5 dBm at tt; at -25 dBm the detector follower's gate to body reads 2.00 V, and at ff_hot the
-off bank switches' drain to source reads 2.02 V already at -35 dBm (signoff/pending,
-device_stress).
+``make b1-run`` (runs/b1.toml and the model bench; this issue's design, on 2026-12-26): the whole
+circuit as transistors on the extracted core at its best code (7 at tt, 3 at ss_cold and ss_hot,
+12 at ff_hot), -35 to -5 dBm in 2.5 dB steps, at the four corners.
 
-``make range-run`` (cal at tt at six tone powers, two at a time; commit faf3f63's tree, run on
-2026-12-26): -35 dBm, code 0 against a best of 7, 1.69 dB lost (det's slope 3.7 mV/dB, no code
-beats the margin); -30 dBm, code 3, 0.64 dB; -25 dBm, code 4, 0.36 dB; -20 dBm, code 6, 0.04 dB;
--15 dBm, code 5, 0.16 dB; -10 dBm, code 3, 0.64 dB (det 27 mV under vdd, slope 22 mV/dB). Every
-transient ran to its end (T2; signoff/pending, tone_range). Before T2 (commit 49a1e87): -35 dBm
-1.67 dB and -25 dBm 0.35 dB; -15 and -10 dBm stopped in their first 70 ns.
+.. list-table::
+   :header-rows: 1
 
-``make crossings-run`` (runs/crossings.toml, SIGNOFF PASS, 13 of 13 rows; before Rb went from 7.5
-to 6.2 kOhm, which moves the gate's settling and NF by 0.02 dB): the block benches at ss -40 C
-1.62 V with poly and MIMs nominal (x_ss_cold_nom), ff 85 C 1.62 V (x_ff_hot_lv), ss 85 C 1.62 V
-with poly and MIMs low (x_ss_hot_rclow) and ff 85 C 1.98 V with them high (x_ff_hot_rchigh), the
-core extracted.
+   * - corner
+     - input P1dB, transistors
+     - input P1dB, model
+     - every MOS device within 1.98 V up to
+     - first over 1.98 V
+     - det at -35 / -10 dBm
+     - follower's least drain-source
+   * - tt
+     - -8.2 dBm
+     - -6.3 dBm
+     - -12.5 dBm
+     - M2 d-s 2.038 V at -10 dBm
+     - 0.844 V / 1.616 V
+     - 0.176 V
+   * - ss_cold
+     - -8.8 dBm
+     - -7.6 dBm
+     - -12.5 dBm
+     - M2 d-s 2.138 V at -10 dBm
+     - 0.624 V / 1.470 V
+     - 0.142 V
+   * - ss_hot
+     - -8.7 dBm
+     - -7.2 dBm
+     - -12.5 dBm
+     - M2 d-s 2.026 V at -10 dBm
+     - 0.692 V / 1.451 V
+     - 0.162 V
+   * - ff_hot
+     - -8.1 dBm
+     - -6.5 dBm
+     - -10.0 dBm
+     - M2 d-s 2.137 V at -7.5 dBm
+     - 1.071 V / 1.743 V
+     - 0.228 V
+
+Before this issue (commit 0e804d2's files): P1dB -9.91 dBm (tt) and -9.32 dBm (ff_hot); at -25
+dBm the detector follower's gate to body read 2.00 V at tt and 2.15 V at ff_hot, and the off bank
+switches' drain to gate 2.02 V at ff_hot already at -35 dBm, so no input kept every device within
+1.98 V at ff_hot.
+
+``make range-run`` (cal at tt at six tone powers, three at a time; this issue's design on the
+extracted core, before bank bit k's first inverter widened from 0.42 to 2 um, which moves no
+figure of the search; 2026-12-26): -35 dBm, code 0 against a best of 7, 1.61 dB lost (det's
+slope 2.7 mV/dB, no code beats the margin: a miss); -30, -25 and -20 dBm, code 4, 0.31 dB;
+-15 and -10 dBm, code 5, 0.12 dB (det's slope 85 mV/dB at -10 dBm). Every transient ran to its
+end. Before this issue's detector (commit faf3f63's tree): 1.69, 0.64, 0.36, 0.04, 0.16 and 0.64
+dB, det 27 mV under vdd at -10 dBm; before T2 (commit 49a1e87) -15 and -10 dBm stopped in
+their first 70 ns.
+
+``make crossings-run`` (runs/crossings.toml, SIGNOFF PASS, 13 of 13 rows; this issue's design,
+2026-12-26): the block benches at ss -40 C 1.62 V with poly and MIMs nominal (x_ss_cold_nom),
+ff 85 C 1.62 V (x_ff_hot_lv), ss 85 C 1.62 V with poly and MIMs low (x_ss_hot_rclow) and ff 85 C
+1.98 V with them high (x_ff_hot_rchigh), the core extracted.
 
 ================  =========  =========  =========  =========
 figure            ss_cold    ff 1.62 V  ss R/C     ff R/C
                   nominal               low        high
 ================  =========  =========  =========  =========
-gain, best code   27.46 dB   25.78 dB   26.40 dB   27.28 dB
-NF, code 8        2.20 dB    2.86 dB    3.27 dB    2.57 dB
-S11, code 8       -24.8 dB   -17.7 dB   -21.5 dB   -19.4 dB
+gain, best code   27.03 dB   25.35 dB   25.95 dB   27.16 dB
+NF, code 8        2.33 dB    3.10 dB    3.45 dB    2.71 dB
+S11, code 8       -25.2 dB   -16.3 dB   -20.6 dB   -25.5 dB
 best code         7          12         12         3
-hold margin       5.85 mV    5.55 mV    5.28 mV    7.61 mV
+hold margin       5.97 mV    5.40 mV    5.27 mV    7.42 mV
 hold settling     11.7 ns    8.4 ns     9.2 ns     11.9 ns
-det settling      225 ns     174 ns     197 ns     223 ns
-idd_pd            0.0003 uA  0.32 uA    0.013 uA   0.61 uA
-bank half-span    19.5%      18.5%      18.2%      21.0%
+det settling      201 ns     169 ns     136 ns     211 ns
+idd_pd            0.0001 uA  0.35 uA    0.008 uA   0.71 uA
+bank half-span    20.4%      19.5%      19.0%      22.1%
 M1 (replica)      4.76 mA    5.99 mA    4.70 mA    5.99 mA
 ================  =========  =========  =========  =========
 

@@ -23,10 +23,10 @@ The plots are made by `make datasheet` (doc/datasheet.py) from those runs' own o
 5.6 nH gate coil (Q 30). The pad (a 32 fF estimate, with an ESD diode to each rail) feeds M1's
 120 fingers (600/0.15 um) through the drawn gate's 5.73 ohm. M1's source returns to vss through a
 1.6 nH source coil (Q 6): its gm Ls / Cgs sets the real part of the input, and the gate coil
-cancels the rest at 2.44 GHz. M2 (240/0.15 um), its gate on vdd through a decoupled 10 kohm,
-isolates the tank from M1's Cgd. The tank is the transformer's primary (2.21 nH, Q 6) from vdd
-to d, with Rq (1.6 kohm) across it to hold d's swing near 0.2 V at -25 dBm, the fixed MIM
-(0.68 pF) and the bank from d to vss. Two series secondaries (k 0.9 to the primary and to each
+cancels the rest at 2.44 GHz. M2 (240/0.15 um), its gate on vcg (0.89 vdd) through a decoupled
+10 kohm, isolates the tank from M1's Cgd. The tank is the transformer's primary (2.21 nH, Q 6)
+from vdd to d, with Rq (1.6 kohm) across it to hold d's swing near 0.2 V at -25 dBm, the fixed
+MIM (0.63 pF) and the bank from d to vss. Two series secondaries (k 0.9 to the primary and to each
 other) give outp and outn about 1.8 times the primary's voltage, centred on vct (the mixer's gate
 bias). Gain is taken from the available source voltage to outp - outn, each side loaded by the
 mixer's 100 fF.
@@ -34,17 +34,22 @@ mixer's 100 fF.
 **Bias.** The bench's 100 uA into iref feeds MB1, drawn from one of M1's fingers (40:1), whose
 gate voltage reaches the pad through Rb (6.2 kohm). Rb times all that hangs on the gate (the DC
 block included) is 46 ns, so the gate has settled within the controller's 0.32 us WAIT. The bias
-block also gives vbn, the 10 uA reference of the detector's and the hold's sinks.
+block also gives vbn, the 10 uA reference of the detector's and the hold's sinks, and from one
+60 uA divider that power-down turns off, vcg = 0.89 vdd (M2's gate) and vdb = 0.80 vdd (the
+detector's gate bias).
 
 **Tuning.** The bank is 4 binary bits of 4 x 4 um MIM units (bit k is 2^k units), each unit on
-its own 10 um nfet switch to vss; b = 1 adds capacitance, so code 15 is the lowest frequency. An
-off switch's drain is held at vdd through 100 kohm, so no DC flows in either state. The bank spans
-+-18.6 to +-20.7 % of the tank's MIM share over the corners (core_bank, run D), wider than the MIM's
-own spread of +13.6 / -13 %. A 46 pF vdd-vss MIM decap in
-the bank's cell closes the tank's RF loop on chip.
+its own 10 um nfet switch to vss; b = 1 adds capacitance, so code 15 is the lowest frequency. The
+bank makes two rails from its own divider, on while pd is low: an on switch's gate sits at
+vsw = 0.9 vdd and an off switch's drain at voff = 0.5 vdd through 100 kohm, so no device in the
+bank sees vdd plus d's swing, and no DC flows in either state. The bank spans BANK_SPAN of the
+tank's MIM share over the corners (core_bank, run E), wider than the MIM's own spread of +13.6 /
+-13 %. A 46 pF vdd-vss MIM decap in the bank's cell closes the tank's RF loop on chip.
 
-**Calibration sensing.** A source follower on d (the peak detector) gives det, filtered by two
-RC poles to under 0.1 mV of ripple. The track-and-hold keeps the best det so far on 1 pF, and when
+**Calibration sensing.** A source follower (the peak detector) whose gate takes 0.8 of d's swing
+through a MIM tap, on vdb's DC level, and whose body sits on its source, gives det, filtered by
+two RC poles to under 0.1 mV of ripple; det stays inside the comparator's window from -35 to
+-10 dBm at every corner. The track-and-hold keeps the best det so far on 1 pF, and when
 it opens adds a margin of about 6 mV (two MIMs driven from trk's complement between vdd and
 vdd - 1.2 V, so the margin does not follow vdd). The StrongARM comparator, behind a continuous
 preamplifier whose static gates take no switching charge from det or held, decides det > held
@@ -81,7 +86,7 @@ the 16 codes at every corner (the model row).
 | outp, outn | output | RF around vct | the transformer's secondary ends, to the mixer's gates (100 fF each) |
 | vct | input | 0.8 V | the secondary's centre tap: the mixer's gate bias |
 | iref | input | 100 uA into the pin | the bias reference, from a source fed by vdd; 0 when the reference is off |
-| pd | input | 0 / vdd | power-down, high = off: bias, detector, hold's rail and comparator off; asynchronous into the controller |
+| pd | input | 0 / vdd | power-down, high = off: bias (with vcg and vdb), the bank's rails, detector, hold's rail and comparator off; asynchronous into the controller |
 | b3..b0 | input | 0 / vdd | bank code from the controller; 1 adds capacitance |
 | stb | input | 0 / vdd | comparator strobe: decides at the rise |
 | trk | input | 0 / vdd | track-and-hold: 1 tracks |
@@ -141,42 +146,42 @@ The drawn core alone (signoff/core.toml):
 
 <!-- end of generated characteristics -->
 
-### Large-signal figures and the tone range (recorded runs)
+### Large-signal figures, device voltages and the tone range (recorded runs)
 
-| figure | tt | ff_hot | run |
-|---|---|---|---|
-| input P1dB, transistors (gain 1 dB under its value at -35 dBm) | -9.91 dBm | -9.32 dBm | `make b1-run` |
-| input P1dB, model (stretch row p1db: at least -22 dBm) | -6.86 dBm | -7.48 dBm | `make b1-run` (model bench) |
-| largest input at which no device sees more than 1.98 V between two terminals | -27.5 dBm | none: 2.02 V already at -35 dBm | `make b1-run` |
-| the device and pair that first exceed 1.98 V | the fixed MIM (d to vss) and the detector follower's gate to body, 2.00 V at -25 dBm | an off bank switch's drain to gate | `make b1-run` |
-| search's loss against the best code, at -35 / -30 / -25 / -20 / -15 / -10 dBm | 1.69 dB (missed) / 0.64 / 0.36 / 0.04 / 0.16 / 0.64 dB | | `make range-run` |
+| figure | tt | ss_cold | ss_hot | ff_hot | run |
+|---|---|---|---|---|---|
+| input P1dB, transistors (gain 1 dB under its value at -35 dBm) | -8.2 dBm | -8.8 dBm | -8.7 dBm | -8.1 dBm | `make b1-run` |
+| input P1dB, model (stretch row p1db: at least -22 dBm) | -6.3 dBm | -7.6 dBm | -7.2 dBm | -6.5 dBm | `make b1-run` (model bench) |
+| largest input at which every MOS device stays within 1.98 V (gate-drain, gate-source, gate-body, drain-source) | -12.5 dBm | -12.5 dBm | -12.5 dBm | -10.0 dBm | `make b1-run` |
+| the device and pair that first exceed 1.98 V | M2 drain-source, 2.04 V at -10 dBm | M2 drain-source, 2.14 V at -10 dBm | M2 drain-source, 2.03 V at -10 dBm | M2 drain-source, 2.14 V at -7.5 dBm | `make b1-run` |
+| det at -35 / -10 dBm (inside the comparator's window) | 0.844 / 1.616 V | 0.624 / 1.470 V | 0.692 / 1.451 V | 1.071 / 1.743 V | `make b1-run` |
+| search's loss against the best code, at -35 / -30 / -25 / -20 / -15 / -10 dBm | 1.61 dB (missed) / 0.31 / 0.31 / 0.31 / 0.12 / 0.12 dB | | | | `make range-run` |
 
-`make b1-run` ran once on 2026-12-25 on the tree of commit ca3d0f9 (run before the commit, on the
-same circuits and benches): the whole circuit as transistors (extracted core, joined) at its
-best code (7 at tt, 12 at ff_hot), one transient a power from -35 to -5 dBm in 2.5 dB steps at the
-cal bench's solver settings (reltol 1e-3, 15 ps), the gain read from the tone's Fourier component
-of outp - outn on the solver's own points. The gain is flat within 0.06 dB from -35 to -17.5 dBm
-(27.29 to 27.24 dB at tt, against 27.25 dB from .ac) and falls 1 dB under its -35 dBm value at
--9.9 dBm (tt) and -9.3 dBm (ff_hot); the model, which takes only M1 and M2's DC law, compresses
-about 2-3 dB later. Before the pad took the kit's ESD devices (doc/failures.md 44), the transient
-read the -35 dBm gain 0.25-0.4 dB under .ac, and the P1dB read against it was -8.7 dBm.
+`make b1-run` ran once on 2026-12-26 on this issue's design (the tree of the commit that carries
+this datasheet's figures, before its documents): the whole circuit as transistors (extracted
+core, joined) at its best code (7 at tt, 3 at ss_cold and ss_hot, 12 at ff_hot), one transient a
+power from -35 to -5 dBm in 2.5 dB steps at the cal bench's solver settings (reltol 1e-3, 15
+ps), the gain read from the tone's Fourier component of outp - outn on the solver's own points;
+the model, which takes only M1 and M2's DC law, compresses 1.2-1.9 dB later. The device
+voltages are read to the mV, the transient's resolution at reltol 1e-3.
 
-Device voltages: d sits at vdd and swings above it, so every device with a terminal on d and
-another on vss sees vdd plus the swing. At tt that stays within 1.98 V up to -27.5 dBm; at the
--25 dBm calibration tone the fixed MIM and the detector's follower (gate on d, body on vss) read
-2.00 V. At ff_hot the supply is 1.98 V itself, and the bank's off switches, whose drains are held
-at vdd by design, read 2.02 V drain to gate already at -35 dBm. The specification binds no
-device-voltage row; this is listed on signoff/pending (device_stress) with the fixes not built.
+Device voltages: d sits at vdd and swings up to 1.2 V about it at -10 dBm. No MOS device has d on
+one terminal and a rail on another any more: M2's gate sits at vcg = 0.89 vdd, so its gate to
+body is 0.89 vdd plus a few mV; the bank's off drains sit at voff = 0.5 vdd and take 0.8 of the
+swing, and its on gates sit at vsw = 0.9 vdd; the detector's follower takes 0.8 of the swing on
+vdb with its body on its source. At the -25 dBm calibration tone the largest such voltage is
+1.80 V at tt, 1.62 V at the ss corners and 1.98 V at ff_hot, a bank inverter across the supply
+itself (project row device_voltage, run E). What binds at large input is M2's drain-source, d's
+crest less M1's drain: within 1.98 V up to -12.5 dBm at tt and the ss corners and -10 dBm at
+ff_hot. MIMs and junctions are not MOS devices: the fixed MIM from d to vss sees vdd plus the
+swing (2.02 V at -35 dBm at ff_hot), as any capacitor on the tank must.
 
-Tone range: the search needs det to move by more than the hold's margin (about 7-9 mV) between
-codes. At -35 dBm det's slope over the codes is 3.7 mV/dB, no code wins and the search keeps code 0
-(1.69 dB lost). From -30 to -10 dBm the loss stays within 1 dB: 0.64, 0.36, 0.04, 0.16 and 0.64 dB
-at -30, -25, -20, -15 and -10 dBm, the slope rising to 62 mV/dB at -15 dBm; at -10 dBm det sits 27
-mV under vdd, its slope falls to 22 mV/dB and the loss rises again. d swings 0.70 V at -15 dBm and
-1.10 V at -10 dBm about vdd, so a device from d to vss sees up to 2.5 and 2.9 V, over the 1.98 V
-figure (device_stress). Each pad diode's sidewall is simulated as a diode of its own, without which
-the transient stopped at -15 and -10 dBm (doc/failures.md 43). `make range-run` ran once on
-2026-12-26 on commit faf3f63's tree, two powers at a time.
+Tone range: the search needs det to move by more than the hold's margin (about 6-8 mV) between
+codes. At -35 dBm det's slope over the codes is 2.7 mV/dB, no code wins and the search keeps code
+0 (1.61 dB lost). From -30 to -10 dBm the loss stays within 1 dB: 0.31, 0.31, 0.31, 0.12 and
+0.12 dB, det's slope reaching 85 mV/dB at -10 dBm, where det sits 0.18 V under vdd. `make
+range-run` ran once on 2026-12-26, three powers at a time, on this design before bank bit k's
+first inverter widened (no figure of the search moves with it).
 
 ## Curves
 
@@ -208,7 +213,7 @@ The search's loss against the best of the 16 codes over 8 mismatch samples at ea
 
 ![Gain against input power](img/gain_pin.png)
 
-Gain against available input power at the best code, at tt and ff_hot: the whole circuit as
+Gain against available input power at the best code, at the four corners: the whole circuit as
 transistors (points, `make b1-run`) and the model (dashed).
 
 ![Drawn core](img/core_layout.png)

@@ -244,7 +244,8 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     kit's whole devices at the four corners: C at 2.44 GHz within 1.3 ppm, the DC current 0.6 V
     forward within 0.15 % less one more 1 pS gmin for each diode; a transient that takes the pad
     0.5 V under vss and back runs to its end (project rows esd_cross, esd_c_match, esd_i_match,
-    benches/esd_pad.sp; fault pad_sidewall_merged stops it at 5.0 ns). cal at -25 dBm, tt, prints
+    benches/esd_pad.sp; the fault pad_sidewall_dropped, the sidewall diode left out, is caught by
+    esd_c_match: 10668 ppm at tt). cal at -25 dBm, tt, prints
     every figure as before (det within 4 uV on the same time points); `make range-run` runs from
     -35 to -10 dBm (doc/datasheet.md). Remove the split when signoff's ngspice continues the
     sidewall from its own F1.
@@ -387,3 +388,11 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     pad follow its half-width (left at 0.37 um off the row's centre, the gate line would have
     landed on the 2 um device's source and drain strips). DRC, LVS (capbank 44 devices, 8 ports),
     the four corners' rows and the bank fault pass; d did not move, so the runs keep their lengths.
+57. **A planted fault that crashed was no catch.** Symptom: in .ci/run (run E, first try) the
+    faults check failed: pad_sidewall_merged (the pad's diodes back as the kit's whole devices)
+    stopped esd_pad's transient with "timestep too small", and signoff counts a run that gives
+    no value as an error, not as the row esd_cross failing. Cause: the bug's own symptom is the
+    stop, so no row of that bench can read a failing figure. Fix: the planted fault is the
+    slip a designer could make in the split itself, the sidewall diode left out
+    (pad_sidewall_dropped), which esd_c_match reads as 10668 ppm and esd_i_match as 13 % at tt
+    (`signoff sim` on a patched copy); esd_cross stays as the row that runs the transition.
