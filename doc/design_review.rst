@@ -13,7 +13,11 @@ Severity: **critical**, the IP fails its job (a row missed by a wide margin, or 
 cannot work); **major**, a row missed or met by luck at some corner, or a check that could pass a
 failing design; **minor**, a figure moves inside its limit.
 
-Runs named below. **Run D** is ``.ci/run`` on a clean clone of commit ca3d0f9 (2026-12-25, 15.8
+Runs named below. **Run E** is ``.ci/run`` on a clean clone of commit f885a9f (2026-12-26,
+15.1 minutes and 109 processor-minutes on 8 cores): this issue's design (M2's gate on vcg, the bank's rails, the detector's tap of
+0.8 on vdb with its body on its source, the pad diodes' split sidewall), lna, capbank and bias
+extracted as in run D; the first try of it, on commit 996c091, failed only its faults check
+(doc/failures.md 57), with the same figures. **Run D** is ``.ci/run`` on a clean clone of commit ca3d0f9 (2026-12-25, 15.8
 minutes and 111 processor-minutes on 8 cores): lna and capbank through the joined netlist, the
 pad with the kit's ESD devices, the transients at reltol 1e-3 and 15 ps; where a result below
 still names run C, its figure was not re-read from run D (run D's figure for every row is in
@@ -182,7 +186,7 @@ the end.
        vdd drops out; cal_loss runs 8 samples at every corner; the margin sized for 5.2 mV at
        the least crossing
      - row cal_loss; ``make d1-run``; hold_margin at the corners and the crossings
-     - run D: cal_loss over 8 samples 0-0.36 dB at tt, 0-0.10 ss_cold, 0-0.08 ss_hot, 0.01-0.42 ff_hot (run C, before T1: 0.04-0.35, 0-0.31, 0-0.61, 0.13-0.58). ``make d1-run``: 0.33, 0.13 and 0.02 dB (steps -15, 0, +15 fF). Upper side against the plan's 0.8 dB: open (below)
+     - run E (the detector's tap of 0.8, E1): cal_loss over 8 samples 0.12-0.59 dB at tt, 0.49-0.52 ss_cold, 0.43-0.45 ss_hot, 0.02-0.68 ff_hot; det's slope over the codes 15.0, 14.6, 11.7 and 11.5 mV/dB. run D: cal_loss 0-0.36 dB at tt, 0-0.10 ss_cold, 0-0.08 ss_hot, 0.01-0.42 ff_hot (run C, before T1: 0.04-0.35, 0-0.31, 0-0.61, 0.13-0.58). ``make d1-run``: 0.33, 0.13 and 0.02 dB (steps -15, 0, +15 fF). Upper side against the plan's 0.8 dB: open (below)
    * - D2
      - bond wires on vdd and vss: the tank's RF current returned only through the benches' ideal
        supplies; 2 nH would move the tank by 28 %
@@ -224,8 +228,10 @@ the end.
        margin_mv_lo, margin_mv_hi); row det_settle (pd_step)
      - ``make b1-run`` (this issue's design, 2026-12-26): det 0.624 V (ss_cold) to 1.071 V
        (ff_hot) at -35 dBm and 1.451 V (ss_hot) to 1.743 V (ff_hot) at -10 dBm; the follower
-       keeps 0.142 V (ss_cold) to 0.228 V (ff_hot) of drain-source at the crest. cmp_trip at
-       0.6 V and vdd - 0.2 V and th_step there: RESULT_E1_RUN_E. ``make range-run`` at tt:
+       keeps 0.142 V (ss_cold) to 0.228 V (ff_hot) of drain-source at the crest. run E: cmp_trip's trip
+       point -0.07 to +0.10 mV at 0.6 V and at vdd - 0.2 V at every corner (its row, at 1.0 V,
+       holds 1 mV); th_step there: margin 5.61 to 7.14 mV, tracking error under 0.01 mV; det
+       settles in 173-231 ns (row det_settle, limit 320). ``make range-run`` at tt:
        loss within 1 dB from -30 to -10 dBm (0.12 dB at -10 dBm, det's slope 85 mV/dB); 1.61 dB
        at -35 dBm, where det's slope (2.7 mV/dB) is under the margin: the low end waits for
        step 6a (signoff/pending, tone_range)
@@ -259,7 +265,9 @@ the end.
        gate-body or drain-source voltage of any MOS device in the whole top at the best code and
        -25 dBm, every corner); ``make b1-run`` (the largest input within 1.98 V at each corner);
        rows gain, nf, s11, idd_pd at every corner
-     - RESULT_E5_RUN_E. ``make b1-run``: every MOS device within 1.98 V up to -12.5 dBm at
+     - run E: row device_voltage 1.80 V at tt, 1.62 V at ss_cold and ss_hot, 1.98 V at ff_hot
+       (limit 1.98 V) at the -25 dBm tone; gain 26.23-26.95 dB, NF 2.28-3.35 dB, S11 -19.76 to
+       -19.08 dB at the four corners, idd_pd 0.71 uA at ff_hot. ``make b1-run``: every MOS device within 1.98 V up to -12.5 dBm at
        tt, ss_cold and ss_hot and to -10 dBm at ff_hot; above that M2's drain-source binds
        (2.04-2.14 V at -10 dBm; signoff/pending, device_stress_aim, the gain step of step 6b).
        At ff_hot the largest at the tone is 1.980 V, bank bit k's first inverter (vdd on its
@@ -346,10 +354,19 @@ is (8.15 + 4.5) / 13.7 = 0.92 dB: inside the 1 dB limit, over the 0.8 dB budget.
 measured with 4.5 mV against the win (``make d1-run``) stayed at or under 0.33 dB. The cause is
 not found; offset cancellation by two decisions per code is not built.
 
+Since the detector's tap of 0.8 (E1), det's slope over the codes is lower: in run E's nominal cal
+15.0 mV/dB at tt, 14.6 at ss_cold, 11.7 at ss_hot and 11.5 at ff_hot, with k1_margin_mv 7.71,
+6.31, 7.32 and 7.90 mV. Read so, the upper side at ff_hot is (7.90 + 4.5) / 11.5 = 1.08 dB at 3
+sigma, over the 0.8 dB budget and the 1 dB limit; over run E's 8 samples the worst loss there is
+0.68 dB. At the ss corners no code beats code 0 by the margin (codes 0 to 3 lie within 0.5 dB), so
+the search keeps code 0, 0.43-0.52 dB under the best. Both wait for the auto-zeroed search
+(architecture.md 6a), which cancels the offset and shrinks the margin (signoff/pending,
+d1_loop_margin).
+
 Run records
 -----------
 
-Each recorded run below ran once, on 2026-12-25, on the design named with it.
+Each recorded run below ran once, on the date and the design named with it.
 
 ``make b1-run`` (runs/b1.toml and the model bench; this issue's design, on 2026-12-26): the whole
 circuit as transistors on the extracted core at its best code (7 at tt, 3 at ss_cold and ss_hot,

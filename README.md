@@ -22,49 +22,55 @@ controller), and gives at least 12 dB of gain within 2 us.
 ## Results
 
 The whole circuit with the controller in the loop, from `signoff run signoff/bistack_lna.toml`
-in run D (`.ci/run` on a clean clone of commit ca3d0f9, 2026-12-25). lna, capbank and bias are
+in run E (`.ci/run` on a clean clone of commit f885a9f, 2026-12-26). lna, capbank and bias are
 **extracted** from layout/core.tcl (C only); lna and capbank reach signoff as the project's
 joined netlist (layout/join_fingers.py: each device's fingers one instance, every capacitance
-kept; the same figures as Magic's own netlist to 0.001 dB, `make e4-run`). The coils, the pad,
-Rg and the runs between the cells come from the top netlist; the detector, hold and comparator
-are still schematic (signoff's table calls every row "schematic" for that reason). tt is SKY130
-tt, 1.80 V, 27 C. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every figure with its
-minimum, typical and maximum, the curves, and the state of sign-off.
+kept; the same figures as Magic's own netlist to 0.001 dB, `make e4-run`, run on the design
+before this one). The coils, the pad, Rg and the runs between the cells come from the top
+netlist; the detector, hold and comparator are still schematic (signoff's table calls every row
+"schematic" for that reason). tt is SKY130 tt, 1.80 V, 27 C. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), has every figure with its minimum, typical and maximum, the
+curves, and the state of sign-off.
 
-| row (specification) | limit | tt | worst of the four corners | netlist |
+| row | limit | tt | worst of the four corners | netlist |
 |---|---|---|---|---|
-| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.89 dB | 26.27 dB (ff_hot) | core extracted |
-| noise figure, calibrated code | <= 5.5 dB | 2.47 dB | 3.24 dB (ss_hot) | core extracted |
-| S11, 2.40-2.48 GHz | <= -7 dB | -19.6 dB | -18.7 dB (ff_hot) | core extracted |
-| search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0-0.36 dB | 0.42 dB (ff_hot) | core extracted |
-| wake-up with calibration | <= 2 us | 1.651 us | 1.653 us (ss) | core extracted |
-| active supply current | <= 7 mA (tt) | 4.68 mA | | core extracted |
-| powered-down current, reference off | <= 5 uA (ff_hot) | | 0.61 uA (ff_hot) | core extracted |
-| model's peak gain against the transistors' | <= 1 dB | 0.03 dB | 0.06 dB (ff_hot) | model, core extracted |
+| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.61 dB | 26.23 dB (ff_hot) | core extracted |
+| noise figure, calibrated code | <= 5.5 dB | 2.60 dB | 3.35 dB (ss_hot) | core extracted |
+| S11, 2.40-2.48 GHz | <= -7 dB | -19.8 dB | -19.1 dB (ss_cold) | core extracted |
+| search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0.12-0.59 dB | 0.68 dB (ff_hot) | core extracted |
+| wake-up with calibration | <= 2 us | 1.653 us | 1.654 us (ss_hot) | core extracted |
+| active supply current | <= 7 mA (tt) | 4.25 mA | | core extracted |
+| powered-down current, reference off | <= 5 uA (ff_hot) | | 0.71 uA (ff_hot) | core extracted |
+| model's peak gain against the transistors' | <= 1 dB | 0.02 dB | 0.04 dB (ff_hot) | model, core extracted |
 | controller: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL |
 | controller routed on sky130hd: violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 1.71 ns, 0.13 ns | | routed |
-| warm wake onto the stored code (stretch) | <= 1 us | 0.372 us | 0.372 us (ff_hot) | core extracted |
-| input P1dB from the model (stretch) | >= -22 dBm | -6.9 dBm | -8.0 dBm (ss_cold) | model |
+| warm wake onto the stored code (stretch) | <= 1 us | 0.373 us | 0.373 us (ff_hot) | core extracted |
+| input P1dB from the model (stretch) | >= -22 dBm | -6.3 dBm | -7.6 dBm (ss_cold) | model |
+| project row device_voltage: largest MOS gate-drain, gate-source, gate-body or drain-source voltage at the -25 dBm tone | <= 1.98 V | 1.80 V | 1.98 V (ff_hot, the supply itself) | core extracted |
 
 `signoff run` gave SIGNOFF PASS on signoff/bistack_lna.toml (every row met, the project's rows
-among them, the five planted faults caught) and on signoff/core.toml (DRC, LVS and extraction of
+among them, the six planted faults caught) and on signoff/core.toml (DRC, LVS and extraction of
 the three drawn cells, their block rows, the layout fault). Best code of the 16: 7 at tt, 3 at
-ss_cold and ss_hot, 12 at ff_hot. The transients (cal, warm, pdpulse, power_sweep) run at
-ngspice's reltol of 1e-3 and at most 15 ps a step, chosen by `make step-run`: there the
-whole circuit's gain at the -25 dBm tone and the best code reads 0.03-0.06 dB over a reltol 1e-5
-reference at the four corners (project row tran_gain_error, run D), after the pad took the kit's
-ESD devices (the plain diode models had made the transient's gain move by 0.3 dB with the
-solver's settings; doc/failures.md 44). The transistors' own input P1dB is -9.9 dBm at tt and
--9.3 dBm at ff_hot (`make b1-run`). Open, on signoff/pending (none a row of the specification):
-at tt the search keeps code 4 where a reltol 1e-5 run of the same bench keeps the best, code 7,
-and no setting that CI can carry gives the reference's code (the decision sits 0.7 mV over its
-threshold); the hold's margin in the loop reads up to 2.25 mV over its steady value (the
-search's upper side 0.92 dB against a 0.8 dB budget); at the -25 dBm tone the fixed MIM and the
-detector's follower see 2.00 V at tt, and at ff_hot the off bank switches 2.02 V, over 1.98 V;
-and the search's loss stays within 1 dB from -30 to -10 dBm but not at -35 dBm (`make
-range-run`; each pad diode's sidewall is simulated as a diode of its own, without which ngspice
-45 stopped the transient at -15 and -10 dBm, doc/failures.md 43). The review
-findings, their runs and the recorded runs are in doc/design_review.rst.
+ss_cold and ss_hot, 12 at ff_hot. No MOS device sees more than 1.98 V at the -25 dBm calibration
+tone at any corner: M2's gate sits at vcg = 0.89 vdd, the bank's on gates at 0.9 vdd and its off
+drains at 0.5 vdd, and the detector's follower takes 0.8 of d's swing on vdb = 0.80 vdd with its
+body on its source (`make b1-run`: every MOS device within 1.98 V up to -12.5 dBm at tt and the
+ss corners and -10 dBm at ff_hot, where M2's drain-source binds; det inside the comparator's
+window from -35 to -10 dBm at every corner; input P1dB of the transistors -8.1 to -8.8 dBm). The
+transients (cal, warm, pdpulse, power_sweep, vstress) run at ngspice's reltol of 1e-3 and at
+most 15 ps a step, chosen by `make step-run`: there the whole circuit's gain at the -25 dBm tone
+and the best code reads 0.03-0.04 dB over a reltol 1e-5 reference at the four corners (project
+row tran_gain_error, run E). Each pad diode's sidewall is simulated as a diode of its own,
+without which ngspice 45 stopped the transient at -15 and -10 dBm (doc/failures.md 43); `make
+range-run` gives the search's loss at tt within 1 dB from -30 to -10 dBm. Open, on
+signoff/pending (none a row of the specification): at -35 dBm no code beats the hold's margin
+(1.61 dB lost); with the detector's tap of 0.8 det's slope is lower, so the search's upper side
+at ff_hot reads 1.08 dB at 3 sigma of offset against the plan's 0.8 dB (0.68 dB over the 8
+samples) and at the ss corners the search keeps code 0, about 0.5 dB under the best; at tt the
+search keeps code 4 where a reltol 1e-5 run kept the best (step-run, not repeated on this
+design); the -10 dBm aim for the largest safe input is met at ff_hot only. The offset's
+cancellation (the auto-zeroed search) is the next step. The review findings, their runs and the
+recorded runs are in doc/design_review.rst.
 
 ## Commands
 
@@ -96,18 +102,14 @@ block's bench at the crossings of runs/crossings.toml).
 `make test` makes a venv (.venv) with the Python packages the project imports (numpy, scipy,
 scikit-rf, pytest, klayout, matplotlib) the first time. `.ci/run` installs the system packages
 (make, patch, python3-venv) and calls `make test` on a clean build, and prints the processor time
-of each configuration and of the whole run. In run D it took 15.8 minutes of wall time and 111
-processor-minutes (user 108.6, sys 2.5) on 8 cores; on 2 cores that reckons to about 60 minutes
-(not measured). Its parts:
-`signoff run signoff/bistack_lna.toml` 109.7 processor-minutes (14.7 minutes of wall time for
-its spec group), of which the 36 cal transients (4 corners, each with 8 mismatch samples) 84.8
-(77 % of the run, 141 s each), warm 11.8, cmp_trip 4.1, tran_gain 2.7, cmp_kick 2.4, the flow
-1.9, the model 0.8 and the rest under 1 (each run's span from its own folder's files); `signoff
-run signoff/core.toml` 0.7; the layout, the joined netlist, the venv and pytest 0.7. One cal
-transient at tt alone took 5 min 05 s (4 min 56 s of processor time) on commit f0bca6e (Magic's
-168 lna fingers as separate instances, 20 ps, the plain ESD models) and takes 2 min 10 s (2 min
-05 s) on commit ca3d0f9's tree (the joined netlist, 15 ps, the kit's ESD devices). Run C, before
-these changes, took 51 minutes on 8 cores and about 319 processor-minutes.
+of each configuration and of the whole run. In run E it took 15.1 minutes of wall time and 109
+processor-minutes (user 108.1, sys 1.1) on 8 cores; on 2 cores that reckons to about 55-60
+minutes (not measured). Its parts: `signoff run signoff/bistack_lna.toml` 108.2
+processor-minutes (14.2 minutes of wall time for its spec group), most of it the 36 cal
+transients (4 corners, each with 8 mismatch samples); `signoff run signoff/core.toml` 0.5; the
+layout, the joined netlist, the venv and pytest under 1. In run D (commit ca3d0f9) it took 15.8
+minutes and 111 processor-minutes; run C, before the joined netlist and the kit's ESD devices,
+51 minutes and about 319 processor-minutes.
 
 ## Sign-off
 

@@ -4,16 +4,16 @@ A 2.44 GHz inductively degenerated cascode LNA on SKY130 for a duty-cycled recei
 from power-down, centres its transformer-loaded tank with a 4-bit MIM bank by a 16-code maximum
 search, and drives a mixer differentially through a 1-to-2 stacked-spiral transformer.
 
-Every figure on this page names the run that made it. **Run D** is `.ci/run` on a clean clone
-(on commit ca3d0f9, 2026-12-25, 15.8 minutes and 111 processor-minutes on 8 cores): `signoff run`
+Every figure on this page names the run that made it. **Run E** is `.ci/run` on a clean clone
+(on commit f885a9f, 2026-12-26, 15.1 minutes and 109 processor-minutes on 8 cores): `signoff run`
 on signoff/bistack_lna.toml and signoff/core.toml, with lna, capbank and bias extracted from
 layout/core.tcl (capacitance only; lna and capbank simulated through the project's joined
 netlist, layout/join_fingers.py, which reads as Magic's own to 0.001 dB, `make e4-run`), the
 coils, the pad, Rg and the runs between the cells from the top netlist, and the peak detector,
 the hold and the comparator on their schematics (signoff's own table calls every row "schematic"
 for that reason). The transients run at reltol 1e-3 and at most 15 ps a step (`make step-run`).
-**Run C** is the same on commit 0e804d2, before the pad took the kit's ESD devices and before the
-joined netlist and the step were chosen. The recorded runs (`make b1-run`, `make range-run`,
+**Run D** is the same on commit ca3d0f9, before the device-voltage work (M2's gate on vdd, the
+bank's off drains on vdd, the detector's follower on d). The recorded runs (`make b1-run`, `make range-run`,
 `make step-run` and the others in doc/design_review.rst) were each run once on the date given.
 The plots are made by `make datasheet` (doc/datasheet.py) from those runs' own outputs.
 
@@ -42,7 +42,7 @@ detector's gate bias).
 its own 10 um nfet switch to vss; b = 1 adds capacitance, so code 15 is the lowest frequency. The
 bank makes two rails from its own divider, on while pd is low: an on switch's gate sits at
 vsw = 0.9 vdd and an off switch's drain at voff = 0.5 vdd through 100 kohm, so no device in the
-bank sees vdd plus d's swing, and no DC flows in either state. The bank spans BANK_SPAN of the
+bank sees vdd plus d's swing, and no DC flows in either state. The bank spans +-19.6 to +-21.7 % of the
 tank's MIM share over the corners (core_bank, run E), wider than the MIM's own spread of +13.6 /
 -13 %. A 46 pF vdd-vss MIM decap in the bank's cell closes the tank's RF loop on chip.
 
@@ -110,39 +110,42 @@ blocks' own benches; "model": model/lna_model.py with parameters from block runs
 
 | parameter | limit | min | typ (tt) | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| gain at 2.44 GHz, calibrated code | at least 12 | 26.27 | 26.89 | 27.71 | dB | extracted core | run D |
-| noise figure, calibrated code | at most 5.5 | 2.18 | 2.472 | 3.24 | dB | extracted core | run D |
-| S11, worst over 2.40-2.48 GHz | at most -7 | -20.73 | -19.61 | -18.68 | dB | extracted core | run D |
-| search loss against the best code (8 mismatch samples a corner) | at most 1 | 0 | 0 to 0.3625 | 0.4214 | dB | extracted core | run D |
-| wake-up with calibration | at most 2 | 1.641 | 1.651 | 1.653 | us | extracted core | run D |
-| active supply current (tt) | at most 7 | 4.683 | 4.683 | 4.683 | mA | extracted core | run D |
-| powered-down current, reference off (ff_hot) | at most 5 | 0.6109 |  | 0.6109 | uA | extracted core | run D |
-| warm wake onto the stored code (stretch) | at most 1 (stretch) | 0.3613 | 0.3718 | 0.3723 | us | extracted core | run D |
-| model's peak gain against the transistors' | at most 1 | 0.01568 | 0.02812 | 0.06207 | dB | model and extracted core | run D |
-| input P1dB at the best code (stretch) | at least -22 (stretch) | -8.032 | -6.857 | -6.857 | dBm | model | run D |
-| best of the 16 codes | at least 2, at most 13 | 3 | 7 | 12 | code | extracted core | run D |
-| hold's margin as the comparator sees it | at least 5.2 | 5.898 | 6.204 | 6.67 | mV | schematic | run D |
-| comparator trip point | at least -1, at most 1 | -0.01561 | -0.007575 | 0.01558 | mV | schematic | run D |
-| det's shift over ten strobes | at least -0.5, at most 0.5 | -0.05712 | -0.04967 | -0.03851 | mV | schematic | run D |
-| hold settling to 1 mV | at most 15 | 7.425 | 9.975 | 14.18 | ns | schematic | run D |
-| detector settling from power-down | at most 320 | 174.7 | 211.6 | 253.4 | ns | schematic | run D |
-| detector decay to a lower level | at most 40 | 16.98 | 18.57 | 22.75 | ns | schematic | run D |
-| secondary self-resonance with its loads | at least 3.66 | 4.42 | 4.42 | 4.42 | GHz | lumped model | run D |
-| transient's gain at the tone, best code, less a reltol 1e-5 reference's | at least -0.1, at most 0.1 | 0.0275 | 0.0431 | 0.0642 | dB | extracted core | run D |
-| logic bench failures | at most 0 | 0 | 0 | 0 | count | RTL | run D |
-| unknown outputs after reset | at most 0 | 0 | 0 | 0 | count | RTL | run D |
-| routing violations | at most 0 | 0 | 0 | 0 | count | routed controller | run D |
-| setup slack, slow and fast, 5% derate | at least 0 | 1.708 | 1.708 | 1.708 | ns | routed controller | run D |
-| hold slack, slow and fast, 5% derate | at least 0 | 0.134 | 0.134 | 0.134 | ns | routed controller | run D |
+| gain at 2.44 GHz, calibrated code | at least 12 | 26.23 | 26.61 | 26.95 | dB | extracted core | run E |
+| noise figure, calibrated code | at most 5.5 | 2.277 | 2.601 | 3.354 | dB | extracted core | run E |
+| S11, worst over 2.40-2.48 GHz | at most -7 | -19.76 | -19.76 | -19.08 | dB | extracted core | run E |
+| search loss against the best code (8 mismatch samples a corner) | at most 1 | 0.02035 | 0.1188 to 0.5864 | 0.6803 | dB | extracted core | run E |
+| wake-up with calibration | at most 2 | 1.641 | 1.653 | 1.654 | us | extracted core | run E |
+| active supply current (tt) | at most 7 | 4.247 | 4.247 | 4.247 | mA | extracted core | run E |
+| powered-down current, reference off (ff_hot) | at most 5 | 0.7145 |  | 0.7145 | uA | extracted core | run E |
+| warm wake onto the stored code (stretch) | at most 1 (stretch) | 0.3613 | 0.3727 | 0.3731 | us | extracted core | run E |
+| model's peak gain against the transistors' | at most 1 | 0.00903 | 0.02459 | 0.04103 | dB | model and extracted core | run E |
+| input P1dB at the best code (stretch) | at least -22 (stretch) | -7.585 | -6.271 | -6.271 | dBm | model | run E |
+| best of the 16 codes | at least 2, at most 13 | 3 | 7 | 12 | code | extracted core | run E |
+| hold's margin as the comparator sees it | at least 5.2 | 5.612 | 6.144 | 6.681 | mV | schematic | run E |
+| comparator trip point | at least -1, at most 1 | -0.01132 | -0.003943 | 0.01778 | mV | schematic | run E |
+| det's shift over ten strobes | at least -0.5, at most 0.5 | -0.0561 | -0.04679 | -0.03452 | mV | schematic | run E |
+| hold settling to 1 mV | at most 15 | 7.425 | 9.975 | 14.18 | ns | schematic | run E |
+| detector settling from power-down | at most 320 | 173.2 | 179.4 | 230.5 | ns | schematic | run E |
+| detector decay to a lower level | at most 40 | 16.93 | 18.64 | 23.48 | ns | schematic | run E |
+| secondary self-resonance with its loads | at least 3.66 | 4.42 | 4.42 | 4.42 | GHz | lumped model | run E |
+| largest MOS gate-drain, gate-source, gate-body or drain-source voltage, -25 dBm, best code | at most 1.98 | 1.62 | 1.8 | 1.98 | V | extracted core | run E |
+| pad diodes' capacitance against the kit's whole devices | at most 100 | 0.0283 | 0.03042 | 1.238 | ppm | kit models | run E |
+| pad diodes' DC current against the kit's whole devices | at most 1 | 9.029e-05 | 0.003834 | 0.1455 | % | kit models | run E |
+| transient's gain at the tone, best code, less a reltol 1e-5 reference's | at least -0.1, at most 0.1 | 0.0303 | 0.0334 | 0.0427 | dB | extracted core | run E |
+| logic bench failures | at most 0 | 0 | 0 | 0 | count | RTL | run E |
+| unknown outputs after reset | at most 0 | 0 | 0 | 0 | count | RTL | run E |
+| routing violations | at most 0 | 0 | 0 | 0 | count | routed controller | run E |
+| setup slack, slow and fast, 5% derate | at least 0 | 1.708 | 1.708 | 1.708 | ns | routed controller | run E |
+| hold slack, slow and fast, 5% derate | at least 0 | 0.134 | 0.134 | 0.134 | ns | routed controller | run E |
 
 The drawn core alone (signoff/core.toml):
 
 | parameter | limit | min | typ (tt) | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| lna alone into its lumped tank, peak gain | at least 20 | 27.43 | 28.09 | 28.56 | dB | extracted | run D |
-| bank half-span of the tank's MIM share | at least 15 | 18.62 | 19.68 | 20.7 | % | extracted | run D |
-| bank Q, codes 0 and 15 | at least 10 | 32.99 | 54.23 | 54.23 |  | extracted | run D |
-| M1's current from the bias into a replica finger | at least 3, at most 6.65 | 4.696 | 5.125 | 5.986 | mA | extracted | run D |
+| lna alone into its lumped tank, peak gain | at least 20 | 27.45 | 27.9 | 28.32 | dB | extracted | run E |
+| bank half-span of the tank's MIM share | at least 15 | 19.59 | 20.64 | 21.65 | % | extracted | run E |
+| bank Q, codes 0 and 15 | at least 10 | 27.67 | 47.19 | 48.26 |  | extracted | run E |
+| M1's current from the bias into a replica finger | at least 3, at most 6.65 | 4.696 | 5.125 | 5.986 | mA | extracted | run E |
 
 <!-- end of generated characteristics -->
 
@@ -188,28 +191,26 @@ first inverter widened (no figure of the search moves with it).
 ![Gain at the 16 codes](img/gain_freq.png)
 
 Gain against frequency at the 16 codes at tt: transistors (solid, the whole circuit's .ac on the
-extracted core) and the model (dashed); the band 2.40-2.48 GHz shaded. Model bench, run D.
+extracted core) and the model (dashed); the band 2.40-2.48 GHz shaded. Model bench, run E.
 
 ![NF and S11](img/nf_s11_freq.png)
 
 NF and S11 against frequency at each corner's best code (the whole circuit's .noise and .ac, the
-extracted core). Model bench, run D.
+extracted core). Model bench, run E.
 
 ![Calibration](img/cal_wave.png)
 
 A cold wake at tt: det and held (top), and the bank code with dec and done (bottom, 0 / 15 for
 low / high) against time, pd released at 0.05 us. held follows det through WAIT and slot 0, then
 steps up by the margin each time trk falls and re-tracks each code that wins: codes 2 and 4 win,
-code 7's det (the peak) stays under held plus the margin, and the search keeps code 4 (0.36 dB
-below the best). At a reltol of 1e-5 det at code 7's decision reads 0.68 mV over held, and the
-search keeps 7 (signoff/pending, search_code_settings). dec is high before the search from the
-comparator latch's state at pd's release; the controller reads dec only in slots 1 to 15. Cal
-bench, run D.
+code 7's det (the peak) stays under held plus the margin, and the search keeps code 4 (0.30 dB
+below the best). dec also rises at the k = 0 strobe, a decision the controller does not read (it
+reads dec only in slots 1 to 15). Cal bench, run E.
 
 ![Search loss](img/cal_loss.png)
 
 The search's loss against the best of the 16 codes over 8 mismatch samples at each corner
-(signoff's values.csv, run D).
+(signoff's values.csv, run E).
 
 ![Gain against input power](img/gain_pin.png)
 
@@ -238,33 +239,32 @@ its 46 pF decap (right), placed as the floorplan of layout/core.tcl.
 
 ## State of sign-off
 
-Run D: `signoff run signoff/bistack_lna.toml` gave **SIGNOFF PASS**: every row of the
+Run E: `signoff run signoff/bistack_lna.toml` gave **SIGNOFF PASS**: every row of the
 specification (the binding rows at every corner, cal_loss over 8 mismatch samples at each
-corner, the model, logic and flow rows, the stretch rows) and the project's rows (23 items in
-all) measured and met, the lock equal, and the five planted faults of that configuration caught
-(a comparator reference switch on vss, caught by idd_pd; the transformer's winding capacitance
-ten times too large, caught by xfmr_srf; the stored code written at every slot's end, caught by
-the logic bench; the spiral model's two). `signoff run signoff/core.toml` gave **SIGNOFF PASS**:
-DRC (KLayout and Magic), LVS and extraction of lna, capbank and bias, the four block rows, and
-the layout fault (bit 1 drawn with three units, caught by LVS).
+corner, the model, logic and flow rows, the stretch rows) and the project's rows (28 items in
+all, the device_voltage row at every corner among them) measured and met, the lock equal, and
+the six planted faults of that configuration caught (a comparator reference switch on vss,
+caught by idd_pd; the transformer's winding capacitance ten times too large, caught by
+xfmr_srf; the stored code written at every slot's end, caught by the logic bench; the spiral
+model's two; the pad's sidewall diode left out, caught by esd_c_match). `signoff run
+signoff/core.toml` gave **SIGNOFF PASS**: DRC (KLayout and Magic), LVS and extraction of lna,
+capbank and bias, the four block rows, and the layout fault (bit 1 drawn with three units, caught
+by LVS).
 
 Open, on signoff/pending, which CI prints; none is a row of the specification:
 
 - **d1_loop_margin**: in the loop the hold's margin at the k = 1 decision reads up to 2.25 mV over
-  its steady value (8.15 mV at ff_hot, run D), so the search's upper side at ff_hot reads 0.92 dB
-  against the plan's 0.8 dB budget (the 1 dB limit is met over every sample); the cause is not
-  found, and offset cancellation is not built.
-- **device_stress**: at the -25 dBm tone the fixed MIM and the detector's follower see 2.00 V at
-  tt, and at ff_hot the off bank switches see 2.02 V drain to gate at any input: over the 1.98 V
-  that this datasheet reads as each device's limit.
+  its steady value (run D), and since the detector's tap of 0.8 det's slope is lower (11.5 mV/dB
+  at ff_hot, run E), so the search's upper side at ff_hot reads 1.08 dB at 3 sigma of offset
+  against the plan's 0.8 dB budget (0.68 dB at worst over run E's 8 samples); at the ss corners
+  the search keeps code 0, about 0.5 dB under the best. The offset is not cancelled yet (the
+  auto-zeroed search is the next step).
+- **device_stress_aim**: every MOS device stays within 1.98 V at the -25 dBm tone at every corner
+  (row device_voltage), and up to -12.5 dBm at tt and the ss corners, -10 dBm at ff_hot; the
+  -10 dBm aim is missed at three corners, where M2's drain-source reaches 2.03-2.14 V. The gain
+  step (a later step) is the fix.
 - **tone_range**: the search's loss is within 1 dB from -30 to -10 dBm, not at -35 dBm, where
   det's slope is under the hold's margin.
-- **search_code_settings**: at the solver settings CI can carry, the search at tt keeps code 4
-  where a reltol 1e-5 run of the same bench keeps 7 (0.36 dB against 0): the decision at code 7
-  sits 0.7 mV over its threshold, and the trapezoid's warping of the tank at 15 ps moves det by
-  1.7 mV there; reltol 1e-4 gives the reference's codes at 2.5 times the cost.
-
-What the sign-off does not cover: the detector, the hold and the comparator are not drawn, so
-signoff's table calls every row "schematic"; the p1db row is taken at the transistors' best code,
-where the search chooses a code up to 0.42 dB below it (run D); and the model row compares peak
-gains only (the model's NF reads up to 0.2 dB high, its S11 within 0.6 dB, run C).
+- **search_code_settings**: at the solver settings CI can carry, the search at tt kept code 4
+  where a reltol 1e-5 run of the same bench kept 7 (commit 57159bd, `make step-run`, not
+  repeated on this design); reltol 1e-4 gives the reference's codes at 2.5 times the cost.

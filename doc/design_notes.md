@@ -128,13 +128,16 @@ det's window (E1). Over the search's tone range, -35 to -10 dBm, det must stay w
 comparator's preamplifier and the hold's switch work and under the follower's drain. The
 preamplifier's pair (lvt, 20/2) with its tail needs det above about 0.6 V at ss_cold; the
 follower needs some 0.1 V of drain-source at the crest. det spans about 0.8 of d's swing's
-change, 0.75-0.85 V, against a window of about 0.9 V at 1.62 V: the tap of 0.8 and vdb = 0.80 vdd
-are the one pair that fits at every corner. Figures from `make b1-run` (extracted core, best
-code) and the benches named:
+change, 0.67-0.85 V, against a window of about 0.9 V at 1.62 V: the tap of 0.8 and vdb = 0.80 vdd
+are the one pair that fits at every corner. det and the follower from `make b1-run` (extracted
+core, best code, 2026-12-26), the trip from cmp_trip in run E (doc/design_review.rst):
 
 | corner | det at -35 dBm | det at -10 dBm | follower's least drain-source | comparator's trip at 0.6 V, vdd - 0.2 V (cmp_trip) |
 |---|---|---|---|---|
-WINDOW_ROWS
+| tt | 0.844 V | 1.616 V | 0.176 V | +0.065 / +0.058 mV |
+| ss_cold | 0.624 V | 1.470 V | 0.142 V | -0.068 / +0.098 mV |
+| ss_hot | 0.692 V | 1.451 V | 0.162 V | +0.072 / -0.022 mV |
+| ff_hot | 1.071 V | 1.743 V | 0.228 V | +0.043 / +0.097 mV |
 
 The hold tracks within 0.01 mV at both ends and its margin step holds there (th_step
 margin_mv_lo, margin_mv_hi). Above -10 dBm the follower runs out of drain (det's slope falls);
