@@ -139,6 +139,12 @@ def pair_maxima(wave, devs):
     return out
 
 
+def in_mv(v):
+    """A device voltage to the mV, the transients' resolution: reltol 1e-3 leaves about 2 mV on
+    nodes near 2 V, so a finer figure means nothing against V_MAX."""
+    return round(v, 3)
+
+
 def worst(pairs, mos=False):
     """The largest Pair, with mos of the MOS devices' oxide and channel pairs alone."""
     chosen = [p for p in pairs if p.mos or not mos]

@@ -50,7 +50,7 @@ def stress_ok(rows, key, pair):
     """The largest input, from -35 dBm up, before any run exceeds V_MAX; and the first pair over."""
     ok = None
     for r in rows:
-        if round(r[key], 3) > dv.V_MAX:               # reltol 1e-3 leaves ~2 mV near 2 V
+        if dv.in_mv(r[key]) > dv.V_MAX:
             return ok, f"{r[key]:.4g} V at {r['p_dbm']} dBm, {r[pair]}"
         ok = r["p_dbm"]
     return ok, "none over the sweep"

@@ -39,8 +39,7 @@ def main():
         raise cb.BenchError(f"not settled: the largest MOS voltage reads {halves[0]:.4g} V and "
                             f"{halves[1]:.4g} V over the kept window's halves")
     print(f"code = {code}")
-    # to the mV: reltol 1e-3 leaves about 2 mV on nodes near 2 V, so a finer figure means nothing
-    print(f"v_mos_max_v = {w.v:.4g}")
+    print(f"v_mos_max_v = {dv.in_mv(w.v):g}")
     print(f"vstress: the largest, {w.v:.4g} V: {w.path} {w.pair} ({w.model})", file=sys.stderr)
     others = {}                                       # each other device's largest pair
     for p in pairs:
