@@ -2,8 +2,9 @@
 //
 // After pd is released it waits N_WAIT cycles with the hold tracking, tries codes 0 to 15 for four
 // cycles each, keeps the last code whose det beat held, then applies and stores that code; a warm
-// wake onto a stored code skips the search. pd stops everything at once, and only a finished
-// search writes the stored code. b moves on the falling edge, half a cycle after the hold opens.
+// wake onto a stored code skips the search. The comparator stores its offset (az) through every
+// WAIT, warm or not. pd stops everything at once, and only a finished search writes the stored
+// code. b moves on the falling edge, half a cycle after the hold opens.
 `timescale 1ns / 1ps
 module cal_ctrl #(
     parameter int unsigned N_WAIT = 16,       // WAIT length in clock cycles, >= 2
@@ -18,7 +19,8 @@ module cal_ctrl #(
     output logic [3:0] b,       // bank code
     output logic       stb,     // comparator strobe
     output logic       trk,     // track-and-hold: 1 = track
-    output logic       done     // calibration finished, b is final
+    output logic       done,    // calibration finished, b is final
+    output logic       az       // comparator auto-zero: 1 = store its offset
 );
 
     typedef enum logic [1:0] {S_OFF, S_WAIT, S_SEARCH, S_DONE} state_t;
@@ -55,6 +57,7 @@ module cal_ctrl #(
             stb      <= 1'b0;
             trk      <= 1'b0;
             done     <= 1'b0;
+            az       <= 1'b0;
             b_next   <= B_OFF;
         end else begin
             case (state)
@@ -62,10 +65,15 @@ module cal_ctrl #(
                     state    <= S_WAIT;
                     wait_cnt <= '0;
                     trk      <= 1'b1;
+                    az       <= 1'b1;
                     b_next   <= 4'd0;
                 end
                 S_WAIT: begin
                     if (wait_cnt == WW'(N_WAIT - 1)) begin
+                        // az ends with WAIT: det has settled at code 0 and slot 0's strobe is
+                        // two cycles away. Warm or search is decided only here, so az has run
+                        // whole in every WAIT.
+                        az <= 1'b0;
                         if (warm && valid) begin   // warm path: onto the stored code
                             state  <= S_DONE;
                             trk    <= 1'b0;
