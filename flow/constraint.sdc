@@ -1,6 +1,7 @@
 # constraint.sdc: timing of cal_ctrl, the calibration controller, at its 50 MHz bench clock.
 # Ports are timed against clk at the block's pin. The outputs drive analog switches (bank
-# switches, track-and-hold, comparator clock) and dec comes from the comparator's latch.
+# switches, track-and-hold, comparator clock and auto-zero) and dec comes from the comparator's
+# latch.
 current_design cal_ctrl
 
 set period 20.0
@@ -38,7 +39,7 @@ set_false_path -hold -from $async_inputs
 # the bank switches. b is launched at the falling edge, so it is timed against that edge.
 # -min 0: the analog blocks have no hold time. 0.2 pF: bit 3's eight 10 um bank switches and
 # their wire, the largest load, put on every output.
-set rise_outputs [get_ports {stb trk done}]
+set rise_outputs [get_ports {stb trk done az}]
 set fall_outputs [get_ports {b[*]}]
 set_load 0.2 [all_outputs]
 set_output_delay -max [expr {$period - 5.0}] -clock clk $rise_outputs
