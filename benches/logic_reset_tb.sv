@@ -1,10 +1,10 @@
 // logic_reset_tb: the reset test of cal_ctrl in Icarus.
 //
 // Every input starts unknown; then rst_n is applied, low and then high, with the clock running
-// and pd, warm and dec defined. Each output bit (b[3:0], stb, trk, done) that is x or z is
+// and pd, warm and dec defined. Each output bit (b[3:0], stb, trk, done, az) that is x or z is
 // counted at several times with pd high, through a wake after pd's release, and through a second,
-// warm wake. Prints "reset_samples = N" and "unknown_outputs = N", or ends with $fatal if its
-// simulated-time limit runs out.
+// warm wake (az is sampled high in each wake's WAIT). Prints "reset_samples = N" and
+// "unknown_outputs = N", or ends with $fatal if its simulated-time limit runs out.
 `timescale 1ns / 1ps
 module logic_reset_tb;
     localparam realtime T = 20.0;               // 50 MHz
@@ -12,10 +12,10 @@ module logic_reset_tb;
 
     logic clk, rst_n, pd, warm, dec;            // all x at power-up
     logic [3:0] b;
-    logic stb, trk, done;
+    logic stb, trk, done, az;
     logic clk_on = 1'b0;
 
-    cal_ctrl dut (.clk, .rst_n, .pd, .warm, .dec, .b, .stb, .trk, .done);
+    cal_ctrl dut (.clk, .rst_n, .pd, .warm, .dec, .b, .stb, .trk, .done, .az);
 
     always #(T / 2) if (clk_on) clk = ~clk;
     always @(posedge stb) dec <= (b == 4'd9);   // the comparator wins at code 9 only
@@ -29,13 +29,13 @@ module logic_reset_tb;
     // bit by bit: Icarus 13 can call a concatenation of known values unknown
     task automatic sample(string when);
         int n;
-        n = is_x(stb) + is_x(trk) + is_x(done);
+        n = is_x(stb) + is_x(trk) + is_x(done) + is_x(az);
         for (int i = 0; i < 4; i++) n += is_x(b[i]);
         samples++;
         unknown += n;
         if (n > 0)
-            $display("UNKNOWN at %0.1f ns, %s: b %b, stb %b, trk %b, done %b", $realtime, when, b,
-                     stb, trk, done);
+            $display("UNKNOWN at %0.1f ns, %s: b %b, stb %b, trk %b, done %b, az %b", $realtime,
+                     when, b, stb, trk, done, az);
     endtask
 
     task automatic sample_cycles(string when, int n_cycles);

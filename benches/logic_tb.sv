@@ -3,7 +3,9 @@
 // det (in uV) follows the bank code SETTLE after it moves, along a curve over the 16 codes that
 // each case sets; held follows det while trk is high and steps up by the hold's margin when trk
 // falls; dec = det > held + offset at stb's rise, kept until the next strobe as the StrongARM's
-// SR latch keeps it. Each failed check prints a line; the run ends with "checks = N" and
+// SR latch keeps it. The offset is a small residual after a whole az window in the same wake, and
+// the comparator's whole offset otherwise, which makes a search pick a wrong code on a flat curve
+// or on equal peaks. Each failed check prints a line; the run ends with "checks = N" and
 // "failures = N", or with $fatal if its simulated-time limit runs out.
 `timescale 1ns / 1ps
 module logic_tb;
@@ -22,15 +24,20 @@ module logic_tb;
     logic clk = 1'b0, rst_n, pd, warm = 1'b0;  // rst_n and pd x until power-up
     logic dec = 1'b0;
     logic [3:0] b;
-    logic stb, trk, done;
+    logic stb, trk, done, az;
 
-    cal_ctrl #(.N_WAIT(N_WAIT)) dut (.clk, .rst_n, .pd, .warm, .dec, .b, .stb, .trk, .done);
+    cal_ctrl #(.N_WAIT(N_WAIT)) dut (.clk, .rst_n, .pd, .warm, .dec, .b, .stb, .trk, .done, .az);
 
     always #(T / 2) clk = ~clk;
 
+    logic awake;
+    assign awake = (pd === 1'b0) && (rst_n === 1'b1);
+
     // ---- behavioural detector, hold and comparator --------------------------------------------
     int curve [16];                             // det against the code
-    int offset_uv = 800;                        // comparator offset, under the margin
+    int offset_uv = 800;                        // offset left after az, under the margin
+    localparam int AZ_RAW_UV = -4300;           // the offset that az stores: later codes win
+    localparam realtime AZ_SETTLE = 100.0;      // az's settling in this model only
     logic [3:0] det_code = B_OFF;               // the code det has settled to
     int held_frozen = HELD_PD_UV;
 
@@ -46,11 +53,33 @@ module logic_tb;
 
     always @(negedge trk) held_frozen = det_uv() + MARGIN_UV;
     always @(posedge pd or negedge rst_n) #0.5 held_frozen = HELD_PD_UV;
+
+    // az stores the offset if it stays high with trk high and stb low for AZ_SETTLE and det has
+    // settled on b at its fall; power-down loses what it stored
+    logic az_ok = 1'b0;
+    logic storing;
+    realtime storing_from = -1.0, storing_to = -1.0;
+    assign storing = (az === 1'b1) && (trk === 1'b1) && (stb === 1'b0);
+    always @(posedge storing) storing_from = $realtime;
+    always @(negedge storing) storing_to = $realtime;
+    always @(posedge az) az_ok = 1'b0;
+    always @(negedge az) begin
+        #0;                                     // storing's own edge at this instant first
+        az_ok = awake && storing_from >= 0 && $realtime - storing_from >= AZ_SETTLE - 0.001
+                && (storing_to <= storing_from || $realtime - storing_to < 0.001)
+                && det_code === b;
+    end
+    always @(posedge pd or negedge rst_n) az_ok = 1'b0;
+
+    function automatic int offset_now();
+        return offset_uv + (az_ok ? 0 : AZ_RAW_UV);
+    endfunction
+
     always @(posedge stb) begin
-        dec <= (det_uv() > held_uv() + offset_uv);
+        dec <= (det_uv() > held_uv() + offset_now());
         if ($test$plusargs("trace"))
-            $display("trace %0.1f ns: b=%0d det=%0d held=%0d dec=%b", $realtime, b, det_uv(),
-                     held_uv(), det_uv() > held_uv() + offset_uv);
+            $display("trace %0.1f ns: b=%0d det=%0d held=%0d offset=%0d dec=%b", $realtime, b,
+                     det_uv(), held_uv(), offset_now(), det_uv() > held_uv() + offset_now());
     end
 
     // resonance of width two codes, peaking at code p
@@ -87,21 +116,19 @@ module logic_tb;
     endfunction
 
     function automatic void check_off(string when);
-        check(stb === 1'b0 && trk === 1'b0 && done === 1'b0 && b === B_OFF,
-              $sformatf("outputs not OFF %s: b %b, stb %b, trk %b, done %b", when, b, stb, trk,
-                        done));
+        check(stb === 1'b0 && trk === 1'b0 && done === 1'b0 && az === 1'b0 && b === B_OFF,
+              $sformatf("outputs not OFF %s: b %b, stb %b, trk %b, done %b, az %b", when, b,
+                        stb, trk, done, az));
     endfunction
 
     // ---- what each wake did ------------------------------------------------------------------
     realtime t_wake = -1.0;                     // pd's or rst_n's release
     realtime t_trk_rise, t_trk_fall1, t_done;   // first trk rise and fall, done's rise
     realtime t_trk_fell = -1.0, t_negclk = -1.0;
-    int n_stb, n_bchg, n_late_stb;
+    realtime t_az_rise, t_az_fall;              // this wake's last az window
+    int n_stb, n_bchg, n_late_stb, n_az;
     logic [3:0] last_code;                      // the last finished search's code
     logic [3:0] stb_code [16];                  // b at each strobe
-
-    logic awake;
-    assign awake = (pd === 1'b0) && (rst_n === 1'b1);
 
     function automatic void start_wake();
         t_wake = $realtime;
@@ -111,15 +138,49 @@ module logic_tb;
         t_trk_rise = -1.0;
         t_trk_fall1 = -1.0;
         t_done = -1.0;
+        n_az = 0;
+        t_az_rise = -1.0;
+        t_az_fall = -1.0;
     endfunction
 
     always @(negedge pd) if (rst_n === 1'b1) start_wake();
     always @(posedge rst_n) if (pd === 1'b0) start_wake();
 
     always @(posedge stb) if (awake) begin
+        if (n_stb == 0)
+            check(n_az == 1 && same(t_az_rise, t_trk_rise) && t_az_fall >= 0
+                  && t_az_fall - t_az_rise >= N_WAIT * T - 0.001
+                  && $realtime - t_az_fall >= T - 0.001,
+                  $sformatf({"the first strobe without a whole az window before it: %0d windows, ",
+                             "az rose %0.1f ns, fell %0.1f ns, trk rose %0.1f ns before it"},
+                            n_az, $realtime - t_az_rise, $realtime - t_az_fall,
+                            $realtime - t_trk_rise));
         if (n_stb < 16) stb_code[n_stb] = b;
         n_stb++;
         if (t_done >= 0) n_late_stb++;
+    end
+    always @(posedge az) if (awake) begin
+        n_az++;
+        t_az_rise = $realtime;
+        t_az_fall = -1.0;
+    end
+    always @(negedge az) if (awake) t_az_fall = $realtime;
+
+    // az only with trk high and stb low, never at a strobe's rise, and low in DONE
+    always @(az or stb or trk) begin
+        #0.001;
+        if (az === 1'b1)
+            check(trk === 1'b1 && stb === 1'b0,
+                  $sformatf("az high with trk %b, stb %b", trk, stb));
+    end
+    always @(posedge stb) begin : stb_az
+        realtime t;
+        t = $realtime;
+        #0.001 check(az === 1'b0 && !same(t_az_fall, t), $sformatf("a strobe with az %b", az));
+    end
+    always @(posedge clk) if (awake && done === 1'b1) begin
+        #1;
+        if (done === 1'b1) check(az === 1'b0, "az high in DONE");
     end
     always @(posedge trk) if (awake && t_trk_rise < 0) t_trk_rise = $realtime;
     always @(negedge trk) begin
@@ -199,6 +260,10 @@ module logic_tb;
         check(same(t_done, e1 + (2 + N_WAIT + (search ? SEARCH : 0)) * T),
               $sformatf("%s: done %0.1f ns after release's first edge, not %0d cycles", name,
                         t_done - e1, 2 + N_WAIT + (search ? SEARCH : 0)));
+        check(n_az == 1, $sformatf("%s: %0d az windows, not one", name, n_az));
+        check(same(t_az_rise, e1 + 2 * T) && same(t_az_fall, e1 + (2 + N_WAIT) * T),
+              $sformatf("%s: az from %0.1f to %0.1f ns after release's first edge, not %0d to %0d",
+                        name, t_az_rise - e1, t_az_fall - e1, 2 * T, (2 + N_WAIT) * T));
         if (search) begin
             check(n_stb == 16, $sformatf("%s: %0d strobes, not 16", name, n_stb));
             in_order = 1'b1;
@@ -255,7 +320,8 @@ module logic_tb;
         endcase
         wait_until(t);
         if (loc < 0)
-            check(trk === 1'b1 && n_stb == 0 && done === 1'b0, {name, ": not in WAIT"});
+            check(trk === 1'b1 && az === 1'b1 && n_stb == 0 && done === 1'b0,
+                  {name, ": not in WAIT"});
         else if (loc > 15)
             check(done === 1'b1, {name, ": not in DONE"});
         else
@@ -288,13 +354,29 @@ module logic_tb;
         warm = 1'b0;
     endtask
 
+    // warm toggled at each falling edge from pd's release into slot 0, at `last` for WAIT's last
+    // edge, where the controller decides warm or search
+    task automatic toggled_wake(string name, bit last, bit search, logic [3:0] code);
+        realtime e1;
+        release_pd();
+        e1 = first_rise_after(t_wake);
+        warm = ~last;
+        for (int j = 0; j <= N_WAIT + 3; j++) begin
+            wait_until(e1 + j * T + T / 2);
+            warm = last ^ 1'((N_WAIT + 1 - j) & 1);
+        end
+        end_wake(name, search, code);
+        power_down();
+    endtask
+
     initial begin
         #(LIMIT);
         $fatal(1, "logic_tb: simulated-time limit of %0.0f ns reached", LIMIT);
     end
 
     initial begin
-        // power-up: rst_n low with pd high, then a warm wake with nothing stored
+        // power-up: rst_n low with pd high, then a warm wake with nothing stored: a search, on a
+        // curve where one without az picks 11
         #1 rst_n = 1'b0;
         pd = 1'b1;
         #0.001 check_off("at power-up in reset");
@@ -302,8 +384,8 @@ module logic_tb;
         #44 rst_n = 1'b1;
         repeat (3) @(posedge clk);
         warm = 1'b1;
-        set_peak(5);
-        wake("first wake from power-up, warm with nothing stored", 1'b1, 4'd5);
+        set_two(4, 11);
+        wake("first wake from power-up, warm with nothing stored", 1'b1, 4'd4);
         warm = 1'b0;
 
         // the chosen code at every peak position, with the offset of either sign
@@ -333,6 +415,11 @@ module logic_tb;
         set_peak(2);
         wake("warm wake with 9 stored", 1'b0, 4'd9);
         wake("second warm wake with 9 stored", 1'b0, 4'd9);
+
+        // warm toggled at each cycle of WAIT: its value at WAIT's last edge decides, az runs whole
+        set_two(4, 11);
+        toggled_wake("warm toggled in WAIT, 1 at its end, 9 stored", 1'b1, 1'b0, 4'd9);
+        toggled_wake("warm toggled in WAIT, 0 at its end, 9 stored", 1'b0, 1'b1, 4'd4);
         warm = 1'b0;
 
         // pd pulses in WAIT, at every k and in DONE
@@ -362,6 +449,26 @@ module logic_tb;
         #30 rst_n = 1'b1;
         set_peak(3);
         wake("warm wake after rst_n in power-down", 1'b1, 4'd3);
+
+        // rst_n in WAIT drops az at once; the warm wake after it searches behind a whole window
+        set_two(7, 8);
+        warm = 1'b1;
+        release_pd();
+        #((3 + N_WAIT / 2) * T);
+        check(az === 1'b1 && done === 1'b0, "not in WAIT before rst_n's fall");
+        rst_n = 1'b0;
+        #0.001 check_off("at rst_n's fall in WAIT");
+        check(dut.valid === 1'b0, "rst_n in WAIT left the stored code valid");
+        #7 rst_n = 1'b1;
+        end_wake("warm wake after rst_n in WAIT", 1'b1, 4'd7);
+        power_down();
+
+        // warm toggled through WAIT with nothing stored: a search whatever warm
+        #3 rst_n = 1'b0;
+        #30 rst_n = 1'b1;
+        set_two(4, 11);
+        toggled_wake("warm toggled in WAIT, 1 at its end, nothing stored", 1'b1, 1'b1, 4'd4);
+        warm = 1'b0;
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
