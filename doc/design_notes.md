@@ -238,3 +238,19 @@ theirs so that only fringe fields couple it capacitively (neglected here).
 
 The runs' lengths are those that layout/core.tcl prints: r_g 51.8, r_vg 39.6, r_s 42.0, r_d1 64.7,
 r_d2 79.9, r_ret 86.0, r_cg 27.9 um (r_cg, like r_vg, a DC run of 1 um).
+
+## controller (rtl/cal_ctrl.sv)
+
+Edges in clock cycles (20 ns) after e1, the first rising edge after pd's release; the logic bench
+checks each of them in every wake.
+
+| output | edge | reason |
+|---|---|---|
+| trk and az rise (b = 0 half a cycle later) | e1 + 2, WAIT's first edge | storing the comparator's offset needs held = det (trk high), not a settled det |
+| az falls | e1 + 2 + N_WAIT = e1 + 18, WAIT's last edge | det has settled at code 0 (the detector's sink settles it within WAIT's 320 ns), and slot 0's strobe is two cycles later, so no strobe meets az |
+| first strobe | e1 + 20 | slot 0's cycle 2 |
+| done | e1 + 18 (warm path), e1 + 82 (search) | no edge moved for az: the wake is as before |
+
+az runs in every WAIT, warm or not: the controller reads warm only at WAIT's last edge, so a warm
+wake with nothing stored, or one whose warm falls during WAIT, searches behind a whole az window.
+pd or rst_n drops az at once with the other outputs (the asynchronous OFF).
