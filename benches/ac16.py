@@ -30,7 +30,7 @@ def main():
     start = time.monotonic()
     gain, _, s11, nf7 = at_code(c, CODE)
     wall = time.monotonic() - start
-    best = max(range(16), key=lambda k: gain[k])
+    best = cb.peak_code(gain)
     nf_best = nf7 if best == CODE else at_code(c, best)[3]
     figures = {
         "best_code": best,

@@ -58,8 +58,7 @@ def stress_ok(rows, key, pair):
 
 def main():
     c = cb.corner()
-    gain16, _, _, _ = cb.small_signal(c, 0)
-    code = max(range(16), key=lambda k: gain16[k])
+    code, gain16 = cb.best_code(c)
     devs = dv.top_devices(c)
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         rows = list(pool.map(lambda p: one_power(c, code, p, devs), POWERS_DBM))

@@ -33,8 +33,7 @@ def main():
     if (cb.TRAN_RELTOL, cb.TRAN_STEP) not in SETTINGS:
         raise cb.BenchError("the cal bench's own setting is not among SETTINGS")
     c = cb.corner()
-    gain16, _, _, _ = cb.small_signal(c, 0)
-    code = max(range(16), key=lambda k: gain16[k])
+    code, gain16 = cb.best_code(c)
     low = max(code - OFF_PEAK, 0)
     # (power, code, tag of its figures' names, tag of its cal_err_db figure)
     points = [(p, code, "", "") for p in POWERS_DBM] + [(-25, low, f"_c{low}", "_low")]

@@ -19,8 +19,7 @@ P_DBM = -25                                          # the cal bench's tone
 
 def main():
     c = cb.corner()
-    gain16, _, _, _ = cb.small_signal(c, 0)
-    code = max(range(16), key=lambda k: gain16[k])
+    code, gain16 = cb.best_code(c)
     gain, sec = cb.tone_gain(c, code, P_DBM, cb.TRAN_RELTOL, cb.TRAN_STEP, "tran_cal")
     ref, sec_ref = cb.tone_gain(c, code, P_DBM, cb.REF_RELTOL, cb.TRAN_STEP, "tran_ref")
     print(f"code = {code}")

@@ -20,8 +20,7 @@ SETTLED_V = 1e-3                                      # the kept halves' largest
 
 def main():
     c = cb.corner()
-    gain16, _, _, _ = cb.small_signal(c, 0)
-    code = max(range(16), key=lambda k: gain16[k])
+    code, _ = cb.best_code(c)
     devs = dv.top_devices(c)
     if not all("01v8" in model for _, kind, model, _ in devs if kind in dv.MOS):
         raise cb.BenchError(f"a MOS device that is not one of the kit's 1.8 V devices: "
