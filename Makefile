@@ -17,7 +17,8 @@ PDK_ROOT ?= /opt/pdk
 GDS     := $(addprefix build/layout/,lna.gds capbank.gds bias.gds core.gds)
 
 .PHONY: all rtl layout joined cal supply warm test pytest signoff pending flow o4-run o2-run case1-run \
-        l3-run d1-run d2-run crossings-run b1-run e4-run step-run range-run datasheet clean distclean
+        l3-run d1-run d2-run crossings-run b1-run e4-run step-run range-run az1-run az2-run \
+        az3-run az4-run az5-run datasheet clean distclean
 
 all: rtl layout
 
@@ -89,12 +90,17 @@ case1-run: rtl
 	    echo "case1-run: with a 5 mV adverse offset at ss_hot loss_db = $$loss, within 1 dB"; \
 	  else echo "case1-run: loss_db = $$loss over 1 dB with a 5 mV adverse offset"; exit 1; fi
 
-# O2: the cal bench with 8 mismatch seeds at ss_hot, the weakest corner (cal_loss must hold).
-o2-run: rtl
-	signoff sim signoff/bistack_lna.toml cal --corner ss_hot --samples 8 | tee build/o2-run.log
-	@grep -q "^row cal_loss, met" build/o2-run.log \
-	  && echo "o2-run: cal_loss met over 8 mismatch seeds at ss_hot" \
-	  || { echo "o2-run: cal_loss missed over 8 mismatch seeds at ss_hot"; exit 1; }
+# O2: the cal bench over 30 mismatch samples (and the nominal run) at the corner of least loss
+# margin: ff_hot, where det's slope over the codes is least (run E: 11.5 mV/dB, against 14.6-15.0
+# at tt and ss_cold), so a code's det lead over the margin is smallest. runs/o2_report.py prints
+# each sample's code and loss and the worst loss (aim under 0.3 dB, limit 1 dB: row cal_loss).
+O2_CORNER ?= ff_hot
+o2-run: rtl joined
+	@mkdir -p build
+	rm -rf build/o2-run
+	signoff sim signoff/bistack_lna.toml cal --corner $(O2_CORNER) --samples 30 -j 6 --out build/o2-run \
+	  > build/o2-run.log 2>&1 || true
+	@set -o pipefail; python3 runs/o2_report.py $(O2_CORNER) 30 | tee build/o2-run.txt
 
 # L3: a 5 ns pd pulse at k = 7 in the cosimulated whole circuit: the search stops and restarts.
 l3-run: rtl
@@ -162,75 +168,91 @@ e4-run: joined
 	      echo "$$? $$s $$(date +%s%N)" > build/e4-run.$$n.$$c.time ) & \
 	  done; done; wait; \
 	done
-	@fail=0; \
-	for c in tt ss_cold ss_hot ff_hot; do \
-	  m=$$(grep "^ac16 $$c:" build/e4-run.extracted.$$c.log); j=$$(grep "^ac16 $$c:" build/e4-run.joined.$$c.log); \
-	  if [ -z "$$m" ] || [ -z "$$j" ]; then \
-	    echo "e4-run $$c: no figures (build/e4-run.extracted.$$c.log, build/e4-run.joined.$$c.log)"; fail=1; continue; fi; \
-	  awk -v c=$$c -v m="$$m" -v j="$$j" -v tm="$$(cat build/e4-run.extracted.$$c.time)" \
-	      -v tj="$$(cat build/e4-run.joined.$$c.time)" ' \
-	    function get(s, k) { if (!match(s, "[ :,]" k "=[-0-9.e+]+")) { bad = 1; return 0 } \
-	      return substr(s, RSTART + length(k) + 2, RLENGTH - length(k) - 2) + 0 } \
-	    BEGIN { split(tm, a, " "); split(tj, b, " "); \
-	      bm = get(m, "best_code"); bj = get(j, "best_code"); \
-	      dg = get(j, "gain_db_c7") - get(m, "gain_db_c7"); dn = get(j, "nf_db_c7") - get(m, "nf_db_c7"); \
-	      ds = get(j, "s11_db_c7") - get(m, "s11_db_c7"); \
-	      printf "e4-run %s: best code %d Magic, %d joined; at code 7 joined - Magic: gain %+.3f dB, " \
-	        "NF %+.3f dB, S11 %+.3f dB; wall %.1f s Magic, %.1f s joined (small_signal %.2f s, " \
-	        "%.2f s)\n", c, bm, bj, dg, dn, ds, (a[3] - a[2]) / 1e9, (b[3] - b[2]) / 1e9, \
-	        get(m, "small_signal_s"), get(j, "small_signal_s"); \
-	      if (bad) print "e4-run " c ": a figure is missing"; \
-	      exit !(!bad && a[1] != "" && a[1] == 0 && b[1] != "" && b[1] == 0 && bm == bj \
-	             && dg <= 0.05 && dg >= -0.05 && dn <= 0.05 && dn >= -0.05 && ds <= 0.05 && ds >= -0.05) }' \
-	    || fail=1; \
-	done; [ $$fail = 0 ] && echo "e4-run: best codes match and every difference is within 0.05 dB" \
-	  || { echo "e4-run: a corner's best codes differ, a difference is over 0.05 dB, or a run failed"; exit 1; }
+	@set -o pipefail; python3 runs/e4_report.py | tee build/e4-run.txt
 
 # The solver's settings (doc/design_review.rst T1): the whole circuit's gain at the tone against
 # the transient's reltol and step beside .ac and a reltol 1e-5 reference, at -35 and -25 dBm at the
 # best code and at -25 dBm three codes under it, at tt and ff_hot (runs/step.toml,
-# benches/step_study.py); then the cal bench at tt and ff_hot at its
-# own settings and at the reference's (CAL_RELTOL=1e-5, CAL_STEP_PS=20). Passes when at both
-# corners the cal's setting reads the -25 dBm gain within 0.1 dB of the reference and both cal
-# runs choose the same code.
+# benches/step_study.py); then the cal bench at tt and ff_hot, nominal and two mismatch samples,
+# at its own settings and at the reference's (CAL_RELTOL=1e-5, the same 15 ps step).
+# runs/step_report.py passes when at both corners the cal's setting reads the -25 dBm gain within
+# 0.1 dB of the reference and each search's loss lies within 0.1 dB of the same sample's at the
+# reference.
 step-run: rtl joined $(PYTHON)
 	@mkdir -p build
 	@for c in tt ff_hot; do \
+	  rm -rf build/step-run.$$c; \
 	  signoff sim runs/step.toml step_study --corner $$c --out build/step-run.$$c > build/step-run.$$c.log 2>&1 & \
 	done; wait
 	@for c in tt ff_hot; do \
-	  signoff sim signoff/bistack_lna.toml cal --corner $$c --samples 0 --out build/step-run.cal.$$c \
+	  rm -rf build/step-run.cal.$$c build/step-run.calref.$$c; \
+	  signoff sim signoff/bistack_lna.toml cal --corner $$c --samples 2 -j 3 --out build/step-run.cal.$$c \
 	    > build/step-run.cal.$$c.log 2>&1 & \
-	  CAL_RELTOL=1e-5 CAL_STEP_PS=20 signoff sim signoff/bistack_lna.toml cal --corner $$c --samples 0 \
+	  CAL_RELTOL=1e-5 signoff sim signoff/bistack_lna.toml cal --corner $$c --samples 2 -j 3 \
 	    --out build/step-run.calref.$$c > build/step-run.calref.$$c.log 2>&1 & \
 	done; wait
-	@fail=0; for c in tt ff_hot; do \
-	  log=build/step-run.$$c/spec/step_study/$$c/command.log; \
-	  grep -q "^cal_err_db_p25 = " $$log 2>/dev/null \
-	    || { echo "step-run $$c: no figures ($$log, build/step-run.$$c.log)"; fail=1; continue; }; \
-	  grep " = " $$log | grep -v "^seconds\|_seconds" | sed "s/^/step-run $$c: /"; \
-	  err=$$(grep "^cal_err_db_p25 = " $$log | cut -d= -f2 | tr -d ' '); \
-	  k=$$(grep "^cal $$c:" build/step-run.cal.$$c.log | grep -o " code=[0-9]*" | cut -d= -f2); \
-	  kr=$$(grep "^cal $$c:" build/step-run.calref.$$c.log | grep -o " code=[0-9]*" | cut -d= -f2); \
-	  echo "step-run $$c: the cal's chosen code $${k:-none} at its settings, $${kr:-none} at the reference's"; \
-	  [ -n "$$k" ] && [ "$$k" = "$$kr" ] && awk "BEGIN{exit !($$err <= 0.1 && $$err >= -0.1)}" \
-	    || fail=1; \
-	done; [ $$fail = 0 ] && echo "step-run: within 0.1 dB of the reference and the same code at tt and ff_hot" \
-	  || { echo "step-run: an error over 0.1 dB, a code that differs, or a run with no figures"; exit 1; }
+	@set -o pipefail; python3 runs/step_report.py | tee build/step-run.txt
 
-# The tone range: the cal bench at tt with the tone at -35 to -10 dBm, three at a time; the
-# search's loss against the best code is printed for each (the datasheet gives the range within
-# 1 dB). runs/range_report.py fails when a power gave no result; a loss over 1 dB is a miss.
+# The tone range: the cal bench at tt and at ff_hot (the corner of least det slope) with the tone
+# at -35 to -10 dBm, four runs at a time; the search's loss against the best code is printed for
+# each (the datasheet gives the range within 1 dB, aim 0.3 dB). runs/range_report.py fails when a
+# run gave no result; a loss over 1 dB is a miss.
+RANGE_DBM := -35 -30 -25 -20 -15 -10
 range-run: rtl joined
 	@mkdir -p build
-	@for set in "-35 -30 -25" "-20 -15 -10"; do \
-	  for p in $$set; do \
-	    rm -rf build/range-run.$$p; \
-	    CAL_PIN_DBM=$$p signoff sim signoff/bistack_lna.toml cal --corner tt --samples 0 \
-	      --out build/range-run.$$p > build/range-run.$$p.log 2>&1 & \
+	@for set in "tt:-35 tt:-30 tt:-25 tt:-20" "tt:-15 tt:-10 ff_hot:-35 ff_hot:-30" \
+	            "ff_hot:-25 ff_hot:-20 ff_hot:-15 ff_hot:-10"; do \
+	  for cp in $$set; do \
+	    c=$${cp%%:*}; p=$${cp#*:}; rm -rf build/range-run.$$c.$$p; \
+	    CAL_PIN_DBM=$$p signoff sim signoff/bistack_lna.toml cal --corner $$c --samples 0 \
+	      --out build/range-run.$$c.$$p > build/range-run.$$c.$$p.log 2>&1 & \
 	  done; wait; \
 	done
-	@set -o pipefail; python3 runs/range_report.py -35 -30 -25 -20 -15 -10 | tee build/range-run.txt
+	@set -o pipefail; python3 runs/range_report.py tt ff_hot -- $(RANGE_DBM) | tee build/range-run.txt
+
+# The review of step 6a (doc/design_review.rst AZ1-AZ5), each run once and judged by
+# runs/az_report.py:
+# AZ1: cmp_trip over 30 mismatch samples at ss_hot, the trip point after the auto-zero.
+az1-run:
+	@mkdir -p build; rm -rf build/az1-run
+	signoff sim signoff/bistack_lna.toml cmp_trip --corner ss_hot --samples 30 -j 4 --out build/az1-run \
+	  > build/az1-run.log 2>&1 || true
+	@set -o pipefail; python3 runs/az_report.py az1 | tee build/az1-run.txt
+
+# AZ2: th_step over 30 mismatch samples at ss_hot, the hold's margin step and its spread.
+az2-run:
+	@mkdir -p build; rm -rf build/az2-run
+	signoff sim signoff/bistack_lna.toml th_step --corner ss_hot --samples 30 -j 4 --out build/az2-run \
+	  > build/az2-run.log 2>&1 || true
+	@set -o pipefail; python3 runs/az_report.py az2 | tee build/az2-run.txt
+
+# AZ3: the cal bench at ss_hot, nominal and 8 samples, with a seeded Gaussian source in series
+# with the comparator's det input, sized from cmp_noise at ss_hot (doc/design_notes.md, the
+# margin's budget): sigma AZ3_NOISE_UV, a new value every AZ3_NOISE_NS (half the reciprocal of the
+# noise bandwidth).
+AZ3_NOISE_UV ?= 200
+AZ3_NOISE_NS ?= 7
+az3-run: rtl joined
+	@mkdir -p build; rm -rf build/az3-run
+	CAL_NOISE_UV=$(AZ3_NOISE_UV) CAL_NOISE_NS=$(AZ3_NOISE_NS) signoff sim signoff/bistack_lna.toml cal \
+	  --corner ss_hot --samples 8 -j 5 --out build/az3-run > build/az3-run.log 2>&1 || true
+	@set -o pipefail; python3 runs/az_report.py az3 | tee build/az3-run.txt
+
+# AZ4: pd_step at the four corners: det's slope at d's swings for the -25 and -35 dBm tones.
+az4-run:
+	@mkdir -p build
+	@for c in tt ss_cold ss_hot ff_hot; do rm -rf build/az4-run.$$c; \
+	  signoff sim signoff/bistack_lna.toml pd_step --corner $$c --out build/az4-run.$$c \
+	    > build/az4-run.$$c.log 2>&1 & done; wait
+	@set -o pipefail; python3 runs/az_report.py az4 | tee build/az4-run.txt
+
+# AZ5: one cosimulated cal at ff_hot with warm = 1 from rst_n (no valid stored code): the search
+# must follow a whole az window.
+az5-run: rtl joined
+	@mkdir -p build; rm -rf build/az5-run
+	CAL_WARM_RST=1 signoff sim signoff/bistack_lna.toml cal --corner ff_hot --samples 0 --out build/az5-run \
+	  > build/az5-run.log 2>&1 || true
+	@set -o pipefail; python3 runs/az_report.py az5 | tee build/az5-run.txt
 
 # ---- the datasheet's plots and table, from `make test`'s signoff run and `make b1-run` -----
 SIGNOFF_RUN ?= build/signoff

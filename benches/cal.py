@@ -5,7 +5,8 @@ One transient (cal_tran.sp) from pd's release with the -25 dBm tone, held starte
 stalest level power-down can leave), then .ac at the 16 codes and .noise at the chosen code
 (cal_ac.sp). Prints the row figures and beside them the search's analog levels: d's amplitude,
 det's slope, held - det as trk falls at k = 0, vg's error at the end of WAIT, the best code by
-the primary, and the trk/b order. Exits non-zero when a simulation fails or a figure can't be read.
+the primary, the trk/b order, and the comparator's auto-zero window (its length and its end
+before the first strobe). Exits non-zero when a simulation fails or a figure can't be read.
 
 CAL_VVP and CAL_N_WAIT point the bench at another build of the controller (`make o4-run` only);
 the other CAL_ settings change a copy of the bench for recorded runs (calbench.recorded_run).
@@ -29,6 +30,17 @@ def search_samples(wave, vdd):
     held = [cb.at(t, wave["v(xtop.held)"], r - 0.5e-9) for r in rises]
     dec = [cb.at(t, wave["v(dec)"], f) > vdd / 2 for f in falls]
     return rises, det, held, dec
+
+
+def az_window(wave, t_stb, vdd):
+    """The auto-zero window before the search's first strobe: its length and the time from its
+    end to that strobe, in ns (from v(az) as the controller's buffer drives it)."""
+    t = wave["time"]
+    up = [x for x in cb.edges(t, wave["v(az)"], vdd / 2, True) if cb.T_PD < x < t_stb]
+    down = [x for x in cb.edges(t, wave["v(az)"], vdd / 2, False) if up and up[-1] < x < t_stb]
+    if not up or not down:
+        raise cb.BenchError("no whole az window between pd's release and the first strobe")
+    return (down[0] - up[-1]) * 1e9, (t_stb - down[0]) * 1e9
 
 
 def slope_mv_per_db(det, gain):
@@ -80,10 +92,11 @@ def main():
     d_amp = sum(d_env) / len(d_env)
 
     order_bad = cb.order_violations(wave, rises[0] - 3 * cb.T_CLK, t_done - 1e-9, vdd)
+    az_ns, az_to_stb_ns = az_window(wave, rises[0], vdd)
 
     gain, dmag, s11, nf = cb.small_signal(c, code)
-    best = max(range(16), key=lambda k: gain[k])
-    best_primary = max(range(16), key=lambda k: dmag[k])
+    best = cb.peak_code(gain)
+    best_primary = cb.peak_code(dmag)
 
     figures = {
         "code": code,
@@ -106,6 +119,8 @@ def main():
         "det_at_best_mv": det[best] * 1e3,
         "held_final_mv": held[-1] * 1e3,
         "wins": sum(dec[1:]),
+        "az_ns": az_ns,
+        "az_to_stb_ns": az_to_stb_ns,
     }
     cb.print_figures(figures, gain[:16])
 

@@ -13,13 +13,14 @@ Vct   vct 0 0.8
 Vsrc  emf 0 DC 0 AC 1
 Rsrc  emf src 50 temp=16.85
 Xlg   src rfin gate_coil
-Xtop  vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk dec bistack_lna
+Xtop  vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk az dec bistack_lna
 Cmp   outp vss 100f
 Cmn   outn vss 100f
 Iref  vdd iref DC @IREF@
 Vpd   pd  0 0
 Vstb  stb 0 0
 Vtrk  trk 0 0
+Vaz   az  0 0
 Vb3   b3  0 0
 Vb2   b2  0 0
 Vb1   b1  0 0

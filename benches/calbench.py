@@ -191,7 +191,10 @@ def recorded_run():
     added on d beside the bank's fixed MIM; CAL_BOND = "L_nH,R_ohm", a bond wire on each of vdd
     and vss; CAL_PIN_DBM, the tone's available power in place of -25 dBm; CAL_RELTOL and
     CAL_STEP_PS, the transient's reltol and largest step in place of TRAN_RELTOL and TRAN_STEP
-    (the reference cal runs of `make step-run`)."""
+    (the reference cal runs of `make step-run`); CAL_NOISE_UV and CAL_NOISE_NS, a seeded
+    Gaussian noise source (ngspice's trrandom, drawn from the run's seed) in series with the
+    comparator's det input, its sigma in uV and a new value every CAL_NOISE_NS ns; CAL_WARM_RST=1,
+    warm high from the start (from rst_n), where it is otherwise low."""
     try:
         bond = os.environ.get("CAL_BOND", "")
         step_ps = os.environ.get("CAL_STEP_PS", "")
@@ -200,7 +203,10 @@ def recorded_run():
                 "bond": tuple(float(x) for x in bond.split(",")) if bond else (),
                 "pin_dbm": float(os.environ.get("CAL_PIN_DBM", "-25")),
                 "reltol": f"{float(os.environ.get('CAL_RELTOL', TRAN_RELTOL)):g}",
-                "step": f"{float(step_ps):g}p" if step_ps else TRAN_STEP}
+                "step": f"{float(step_ps):g}p" if step_ps else TRAN_STEP,
+                "noise_uv": float(os.environ.get("CAL_NOISE_UV", "0")),
+                "noise_ns": float(os.environ.get("CAL_NOISE_NS", "0")),
+                "warm_rst": os.environ.get("CAL_WARM_RST", "0") == "1"}
     except ValueError as err:
         raise BenchError(f"a recorded run's setting cannot be read: {err}") from None
 
@@ -209,17 +215,28 @@ def top_copy(c, run):
     """The top netlist, or for a recorded run a copy of it in the run's folder with the offset
     and the capacitance step inserted. The product's netlist is unchanged."""
     top = ROOT / "circuits" / "bistack_lna.spice"
-    if not run["vos_mv"] and not run["dcfix_ff"]:
+    if not run["vos_mv"] and not run["dcfix_ff"] and not run["noise_uv"]:
         return top
     text = top.read_text()
     edits = []
-    if run["vos_mv"]:
-        edits.append(("Xcmp    vdd vss det held stb pd dec comparator",
-                      f"Vos_run det_os det DC {run['vos_mv']}m\n"
-                      "Xcmp    vdd vss det_os held stb pd dec comparator"))
+    if run["noise_uv"] and run["noise_ns"] <= 0:
+        raise BenchError("CAL_NOISE_UV needs CAL_NOISE_NS, the time a noise value is held")
+    if run["vos_mv"] or run["noise_uv"]:
+        # det -> (offset) -> (noise) -> the comparator's inp
+        sources = ""
+        node = "det"
+        if run["vos_mv"]:
+            sources += f"Vos_run det_os {node} DC {run['vos_mv']}m\n"
+            node = "det_os"
+        if run["noise_uv"]:
+            sources += (f"Vn_run det_n {node} DC 0 TRRANDOM(2 {run['noise_ns']}n 0 "
+                        f"{run['noise_uv']}u 0)\n")
+            node = "det_n"
+        edits.append(("Xcmp    vdd vss det held stb az pd dec comparator",
+                      f"{sources}Xcmp    vdd vss {node} held stb az pd dec comparator"))
     if run["dcfix_ff"]:
-        edits.append(("Xbank   vdd vss d b3 b2 b1 b0    capbank",
-                      f"Cstep_run d vss {run['dcfix_ff']}f\nXbank   vdd vss d b3 b2 b1 b0    capbank"))
+        edits.append(("Xbank   vdd vss d b3 b2 b1 b0 pd capbank",
+                      f"Cstep_run d vss {run['dcfix_ff']}f\nXbank   vdd vss d b3 b2 b1 b0 pd capbank"))
     for line, new in edits:
         if line not in text:
             raise BenchError(f"the top has no line '{line}': cannot make the recorded run's copy")
@@ -271,7 +288,8 @@ def transient(c, warm, t_warm, t_off, vvp, t_end):
     deck = fill("cal_tran.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT,
                 TOP=top_copy(c, run), CELLS=std_cells(c["dir"], OUTPUT_CELLS),
                 SUPPLIES=supplies(run), EMF=tone_emf(run["pin_dbm"]), T_PD=T_PD,
-                T_WARM=t_warm, T_OFF=t_off, WARM=c["vdd"] * warm, IREF=IREF, VVP=vvp,
+                T_WARM=t_warm, T_OFF=t_off, WARM=c["vdd"] * warm,
+                WARM0=c["vdd"] * run["warm_rst"], IREF=IREF, VVP=vvp,
                 HELD0=c["vdd"], T_END=t_end, WAVE=wave_file, STEP=run["step"],
                 RELTOL=run["reltol"])
     run_ngspice(deck, "cal_tran", c["dir"], "cal_tran_finished")
@@ -395,6 +413,21 @@ def tone_gain(c, code, p_dbm, reltol, step, tag, t_end=300e-9, cycles=49):
     diff = [p - m for p, m in zip(wave["v(outp)"], wave["v(outn)"])]
     phasor = tone_phasor(t, diff, t[-1] - cycles / F0, t[-1])
     return db20(abs(phasor) / (tone_emf(p_dbm) / 2)), seconds
+
+
+def peak_code(per_code):
+    """The code whose value is the largest of the 16 (the lower code on a tie): the best code
+    from the gains, or the primary's from |d|."""
+    if len(per_code) != 16:
+        raise BenchError(f"{len(per_code)} values, not one for each of the 16 codes")
+    return max(range(16), key=lambda k: per_code[k])
+
+
+def best_code(c):
+    """The corner's best code by the whole circuit's .ac gain at F0 (cal_ac.sp; its noise at code
+    0 is not read), and the 16 gains in dB."""
+    gain16, _, _, _ = small_signal(c, 0)
+    return peak_code(gain16), gain16
 
 
 def small_signal(c, code):

@@ -4,7 +4,9 @@ pd_step: peak detector from power-down, 0.5 dB steps of the tank swing, ripple a
 * Release at 20 ns: vbn from a 10 uA ideal source into a diode-connected 2/1 nfet, as the bias
 * block builds it; A = 0.15 V. trk is high from the release through WAIT (320 ns) and slot 0
 * (80 ns), as the controller drives it, so held loads det while it settles; then trk falls.
-* A: 0.15 -> 0.1588 (+0.5 dB) -> 0.15 -> 0.25 -> 0.2648 (+0.5 dB), 100 ns each.
+* A: 0.15 -> 0.1588 (+0.5 dB) -> 0.15 -> 0.25 -> 0.2648 (+0.5 dB), 100 ns each: d's swing at the
+* -25 dBm tone at the weakest and the strongest corner; then the same 10 dB under, at -35 dBm
+* (architecture.md step 6a, AZ4): 0.0474 -> 0.0502 (+0.5 dB) -> 0.0791 -> 0.0837 (+0.5 dB).
 
 vdd vdd 0 {vdd}
 * separate supply for the detector, to read its current
@@ -28,7 +30,8 @@ cgc gc 0 1.7p
 
 * the tank node: vdd DC plus the tone at an amplitude set by vamp (1 V per V)
 vamp amp 0 pwl(0 0 20n 0 21n 0.15 440n 0.15 441n 0.1588 540n 0.1588 541n 0.15
-+ 640n 0.15 641n 0.25 740n 0.25 741n 0.2648 900n 0.2648)
++ 640n 0.15 641n 0.25 740n 0.25 741n 0.2648 840n 0.2648 841n 0.0474 940n 0.0474 941n 0.0502
++ 1040n 0.0502 1041n 0.0791 1140n 0.0791 1141n 0.0837 1300n 0.0837)
 bin in 0 v = {vdd} + v(amp) * sin(6.283185307e0 * 2.44e9 * time)
 
 Xpd vddpd 0 in det vbn vdb peakdet
@@ -42,7 +45,7 @@ Xth vdd 0 det held trk vbn trackhold
 set num_threads=1
 option reltol=1e-5 abstol=1e-13 vntol=1e-8
 save v(det) v(held) v(xpd.pk) i(vpdd) v(amp)
-tran 10p 840n 0 10p
+tran 10p 1240n 0 10p
 * det levels, each the mean over the last 20 ns of its segment
 meas tran d_wait avg v(det) from=400n to=420n > /dev/null
 meas tran d_a avg v(det) from=420n to=440n > /dev/null
@@ -50,6 +53,10 @@ meas tran d_b avg v(det) from=520n to=540n > /dev/null
 meas tran d_c avg v(det) from=620n to=640n > /dev/null
 meas tran d_d avg v(det) from=720n to=740n > /dev/null
 meas tran d_e avg v(det) from=820n to=840n > /dev/null
+meas tran d_f avg v(det) from=920n to=940n > /dev/null
+meas tran d_g avg v(det) from=1020n to=1040n > /dev/null
+meas tran d_h avg v(det) from=1120n to=1140n > /dev/null
+meas tran d_i avg v(det) from=1220n to=1240n > /dev/null
 * settle from the power-down level: last time det is outside +-1 mV of its WAIT level
 let out_w = (abs(v(det) - d_wait) gt 1m) * (time gt 20n) * (time lt 420n)
 let settle = vecmax(time * out_w)
@@ -65,6 +72,8 @@ meas tran det_k0 find v(det) at=419n > /dev/null
 
 let slope15 = (d_b - d_c) / 0.5 * 1000
 let slope25 = (d_e - d_d) / 0.5 * 1000
+let slope047 = (d_g - d_f) / 0.5 * 1000
+let slope079 = (d_i - d_h) / 0.5 * 1000
 let ripple = r_c
 if r_e > ripple
   let ripple = r_e
@@ -80,6 +89,10 @@ echo "det_0p25_v = $&d_d"
 echo "det_0p2648_v = $&d_e"
 echo "slope_mv_per_db = $&slope15"
 echo "slope_mv_per_db_0p25 = $&slope25"
+echo "det_0p0474_v = $&d_f"
+echo "det_0p0791_v = $&d_h"
+echo "slope_mv_per_db_0p0474 = $&slope047"
+echo "slope_mv_per_db_0p0791 = $&slope079"
 echo "ripple_mv = $&ripple_mv"
 echo "settle_ns = $&settle_ns"
 echo "decay_ns = $&decay_ns"

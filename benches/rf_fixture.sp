@@ -8,6 +8,7 @@ Iref vdd iref dc 100u                             ; bench reference, fed from vd
 Vpd pd 0 0
 Vstb stb 0 0
 Vtrk trk 0 0
+Vaz az 0 0
 Vb3 b3 0 {vdd*floor(code/8)}
 Vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -15,6 +16,6 @@ Vb0 b0 0 {vdd*(code-2*floor(code/2))}
 Vsrc emf 0 dc 0 ac 1 sin(0 {amp} 2.44G)
 Rs emf src 50 temp=16.85                          ; the source at 290 K whatever the corner
 Xlg src rfin gate_coil
-Xtop vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk dec bistack_lna
+Xtop vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk az dec bistack_lna
 Cmp outp vss 100f                                 ; mixer gate loads
 Cmn outn vss 100f

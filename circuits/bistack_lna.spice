@@ -40,7 +40,7 @@ L1 m b {0.2e-12*len*(ln(2*len/w) + 0.5)}
 C2 b vss {len*(w*6.32e-18 + 2*38.85e-18)/2}
 .ends run
 
-.subckt bistack_lna vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk dec
+.subckt bistack_lna vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk az dec
 * ---- RF path --------------------------------------------------------------------------------
 Xpad    rfin vdd vss             rfpad
 Xr_g    rfin gr vss              run len=51.8 w=5    ; pad to M1's gates
@@ -62,5 +62,5 @@ Xr_cg   vcgb vcg vss             run len=27.9 w=1    ; bias's vcg to the lna's R
 * ---- calibration sensing ------------------------------------------------------------------
 Xpk     vdd vss d det vbn vdb    peakdet            ; follower peak detector on the primary
 Xth     vdd vss det held trk vbn trackhold          ; keeps the best detector level, plus margin
-Xcmp    vdd vss det held stb pd dec comparator      ; dec = 1 when det > held at stb's rise
+Xcmp    vdd vss det held stb az pd dec comparator   ; dec = 1 when det > held at stb's rise; az stores its offset
 .ends bistack_lna
