@@ -68,7 +68,8 @@ let g3_cmhi = v(xcmhi.xc.g3p) - v(xcmhi.xc.g3n)
 let g3_dr = v(xdr.xc.g3p) - v(xdr.xc.g3n)
 * per common mode (vectors on the linearized 0.05 ns grid, an index truncates): sample det - held
 * at each clk rise and out 19 ns later; the trip is the mean of the last input decided 0 and the
-* first decided 1; flips counts every change of out
+* first decided 1; flips counts every change of out. Strobe 0, 6 ns after det's step, is not
+* judged (the search's k = 0 decision is not used either).
 foreach cm cm1p0 cmlo cmhi
   let trip = 1000
   let flips = 0
@@ -77,7 +78,7 @@ foreach cm cm1p0 cmlo cmhi
   let dvv = dv_$cm
   let ovv = out_$cm
   let ivv = ib_$cm
-  let k = 0
+  let k = 1
   while k lt nstb
     let tk = ts0 + k*tper
     let tq = tk + 19n
