@@ -2,7 +2,8 @@
 * Two equal chains, peakdet -> det -> trackhold -> held, each with a comparator (inp = det,
 * inn = held): chain s is strobed as in the search, chain i never is (its clk stays low), so
 * (chain s - chain i) is the strobes' own effect, free of det's settling trend.
-* d = vdd + 0.2 V sin(2 pi 2.44 GHz t); vbn from the bias contract: 10 uA into a diode nfet 2/1.
+* d = vdd + 0.2 V sin(2 pi 2.44 GHz t); vbn and vdb from the bias cell on the cal bench's 100 uA,
+* as in the loop.
 * trk high from the start; stb high 20 ns of every 80 ns from t_s0 (det settled, ~440 ns), n_stb
 * strobes; trk falls at the end of the last strobe's cycle 3 (20 ns after its fall), as when a
 * winning code is kept, and nothing strobes afterwards.
@@ -12,11 +13,10 @@
 
 Vdd vdd 0 {vdd}
 Vd d 0 sin({vdd} {a_rf} {f_rf})
-* bias contract: one diode, its gate shared by both detectors' sinks (a gate draws no current)
-Ib vdd vbn 10u
-XMB vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the detector's gate bias, 0.80 vdd from the bias cell's divider
-Vdb vdb 0 {0.80*vdd}
+* the bias cell as at the top, powered up: vbn for both chains' sinks, vdb for both followers
+Iref vdd iref 100u   ; the cal bench's reference
+Vpd pd 0 0
+Xbias vdd 0 iref pd vg vbn vcg vdb bias
 * trk: high, falls once at t_trk; clk: n_stb strobes, then low
 Vtrk trk 0 pwl(0 {vdd} {t_trk} {vdd} {t_trk+0.2n} 0)
 Vclk clk 0 pulse(0 {vdd} {t_s0} 0.2n 0.2n {t_hi-0.2n} {t_per} {n_stb})
@@ -32,7 +32,7 @@ Xci vdd 0 deti heldi 0 0 outi comparator
 
 .control
 set num_threads=1
-save dets helds deti heldi outs clk trk
+save dets helds deti heldi outs clk trk vdd xths.vml
 tran 0.02n 1.3u
 linearize
 let tstep = 0.02n
@@ -51,6 +51,9 @@ let held_minus_det_mv = (helds[ipre] - dets[ipre])*1000
 let held_minus_det_60ns_mv = (helds[ipost] - dets[ipost])*1000
 * the same on the idle chain: the hold's own margin step, with no comparator activity
 let held_minus_det_idle_60ns_mv = (heldi[ipost] - deti[ipost])*1000
+* the margin rail's swing, vdd - vml, while holding
+let vm_s = v(vdd) - v(xths.vml)
+let vm_mv = vm_s[ipost]*1000
 * worst excursion of det and held during one decision (the 9th strobe, det settled), from
 * 0.5 ns before its rise to the next strobe's rise, against their level before it, with sign
 let ik0 = (ts0 + 8*tper - 0.5n)/tstep + 0.5
@@ -75,6 +78,7 @@ echo "det_pump_mv = $&det_pump_mv"
 echo "held_minus_det_mv = $&held_minus_det_mv"
 echo "held_minus_det_60ns_mv = $&held_minus_det_60ns_mv"
 echo "held_minus_det_idle_60ns_mv = $&held_minus_det_idle_60ns_mv"
+echo "vm_mv = $&vm_mv"
 echo "kick_inp_mv = $&kick_inp_mv"
 echo "kick_inn_mv = $&kick_inn_mv"
 echo "kick_diff_mv = $&kick_diff_mv"

@@ -1,8 +1,8 @@
 * trackhold: transmission-gate track-and-hold of det, with an explicit positive margin
 * trk high: held follows det. trk falls: the gate opens, then a delayed pair of edges drives two
 * margin capacitors and pushes held up, so a later code must beat the held level by that margin.
-* margin = vm (Cm1 - Cm2) / Ctot with vm = I Rm, whatever vdd; over what the comparator's
-* offset, the pedestal and kickback need at every corner
+* margin = vm (Cm1 - Cm2) / Ctot with vm = I Rm, whatever vdd: the loop's budget once the
+* comparator's offset is auto-zeroed
 .subckt trackhold vdd vss in out trk vbn
 * switch nfet: lvt conducts at low det; W for Ron * (Chold + the comparator's input) under 2 ns
 XMN in trk out vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -17,16 +17,33 @@ XMIN trkb trk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24
 XMIP trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hold capacitor: equal to peakdet's Cf; small kT/C and gate charge
 XCH out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* margin rail vml = vdd - I Rm: six 2/1 sink units on vbn, Rm 20 kohm, decoupled by Cml
-XMSM vml vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.48 as=4.06 pd=14.9 ps=17.4
-XRM vdd vml vss sky130_fd_pr__res_high_po_0p35 l=21.3
+* margin rail vml = vdd - vm, vm = I Rm whatever vdd: two 2/1 sink units on vbn (28 uA from the
+* bias cell at tt), and Rm's length sets vm (0.39 V at l = 14); Rm Cml 7 ns, so what a pass gate
+* dumps into vml has settled on held by the decision, 40 ns after trk falls
+XMSM vml vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XRM vdd vml vss sky130_fd_pr__res_high_po_0p35 l=14
 XCML vml vdd sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-* margin drivers between vdd and vml: x1 falls and x2 rises after the gate is off, so all their
-* charge lands on Chold. lvt nfets: their sources sit at vml, up to 1 V above the substrate.
-XMI2N x1 trkb vml vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMI2P x1 trkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI3N x2 x1 vml vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMI3P x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* plate drive, non-overlapping: trkd follows trkb, then s rises (x1 leaves vdd, x2 leaves vml)
+* and t falls (x1 onto vml, x2 onto vdd), so every plate moves after the gate is off and no
+* pass pair shorts vdd to vml; on trk's rise t rises before s falls
+XMI2N trkd trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI2P trkd trkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* s = nand(trkd, t)
+XMSA s trkd ns vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSB ns t vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSC s trkd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSD s t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* t = nand(trkb, s)
+XMTA t trkb nt vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTB nt s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTC t trkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD t s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet pass gates from 0 / vdd gates: at least vdd - vm of drive onto vml, where an inverter
+* between vdd and vml would get only vm. x1: vdd tracking, vml holding; x2 the reverse
+XMX1H x1 s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX1L x1 t vml vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX2H x2 t vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX2L x2 s vml vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * margin pair on out, Cm1 from x2 (rises), Cm2 from x1 (falls): equal perimeters (w + l = 8 um),
 * so the MIM edge term cancels and Cm1 - Cm2 = 6.15 fF whatever dw
 XCM1 out x2 sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0
