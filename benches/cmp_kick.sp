@@ -20,15 +20,17 @@ Xbias vdd 0 iref pd vg vbn vcg vdb bias
 * trk: high, falls once at t_trk; clk: n_stb strobes, then low
 Vtrk trk 0 pwl(0 {vdd} {t_trk} {vdd} {t_trk+0.2n} 0)
 Vclk clk 0 pulse(0 {vdd} {t_s0} 0.2n 0.2n {t_hi-0.2n} {t_per} {n_stb})
+* az: both comparators store their offsets until 40 ns before the first strobe, as in WAIT
+Vaz az 0 pwl(0 {vdd} {t_s0-40n} {vdd} {t_s0-39.8n} 0)
 
 * strobed chain
 Xpds vdd 0 d dets vbn vdb peakdet
 Xths vdd 0 dets helds trk vbn trackhold
-Xcs vdd 0 dets helds clk 0 outs comparator
+Xcs vdd 0 dets helds clk az 0 outs comparator
 * idle chain: the same, clk held low
 Xpdi vdd 0 d deti vbn vdb peakdet
 Xthi vdd 0 deti heldi trk vbn trackhold
-Xci vdd 0 deti heldi 0 0 outi comparator
+Xci vdd 0 deti heldi 0 az 0 outi comparator
 
 .control
 set num_threads=1

@@ -32,15 +32,16 @@ Iref vdd iref 100u
 Vpd pd 0 0
 Xbias vdd 0 iref pd vg vbn vcg vdb bias
 Xth vdd 0 det held trk vbn trackhold
-* the real load on det and held: the comparator, powered up and idle (clk low), 0.14 pF
-Xcmp vdd 0 det held 0 0 cmp_out comparator
+* the real load on det and held: the comparator, powered up and idle (clk low, az high: its
+* stages static, its inputs the preamplifier's gates), 0.14 pF
+Xcmp vdd 0 det held 0 vdd 0 cmp_out comparator
 * the pedestal's copy: the same filter, hold and load with no margin rail
 XR1p pks n1p 0 sky130_fd_pr__res_high_po_1p41 l=0.96
 XC1p n1p 0 sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
 XR2p n1p detp 0 sky130_fd_pr__res_high_po_0p69 l=1.0
 XCFp detp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Xthp vdd 0 detp heldp trk 0 trackhold
-Xcmpp vdd 0 detp heldp 0 0 cmp_outp comparator
+Xcmpp vdd 0 detp heldp 0 vdd 0 cmp_outp comparator
 
 .control
 set num_threads=1
