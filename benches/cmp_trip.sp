@@ -2,15 +2,16 @@
 * inp = det through r_det (the peak detector's filter) with c_det to vss, and a 10 mV source of the
 * bench in series (the offset that auto-zero must remove); inn = held, a floating c_hold. As in the
 * search: powered down, then az high for 300 ns with held tracking (the bench's ideal switch) and
-* clk low, then az falls, a strobe every 80 ns (20 ns high), held floats. det ramps from -12 mV to
-* +12 mV about held's tracked level, 0.1 mV a strobe from -1 to +2.5 mV and 1.5 mV a strobe outside
-* (held, floating, follows det's common mode through the input pair by up to 1.2 mV). Common modes: 0.6 V
+* clk low, then az falls, a strobe every 80 ns (20 ns high), held floats. det climbs a staircase
+* about held's tracked level, one step 5 ns after each strobe's fall so that it has settled through
+* both stages by the next: 2 mV a step from -12 to -2 mV, 0.1 mV a step from -1.5 to +2.4 mV, then
+* 2 mV a step to +12 mV (held, floating, follows det's common mode through the input pair by up to
+* 1.2 mV: dv is read as det - held). Common modes: 0.6 V
 * (det's lowest), 1.0 V, and vdd - 0.2 V (det's highest). A fourth copy keeps det 0.5 mV under held
 * after az, for the stored level's drift; a fifth, clk high, gives the input capacitance from inn.
 .param r_det=1.5k c_det=1p c_hold=1p v_os=10m
 .param t_pd=250n t_az=550n t_per=80n t_hi=20n
-.param t_s0={t_az+30n} t_a={t_az+24n}
-.param t_b={t_a+11/1.5*t_per} t_c={t_b+35*t_per} t_d={t_c+9.5/1.5*t_per}
+.param t_s0={t_az+30n}
 
 Vpd pd 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+0.2n} 0)                  ; powered down until t_pd
 Vaz az 0 pwl(0 0 {t_pd} 0 {t_pd+0.2n} {vdd} {t_az} {vdd} {t_az+0.2n} 0) ; az from pd's release
@@ -18,10 +19,12 @@ Vclk clk 0 pulse(0 {vdd} {t_s0} 0.2n 0.2n {t_hi-0.2n} {t_per})     ; strobes fro
 Vtrk trkc 0 pwl(0 1 {t_s0+30n} 1 {t_s0+30.1n} 0)                   ; held floats after strobe 0
 .model trk_sw sw vt=0.5 vh=0 ron=1k roff=1e15
 
-* one comparator, its source network (det about held: d0 up to az's fall, then the ramp)
-.subckt cmpbench vsup vss clk az pd trkc out params: vcm=1 d0=0 d1=-12m d2=-1m d3=2.5m d4=12m
+* one comparator, its source network (det at held's level until 20 ns after az's fall, then the
+* staircase, or a still level dlvl with stair=0); j is the next strobe's index
+.subckt cmpbench vsup vss clk az pd trkc out params: vcm=1 stair=1 dlvl=0
 Vmeas vsup vd 0
-Vdet dets vss pwl(0 {vcm+d0} {t_az+20n} {vcm+d0} {t_a} {vcm+d1} {t_b} {vcm+d2} {t_c} {vcm+d3} {t_d} {vcm+d4})
+Bdet dets vss V = {vcm + (time < t_az+20n ? 0 : dlvl + stair*pwl(max(1, floor((time - t_s0 - 25n)/t_per) + 1),
++ 1,-12m, 6,-2m, 7,-1.5m, 46,2.4m, 47,4m, 51,12m))}
 Rdet dets det {r_det}
 Cdet det vss {c_det}
 Vos inp det {v_os}
@@ -35,7 +38,7 @@ Vdd vdd 0 {vdd}
 Xcm1p0 vdd 0 clk az pd trkc out_cm1p0 cmpbench vcm=1.0
 Xcmlo vdd 0 clk az pd trkc out_cmlo cmpbench vcm=0.6
 Xcmhi vdd 0 clk az pd trkc out_cmhi cmpbench vcm={vdd-0.2}
-Xdr vdd 0 clk az pd trkc out_dr cmpbench vcm=1.0 d1=-0.5m d2=-0.5m d3=-0.5m d4=-0.5m
+Xdr vdd 0 clk az pd trkc out_dr cmpbench vcm=1.0 stair=0 dlvl=-0.5m
 * input capacitance: inn driven by an ac source, inp still, clk high, az low, at 1.0 V
 Vcp cinp 0 1.0
 Vcn cinn 0 dc 1.0 ac 1
@@ -47,13 +50,13 @@ save vdd clk out_cm1p0 out_cmlo out_cmhi out_dr
 save xcm1p0.det xcm1p0.inn xcmlo.det xcmlo.inn xcmhi.det xcmhi.inn xdr.det xdr.inn
 save xcm1p0.xc.g3p xcm1p0.xc.g3n xcmlo.xc.g3p xcmlo.xc.g3n xcmhi.xc.g3p xcmhi.xc.g3n xdr.xc.g3p xdr.xc.g3n
 save v.xcm1p0.vmeas#branch v.xcmlo.vmeas#branch v.xcmhi.vmeas#branch vcn#branch
-tran 0.05n 4.47u 0 0.5n
+tran 0.05n 4.7u 0 0.5n
 linearize
 let tstep = 0.05n
 let tper = 80n
 let taz = 550n
 let ts0 = taz + 30n
-let tend = 4.47u
+let tend = 4.7u
 let nstb = floor((tend - ts0 - 25n)/tper) + 1
 let vhalf = v(vdd)[0]/2
 let dv_cm1p0 = v(xcm1p0.det) - v(xcm1p0.inn)
@@ -109,18 +112,19 @@ foreach cm cm1p0 cmlo cmhi
   let i1 = tend/tstep - 0.5
   let i_ua_$cm = mean(ivv[i0,i1])*1e6
 end
-* the gain from the input to the StrongARM's gates, between the strobes nearest -1 and +1 mV
+* the gain from the input to the StrongARM's gates, between the strobes at -1 and +1 mV
 * (g3 read 1 ns before each clk rise, the StrongARM in reset)
-let ia = (ts0 + 8*tper)/tstep + 0.5
-let ib = (ts0 + 28*tper)/tstep + 0.5
+let ia = (ts0 + 12*tper)/tstep + 0.5
+let ib = (ts0 + 32*tper)/tstep + 0.5
 foreach cm cm1p0 cmlo cmhi
   let gv = g3_$cm
   let dvv = dv_$cm
   let a_eff_$cm = (gv[ib - 20] - gv[ia - 20])/(dvv[ib] - dvv[ia])
 end
-* the stored level's drift: det still, g3 before strobe 1 (109 ns after az) and before strobe 17
-let i2 = (ts0 + tper)/tstep + 0.5 - 20
-let i3 = (ts0 + 17*tper)/tstep + 0.5 - 20
+* the stored level's drift over 1.28 us: det still, g3 before strobe 3 (269 ns after az, det's
+* step settled) and before strobe 19
+let i2 = (ts0 + 3*tper)/tstep + 0.5 - 20
+let i3 = (ts0 + 19*tper)/tstep + 0.5 - 20
 let drift_uv = (g3_dr[i3] - g3_dr[i2])/a_eff_cm1p0*1e6
 * powered down: the supply current before t_pd
 let ip0 = 200n/tstep + 0.5

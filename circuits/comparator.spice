@@ -40,17 +40,18 @@ XSA1P g2p azb1 vl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 XSA1N g2n azb1 vl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ---- stage 2 ------------------------------------------------------------------------------------
 * as stage 1 on a regular pair: its offset (~5 mV sigma) is stored, its output stays linear
-* (3 sigma times ~8 against a 0.9 V differential swing)
+* (3 sigma times ~12 against a 0.9 V differential swing)
 XMT2 ts2 nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
 XMQ1 qn g2p ts2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMQ2 qp g2n ts2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XRL3 vdd qn vss sky130_fd_pr__res_high_po_0p35 l=80
-XRL4 vdd qp vss sky130_fd_pr__res_high_po_0p35 l=80
-* 200 fF on each output: the StrongARM's gates see stage 2's output through Caz2, so these take
+* loads ~120 kOhm, gain ~12: A_eff (both stages, through both Caz) about 55 at ss_hot
+XRL3 vdd qn vss sky130_fd_pr__res_high_po_0p35 l=120
+XRL4 vdd qp vss sky130_fd_pr__res_high_po_0p35 l=120
+* 150 fF on each output: the StrongARM's gates see stage 2's output through Caz2, so these take
 * its kickback (~17 fC at each clk edge); without them the gates rose to vdd at reset and the off
-* switches leaked the stored level away. 80 kOhm x ~230 fF = 18 ns, settled in the 60 ns reset.
-XCQP qp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCQN qn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* switches leaked the stored level away. 120 kOhm x ~175 fF = 21 ns, settled in the 60 ns reset.
+XCQP qp vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
+XCQN qn vss sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 * ---- auto-zero: stage 2's output offset onto Caz2 -----------------------------------------------
 * Caz2 300 fF against the StrongARM pair's ~25 fF
 XCA2P g3p qp sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
