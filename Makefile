@@ -219,19 +219,26 @@ az1-run:
 	  > build/az1-run.log 2>&1 || true
 	@set -o pipefail; python3 runs/az_report.py az1 | tee build/az1-run.txt
 
-# AZ2: th_step over 30 mismatch samples at ss_hot, the hold's margin step and its spread.
+# AZ2: th_step over 30 mismatch samples at ss_hot, the hold's margin step and its spread; then
+# cmp_kick (the hold on the bias cell's own vbn) at the four corners, its steady margin beside
+# the loop's (cal's k1_margin_own_mv).
 az2-run:
 	@mkdir -p build; rm -rf build/az2-run
 	signoff sim signoff/bistack_lna.toml th_step --corner ss_hot --samples 30 -j 4 --out build/az2-run \
 	  > build/az2-run.log 2>&1 || true
+	@for c in tt ss_cold ss_hot ff_hot; do rm -rf build/az2-run.kick.$$c; \
+	  signoff sim signoff/bistack_lna.toml cmp_kick --corner $$c --out build/az2-run.kick.$$c \
+	    > build/az2-run.kick.$$c.log 2>&1 & done; wait
 	@set -o pipefail; python3 runs/az_report.py az2 | tee build/az2-run.txt
 
 # AZ3: the cal bench at ss_hot, nominal and 8 samples, with a seeded Gaussian source in series
 # with the comparator's det input, sized from cmp_noise at ss_hot (doc/design_notes.md, the
-# margin's budget): sigma AZ3_NOISE_UV, a new value every AZ3_NOISE_NS (half the reciprocal of the
-# noise bandwidth).
+# margin's budget): sigma AZ3_NOISE_UV, a new value every AZ3_NOISE_NS. Through the comparator's
+# 10 MHz noise bandwidth (cmp_noise, ss_hot) a held random sequence of sigma s and period T gives
+# s sqrt(2 T B) = 200 uV x sqrt(0.4) = 126 uV rms, the sum of the preamplifier's 96 uV, held's
+# kT/C 64 uV and det's 45 uV.
 AZ3_NOISE_UV ?= 200
-AZ3_NOISE_NS ?= 7
+AZ3_NOISE_NS ?= 20
 az3-run: rtl joined
 	@mkdir -p build; rm -rf build/az3-run
 	CAL_NOISE_UV=$(AZ3_NOISE_UV) CAL_NOISE_NS=$(AZ3_NOISE_NS) signoff sim signoff/bistack_lna.toml cal \

@@ -77,6 +77,18 @@ def main():
     # the margin that the k = 1 decision sees: held at its strobe against det as held tracked it
     # when trk fell (code 0); the steady margin is cmp_kick's held_minus_det_60ns_mv
     k1_margin = held[1] - cb.at(t, wave["v(xtop.det)"], tf0 - 1e-9)
+    # held, floating, follows det through the comparator's input pair: the least-squares slope
+    # of held's move against det's between strobes k - 1 and k, over the slots where held was
+    # not re-tracked (the code before lost). k1_margin less that share of det's move from code 0
+    # to code 1 is the hold's own margin in the loop, cmp_kick's figure (design_review.rst AZ2)
+    pairs = [(det[k] - det[k - 1], held[k] - held[k - 1]) for k in range(2, 16) if not dec[k - 1]]
+    follow = None
+    if len(pairs) >= 3:
+        mx = sum(x for x, _ in pairs) / len(pairs)
+        my = sum(y for _, y in pairs) / len(pairs)
+        sxx = sum((x - mx) ** 2 for x, _ in pairs)
+        if sxx > 0:
+            follow = sum((x - mx) * (y - my) for x, y in pairs) / sxx
 
     # vg's error at the end of WAIT: the pad's DC level over the 10 ns before the
     # first search slot (two cycles before the first stb rise) against its final level.
@@ -122,6 +134,9 @@ def main():
         "az_ns": az_ns,
         "az_to_stb_ns": az_to_stb_ns,
     }
+    if follow is not None:
+        figures["held_follow_pct"] = follow * 100
+        figures["k1_margin_own_mv"] = (k1_margin - follow * (det[1] - det[0])) * 1e3
     cb.print_figures(figures, gain[:16])
 
 

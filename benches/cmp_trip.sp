@@ -2,12 +2,11 @@
 * inp = det through r_det (the peak detector's filter) with c_det to vss, and a 10 mV source of the
 * bench in series (the offset that auto-zero must remove); inn = held, a floating c_hold. As in the
 * search: powered down, then az high for 300 ns with held tracking (the bench's ideal switch) and
-* clk low, then az falls, a strobe every 80 ns (20 ns high), held floats. det climbs a staircase
-* about held's tracked level, one step 5 ns after each strobe's fall so that it has settled through
-* both stages by the next: 2 mV a step from -12 to -2 mV, 0.1 mV a step from -1.5 to +2.4 mV, then
-* 2 mV a step to +12 mV (held, floating, follows det's common mode through the input pair by up to
-* 1.2 mV: dv is read as det - held). Common modes: 0.6 V
-* (det's lowest), 1.0 V, and vdd - 0.2 V (det's highest). A fourth copy keeps det 0.5 mV under held
+* clk low, then az falls, a strobe every 80 ns (20 ns high), held floats after strobe 0. det then
+* climbs a staircase about held's level, one step 5 ns after each strobe's fall so that it has settled through
+* both stages by the next: 2 mV a step from -12 to -2 mV, 0.1 mV a step from -1.1 to +1.1 mV,
+* then 2 mV a step to +12 mV (held, floating, follows det through the input pair by about 8 % of
+* det's move: dv is read as det - held). Common modes: 0.6 V (det's lowest), 1.0 V, and vdd - 0.2 V (det's highest). A fourth copy keeps det 0.5 mV under held
 * after az, for the stored level's drift; a fifth, clk high, gives the input capacitance from inn.
 .param r_det=1.5k c_det=1p c_hold=1p v_os=10m
 .param t_pd=250n t_az=550n t_per=80n t_hi=20n
@@ -19,12 +18,12 @@ Vclk clk 0 pulse(0 {vdd} {t_s0} 0.2n 0.2n {t_hi-0.2n} {t_per})     ; strobes fro
 Vtrk trkc 0 pwl(0 1 {t_s0+30n} 1 {t_s0+30.1n} 0)                   ; held floats after strobe 0
 .model trk_sw sw vt=0.5 vh=0 ron=1k roff=1e15
 
-* one comparator, its source network (det at held's level until 20 ns after az's fall, then the
-* staircase, or a still level dlvl with stair=0); j is the next strobe's index
+* one comparator, its source network (det at held's level until held floats, then the staircase,
+* or a still level dlvl with stair=0); the staircase's index is the next strobe's
 .subckt cmpbench vsup vss clk az pd trkc out params: vcm=1 stair=1 dlvl=0
 Vmeas vsup vd 0
-Bdet dets vss V = {vcm + (time < t_az+20n ? 0 : dlvl + stair*pwl(max(1, floor((time - t_s0 - 25n)/t_per) + 1),
-+ 1,-12m, 6,-2m, 7,-1.5m, 46,2.4m, 47,4m, 51,12m))}
+Bdet dets vss V = {vcm + (time < t_s0+31n ? 0 : dlvl + stair*pwl(max(1, floor((time - t_s0 - 25n)/t_per) + 1),
++ 1,-12m, 6,-2m, 7,-1.1m, 29,1.1m, 30,2m, 35,12m))}
 Rdet dets det {r_det}
 Cdet det vss {c_det}
 Vos inp det {v_os}
@@ -50,13 +49,13 @@ save vdd clk out_cm1p0 out_cmlo out_cmhi out_dr
 save xcm1p0.det xcm1p0.inn xcmlo.det xcmlo.inn xcmhi.det xcmhi.inn xdr.det xdr.inn
 save xcm1p0.xc.g3p xcm1p0.xc.g3n xcmlo.xc.g3p xcmlo.xc.g3n xcmhi.xc.g3p xcmhi.xc.g3n xdr.xc.g3p xdr.xc.g3n
 save v.xcm1p0.vmeas#branch v.xcmlo.vmeas#branch v.xcmhi.vmeas#branch vcn#branch
-tran 0.05n 4.7u 0 0.5n
+tran 0.05n 3.42u 0 0.5n
 linearize
 let tstep = 0.05n
 let tper = 80n
 let taz = 550n
 let ts0 = taz + 30n
-let tend = 4.7u
+let tend = 3.42u
 let nstb = floor((tend - ts0 - 25n)/tper) + 1
 let vhalf = v(vdd)[0]/2
 let dv_cm1p0 = v(xcm1p0.det) - v(xcm1p0.inn)
@@ -114,8 +113,8 @@ foreach cm cm1p0 cmlo cmhi
 end
 * the gain from the input to the StrongARM's gates, between the strobes at -1 and +1 mV
 * (g3 read 1 ns before each clk rise, the StrongARM in reset)
-let ia = (ts0 + 12*tper)/tstep + 0.5
-let ib = (ts0 + 32*tper)/tstep + 0.5
+let ia = (ts0 + 8*tper)/tstep + 0.5
+let ib = (ts0 + 28*tper)/tstep + 0.5
 foreach cm cm1p0 cmlo cmhi
   let gv = g3_$cm
   let dvv = dv_$cm
@@ -130,11 +129,20 @@ let drift_uv = (g3_dr[i3] - g3_dr[i2])/a_eff_cm1p0*1e6
 let ip0 = 200n/tstep + 0.5
 let ip1 = 245n/tstep + 0.5
 let i_pd_na = mean(ib_cm1p0[ip0,ip1])*1e9
+* the worst of the three common modes, with its sign
+let trip_mv_worst = trip_mv_cm1p0
+if abs(trip_mv_cmlo) gt abs(trip_mv_worst)
+  let trip_mv_worst = trip_mv_cmlo
+end
+if abs(trip_mv_cmhi) gt abs(trip_mv_worst)
+  let trip_mv_worst = trip_mv_cmhi
+end
 * figures: the trip at a common mode of 1.0 V (trip_mv), at 0.6 V and at vdd - 0.2 V; out's changes
 * over the ramp (1 for a clean trip); the supply current at 12.5 MHz decisions, and powered down
 echo "trip_mv = $&trip_mv_cm1p0"
 echo "trip_mv_cmlo = $&trip_mv_cmlo"
 echo "trip_mv_cmhi = $&trip_mv_cmhi"
+echo "trip_mv_worst = $&trip_mv_worst"
 echo "trip_flips = $&flips_cm1p0"
 echo "trip_flips_cmlo = $&flips_cmlo"
 echo "trip_flips_cmhi = $&flips_cmhi"

@@ -4,7 +4,8 @@
     az_report.py az1   cmp_trip over 30 mismatch samples at ss_hot: the trip point after the
                        auto-zero at each common mode, mean, sigma and |mean| + 3 sigma (aim 0.5 mV)
     az_report.py az2   th_step over 30 mismatch samples at ss_hot: the hold's margin step at det's
-                       low and high levels, mean, sigma and 3 sigma (aim: 3 sigma under 0.3 mV)
+                       low and high levels, mean, sigma and 3 sigma (aim: 3 sigma under 0.3 mV);
+                       cmp_kick's steady margin at the four corners
     az_report.py az3   cal at ss_hot, nominal and 8 samples, with seeded noise on the comparator's
                        det input: each run's code and loss (limit 1 dB, aim 0.3 dB)
     az_report.py az4   pd_step at the four corners: det's slope at d's -25 and -35 dBm swings
@@ -65,7 +66,16 @@ def az2():
             print(f"az2-run: {name}: mean {statistics.mean(vals):.4f} mV, sigma {sigma:.4f} mV, "
                   f"3 sigma {3 * sigma:.4f} mV over {len(vals)} samples (aim 0.3 mV: "
                   f"{'met' if 3 * sigma <= 0.3 else 'missed'})")
-    return not bad
+    ok = not bad
+    for c in CORNERS:
+        fig, _, why = runlog.read(f"build/az2-run.kick.{c}.log", f"build/az2-run.kick.{c}", "cmp_kick", c)
+        if why or not {"held_minus_det_60ns_mv", "vm_mv"} <= fig.keys():
+            print(f"az2-run cmp_kick {c}: no result: {why or 'a figure is missing'}")
+            ok = False
+            continue
+        print(f"az2-run cmp_kick {c}: steady margin {fig['held_minus_det_60ns_mv']:.3f} mV "
+              f"(vm {fig['vm_mv']:.1f} mV), against the loop's k1_margin_own_mv in cal at {c}")
+    return ok
 
 
 def az3():
