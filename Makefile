@@ -174,7 +174,8 @@ e4-run: joined
 # the transient's reltol and step beside .ac and a reltol 1e-5 reference, at -35 and -25 dBm at the
 # best code and at -25 dBm three codes under it, at tt and ff_hot (runs/step.toml,
 # benches/step_study.py); then the cal bench at tt and ff_hot, nominal and two mismatch samples,
-# at its own settings and at the reference's (CAL_RELTOL=1e-5, the same 15 ps step).
+# at its own settings and at the reference's (CAL_RELTOL=1e-5, the same 15 ps step), through runs/step.toml, whose cal
+# bench allows the reference runs 90 minutes.
 # runs/step_report.py passes when at both corners the cal's setting reads the -25 dBm gain within
 # 0.1 dB of the reference and each search's loss lies within 0.1 dB of the same sample's at the
 # reference.
@@ -186,9 +187,9 @@ step-run: rtl joined $(PYTHON)
 	done; wait
 	@for c in tt ff_hot; do \
 	  rm -rf build/step-run.cal.$$c build/step-run.calref.$$c; \
-	  signoff sim signoff/bistack_lna.toml cal --corner $$c --samples 2 -j 3 --out build/step-run.cal.$$c \
+	  signoff sim runs/step.toml cal --corner $$c --samples 2 -j 1 --out build/step-run.cal.$$c \
 	    > build/step-run.cal.$$c.log 2>&1 & \
-	  CAL_RELTOL=1e-5 signoff sim signoff/bistack_lna.toml cal --corner $$c --samples 2 -j 3 \
+	  CAL_RELTOL=1e-5 signoff sim runs/step.toml cal --corner $$c --samples 2 -j 3 \
 	    --out build/step-run.calref.$$c > build/step-run.calref.$$c.log 2>&1 & \
 	done; wait
 	@set -o pipefail; python3 runs/step_report.py | tee build/step-run.txt
