@@ -58,7 +58,7 @@ def main():
     vdd = c["vdd"]
     n_wait = int(os.environ.get("CAL_N_WAIT", "16"))
     vvp = pathlib.Path(os.environ.get("CAL_VVP", str(cb.VVP))).resolve()
-    t_end = cb.T_PD + (n_wait + 68) * cb.T_CLK + 0.25e-6   # done, then 0.2 us for the final envelope
+    t_end = cb.T_PD + (n_wait + 68) * cb.T_CLK + 0.15e-6   # done, then 0.1 us for the final envelope
     wave = cb.transient(c, warm=0, t_warm=1.0, t_off=100e-9, vvp=vvp, t_end=t_end)
     t = wave["time"]
 

@@ -47,8 +47,9 @@ Xodone q_done vss vss vdd vdd done sky130_fd_sc_hd__buf_4
 Xoaz   q_az   vss vss vdd vdd az   sky130_fd_sc_hd__buf_4
 .ic v(xtop.held)=@HELD0@
 
-* the solver's settings (benches/calbench.py TRAN_RELTOL, TRAN_STEP; chosen by make step-run)
-.options reltol=@RELTOL@ method=trap
+* the solver's settings (benches/calbench.py TRAN_RELTOL, TRAN_STEP; chosen by make step-run);
+* KLU takes about 10 % less time than ngspice's default sparse solver here (doc/failures.md 61)
+.options reltol=@RELTOL@ method=trap klu
 
 .control
 set num_threads=1

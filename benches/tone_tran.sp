@@ -10,7 +10,7 @@
 .param amp = @AMP@
 .include @ROOT@/benches/rf_fixture.sp
 * the run's solver settings (the cal bench's: benches/calbench.py TRAN_RELTOL, TRAN_STEP)
-.options reltol=@RELTOL@ method=trap
+.options reltol=@RELTOL@ method=trap klu
 
 .control
 set num_threads=1

@@ -5,8 +5,8 @@ Every finding of the project's reviews, in one table: the plan's first review (O
 operation, L1-L5 limits and mode changes, B1-B2 budgets, C1-C5 checked from the reviewers'
 reckoning), a second review's case 1, the review of the drawn core's plan (D1-D4), and the
 review of the plan beyond the specification (E1-E5, with T1, the transients' bench error that was
-measured beside it, and T2, the cal transient that stopped at -15 and -10 dBm; E2 and E3
-belong to later steps and say so). For each: the failing case, its severity,
+measured beside it, and T2, the cal transient that stopped at -15 and -10 dBm; E3 belongs to a
+later step and says so), and the review of step 6a, the auto-zeroed search (AZ1-AZ5). For each: the failing case, its severity,
 the fix or the reason for none, the test or run that covers it, and its result now.
 
 Severity: **critical**, the IP fails its job (a row missed by a wide margin, or a search that
@@ -239,12 +239,13 @@ the end.
      - two decisions a code (offset cancellation by swapped inputs) break the four-cycle slot
        or bring kickback back
      - major
-     - concerns the auto-zeroed search (architecture.md step 6a), the issue after this one: the
-       comparator stores its offset during WAIT, four cycles a code. Not built here; the search
-       still decides once a code on an uncancelled offset
-     - none yet: the auto-zero's runs (cmp_trip after az, cal over 8 samples under 0.3 dB) come
-       with step 6a
-     - open: not built (step 6a)
+     - the comparator stores its own offset during WAIT (az, with trk high so held = det) on
+       series MIMs after each of two resistive stages; no switch touches det or held, one
+       decision a code, four cycles a code (architecture.md 6a; AZ1-AZ5 below)
+     - rows cmp_trip (trip within 0.5 mV after az, 10 mV bench offset, worst of three common
+       modes), cmp_trip_mismatch (8 samples a corner, 1 mV), cal_loss_aim (0.3 dB over 8 samples
+       a corner), wake; the logic bench (az's window before the first strobe)
+     - RES_E2
    * - E3
      - the new modes (low power, gain step) leak into the search: a halved vbn halves the
        hold's margin and slows det; the gain step cuts d's swing below the -35 dBm case
@@ -324,6 +325,59 @@ the end.
        within 0.15 %; the fault stops at 5.0 ns. cal at -25 dBm, tt: every figure as before.
        ``make range-run``: loss within 1 dB from -30 to -10 dBm, 1.69 dB at -35 dBm. A 10 ps step
        still stops at 100 ns (doc/failures.md 45, cause not found)
+   * - AZ1
+     - output offset storage leaves the StrongARM's offset, and one stage's gain of 6-9 cannot
+       bring it under 0.5 mV at ss_hot (1.4 mV at tt, 1.8 mV at ss_hot, 3 sigma)
+     - major
+     - two resistively loaded stages (80 and 120 kohm), each stored on its own 300 fF Caz pair
+       in one az window, Caz1's switches opening about 10 ns before Caz2's; A_eff 59 at ss_hot,
+       83 at tt (doc/design_notes.md, comparator)
+     - rows cmp_trip and cmp_trip_mismatch at every corner; fault cmp_az_never_closes (caught by
+       cmp_trip); ``make az1-run`` (cmp_trip over 30 samples at ss_hot)
+     - RES_AZ1
+   * - AZ2
+     - the margin's own mismatch does not shrink with the margin (Cm1 - Cm2 cut to 1.56 fF at
+       1.2 V: 0.33 mV sigma); the loop's margin ran 0.98-1.38 times cmp_kick's, cause not found
+       (pending d1_loop_margin)
+     - major
+     - Cm1 - Cm2 kept at 6.15 fF, vm lowered to 0.39 V (two sink units, Rm 14 kohm), the plates
+       switched by pfet pass gates from a non-overlapping pair; cmp_kick takes vbn from the bias
+       cell. Cause of the ratio found: held, floating, follows det through the comparator's
+       input pair by f = 6.5 % of det's move, and k1_margin_mv adds f times det's move from code
+       0 to code 1 (doc/design_notes.md, trackhold); cal prints held_follow_pct and
+       k1_margin_own_mv. Row hold_margin's window set from the budget, 1.2-2.2 mV
+     - row hold_margin at every corner; ``make az2-run`` (th_step over 30 samples at ss_hot,
+       cmp_kick at the four corners); cal's k1_margin_own_mv at every corner
+     - RES_AZ2
+   * - AZ3
+     - decision noise is not in the budget, and CI's transients cannot see it (about 0.2 mV
+       rms by hand at 85 C)
+     - major
+     - a noise line in the budget from a .noise of the comparator referred to its input (bench
+       cmp_noise), held's kT/C and det's noise; a seeded Gaussian source (trrandom, from the
+       run's seed) in series with det into the comparator, sized from it
+     - ``signoff sim`` cmp_noise at ss_hot and ff_hot; ``make az3-run`` (cal at ss_hot, nominal
+       and 8 samples, 200 uV every 20 ns: 126 uV rms through the 10 MHz noise bandwidth)
+     - RES_AZ3
+   * - AZ4
+     - the budget used the old detector's slope; step 4's detector may cut it (7.5 mV/dB at
+       ff_hot, -25 dBm; 1.45 mV/dB at tt, -35 dBm by hand)
+     - major
+     - det's slope is a budget line at -25 and -35 dBm at each corner (doc/design_notes.md, the
+       search's budget); the tap of 0.8 kept (E1)
+     - ``make az4-run`` (pd_step at the four corners, -25 and -35 dBm swings); ``make range-run``
+       at tt and ff_hot; cal prints det_slope_mv_db over the codes
+     - RES_AZ4
+   * - AZ5
+     - a controller that skips az on a warm wake searches on the whole offset when nothing is
+       stored (warm = 1 from rst_n) or warm falls during WAIT
+     - major
+     - az runs in every WAIT, warm or not; the controller reads warm only at WAIT's last edge;
+       pd and rst_n drop az at once (doc/design_notes.md, controller)
+     - the logic bench (each search's first strobe after a whole az window in the same wake,
+       warm = 1 from rst_n, warm toggled in WAIT; az never with a strobe; dropped by pd and
+       rst_n); ``make az5-run`` (cal at ff_hot with warm = 1 from rst_n)
+     - RES_AZ5
 
 The margin's budget (D1 and case 1)
 -----------------------------------

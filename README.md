@@ -15,8 +15,8 @@ controller), and gives at least 12 dB of gain within 2 us.
                                                                             |      Ls2 -- outn -- 100 fF
                                    capbank b[3:0] ---------------------------+
                                    peakdet(d) -> det (filtered) -+- trackhold(trk, vbn) -> held
-                                                                +- comparator(stb, pd): det > held -> dec
- cal_ctrl (SystemVerilog, cosimulated in ngspice by d_cosim; buf_4 drivers): clk 50 MHz, rst_n, pd, warm, dec -> b[3:0], stb, trk, done
+                                                                +- comparator(stb, az, pd): det > held -> dec
+ cal_ctrl (SystemVerilog, cosimulated in ngspice by d_cosim; buf_4 drivers): clk 50 MHz, rst_n, pd, warm, dec -> b[3:0], stb, trk, az, done
 ```
 
 ## Results
@@ -93,8 +93,11 @@ reference, and the cal at its settings and at the reference's), `make e4-run` (M
 against the joined one at the four corners), `make b1-run`
 (the transistors' power sweep at the four corners: P1dB against the model's, and the largest input
 that keeps every MOS device within 1.98 V), `make range-run` (the search at six tone powers from
--35 to -10 dBm), `make o4-run` (a longer WAIT must fail the wake row), `make o2-run` (8 mismatch seeds at
-ss_hot), `make case1-run` (an adverse comparator offset at ss_hot), `make l3-run` (a 5 ns pd pulse
+-35 to -10 dBm, at tt and ff_hot), `make o4-run` (a longer WAIT must fail the wake row), `make o2-run` (30
+mismatch samples at ff_hot, the corner of least det slope), `make az1-run` to `make az5-run` (the
+review of the auto-zeroed search: cmp_trip over 30 samples at ss_hot; th_step over 30 samples at
+ss_hot and cmp_kick at four corners; cal with seeded comparator noise at ss_hot; det's slope at
+four corners; cal from rst_n with warm = 1 at ff_hot), `make case1-run` (an adverse comparator offset at ss_hot), `make l3-run` (a 5 ns pd pulse
 in mid-search), `make d1-run` (4.5 mV of offset against the win at ff_hot, the fixed MIM stepped
 half an LSB each way), `make d2-run` (bond wires on vdd and vss), `make crossings-run` (each
 block's bench at the crossings of runs/crossings.toml).
@@ -120,7 +123,7 @@ is not a sign-off.
 
 ## Ports
 
-The top, `bistack_lna vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk dec`
+The top, `bistack_lna vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk az dec`
 (circuits/bistack_lna.spice), and its blocks:
 
 | block | ports | notes |
@@ -130,11 +133,11 @@ The top, `bistack_lna vdd vss rfin outp outn vct iref pd b3 b2 b1 b0 stb trk dec
 | bias | vdd vss iref pd vg vbn vcg vdb | iref: the bench reference into the pin (100 uA, fed from vdd); pd high = off (shunts iref, pulls vg, vbn, vcg and vdb to vss); vg: the far end of Rb, to rfin; vbn: a 2/1 diode at 10 uA, mirrored by the detector's and the hold's sinks; vcg (0.89 vdd) and vdb (0.80 vdd): M2's gate and the detector's gate bias |
 | peakdet | vdd vss in out vbn vdb | in sits at vdd DC and swings 0.07-1.25 V from -35 to -10 dBm; the follower's gate takes 0.8 of it through a MIM tap, on vdb |
 | trackhold | vdd vss in out trk vbn | trk high = track |
-| comparator | vdd vss inp inn clk pd out | out = 1 when inp > inn at clk's rise, held until the next rise; pd high = off |
+| comparator | vdd vss inp inn clk az pd out | out = 1 when inp > inn at clk's rise, held until the next rise; az high (clk low) stores both preamplifier stages' offsets; pd high = off, az's switches open |
 | gate_coil, src_coil, xfmr | a b; a b; p1 p2 s1 ct s2 sub | gate_coil a: the 50 ohm source side, b: rfin; src_coil a: M1's source, b: vss (circuits/coils.spice) |
-| cal_ctrl | clk rst_n pd warm dec b[3:0] stb trk done | rtl/cal_ctrl.sv; rtl/cal_ctrl_cosim.sv wraps it in one input and one output vector for d_cosim |
+| cal_ctrl | clk rst_n pd warm dec b[3:0] stb trk az done | rtl/cal_ctrl.sv; rtl/cal_ctrl_cosim.sv wraps it in one input and one output vector for d_cosim |
 
-Levels: rst_n, pd, warm, b[3:0], stb, trk, dec and clk are 0 / vdd logic; vct is the mixer's
+Levels: rst_n, pd, warm, b[3:0], stb, trk, az, dec and clk are 0 / vdd logic; vct is the mixer's
 gate bias (0.8 V).
 
 ## Layout of the project

@@ -50,18 +50,21 @@ tank's MIM share over the corners (core_bank, run E), wider than the MIM's own s
 through a MIM tap, on vdb's DC level, and whose body sits on its source, gives det, filtered by
 two RC poles to under 0.1 mV of ripple; det stays inside the comparator's window from -35 to
 -10 dBm at every corner. The track-and-hold keeps the best det so far on 1 pF, and when
-it opens adds a margin of about 6 mV (two MIMs driven from trk's complement between vdd and
-vdd - 1.2 V, so the margin does not follow vdd). The StrongARM comparator, behind a continuous
-preamplifier whose static gates take no switching charge from det or held, decides det > held
-at each strobe. The controller (rtl/cal_ctrl.sv) keeps the last code whose det beat held.
+it opens adds a margin of about 1.7 mV (two MIMs whose plates pfet pass gates move between vdd
+and vdd - 0.39 V, so the margin does not follow vdd). The StrongARM comparator, behind a
+continuous two-stage preamplifier whose static gates take no switching charge from det or held,
+decides det > held at each strobe; during WAIT (az high, held = det) each preamplifier stage's
+output offset is stored on series MIMs, so what is left of the comparator's offset, divided by
+a gain of 59 to 83, is a few tenths of a mV. The controller (rtl/cal_ctrl.sv) keeps the last
+code whose det beat held.
 
 **Calibration sequence** (50 MHz clock, 20 ns a cycle):
 
 | step | cycles | what happens |
 |---|---|---|
-| pd high | | OFF at once: stb = trk = done = 0, b = 1111 (every bank switch on, no drain at vdd), bias, detector and comparator off |
+| pd high | | OFF at once: stb = trk = done = az = 0, b = 1111 (every bank switch on, no drain at vdd), bias, detector and comparator off |
 | pd released | 2 | pd leaves OFF through two flops |
-| WAIT | 16 | b = 0, trk high: held follows det while the bias and det settle |
+| WAIT | 16 | b = 0, trk high: held follows det while the bias and det settle; az high from WAIT's first edge to its last, whatever warm: the comparator stores its offset |
 | warm wake | | if warm = 1 and a stored code is valid: b = the stored code, done = 1 (about 0.37 us) |
 | SEARCH, k = 0..15 | 4 each | trk falls at the rise; b = k on the falling edge half a cycle later; settle; stb high: decide; stb low, and if det won, trk high for a cycle and best = k |
 | DONE | | b = best, done = 1, the stored code written and marked valid |
@@ -90,6 +93,7 @@ the 16 codes at every corner (the model row).
 | b3..b0 | input | 0 / vdd | bank code from the controller; 1 adds capacitance |
 | stb | input | 0 / vdd | comparator strobe: decides at the rise |
 | trk | input | 0 / vdd | track-and-hold: 1 tracks |
+| az | input | 0 / vdd | comparator auto-zero: 1 stores the preamplifier's offset (with clk low and trk high); pd opens its switches whatever az |
 | dec | output | 0 / vdd | the comparator's decision, det > held at stb's rise, held until the next |
 | controller: clk, rst_n, warm | input | 0 / vdd | 50 MHz clock, power-on reset (low), warm wake |
 | controller: done | output | 0 / vdd | the code is final |

@@ -145,61 +145,99 @@ below -35 dBm det's slope falls with the square of the swing.
 
 ## trackhold (circuits/trackhold.spice)
 
-The margin is vm (Cm1 - Cm2) / Ctot with vm = I Rm = 1.2 V at tt, whatever vdd: the drivers swing
-between vdd and vml = vdd - vm, where I is a copy of the bias block's 10 uA (vbn) and Rm a poly
-resistor. It is least where the poly is low (ff_hot), the corner of least det slope.
+The margin is vm (Cm1 - Cm2) / Ctot with vm = I Rm, whatever vdd: the plates swing between vdd
+and vml = vdd - vm, where I is two sink units on the bias cell's vbn and Rm a poly resistor. With
+the comparator's offset stored (below), the margin is sized to the search's budget (the last
+section), no longer to the offset: vm fell from 1.2 V to about 0.39 V, with Cm1 - Cm2 kept at
+6.15 fF, so the MIMs' own mismatch (2.8 % of C over the square root of the area) scales down with
+the margin (about 0.08 mV sigma). Figures from th_step and cmp_kick on commit 35b5342 (signoff
+sim, 2026-12-26), vbn from the bias cell on the cal bench's 100 uA:
 
 | element | size | figure |
 |---|---|---|
 | switch nfet | lvt, W 5, L 0.35 (lvt's minimum) | conducts at low det (0.87 V at ss_cold, pd_step); Ron (Chold + the comparator's 0.14 pF) under 2 ns at ss_cold beside the filter's 3.4 ns. W = 2 took 19.5 ns at ss_hot; W = 4 took 15.4 ns at ss_cold once the comparator's input was on out |
 | switch pfet | lvt, W 8 (1.6 x the nfet) | conducts at high det (1.45 V at ff_hot); against the pfet's lower mobility |
-| dummies | half the switch's W | in and out both see about 1 pF, so the channel charge splits near half; the pedestal stays a few tenths of a mV |
+| dummies | half the switch's W | in and out both see about 1 pF, so the channel charge splits near half; the pedestal stays a few tenths of a mV: -0.11, -0.24 and +0.50 mV at det 0.6 V, 1.0 V and vdd - 0.2 V (th_step, tt) |
 | trkb inverter | nfet 0.84, pfet 2 um wide | drives about 25 fF: tens of ps edges |
-| Chold | 1 pF MIM, 22.2 x 22.2 um | kT/C 64 uV; R2 (Cf + Chold) = 2 ns |
-| margin rail | six 2/1 sink units (60 uA), Rm 20 kohm (high_po 0.35, 21.3 um) | vm = 1.2 V at tt; leaves the sink 0.25 V at ss (vdd 1.62 V, poly high). Rm x Cml = 10 ns: of the charge a falling driver dumps into vml (~25 fC), 0.02 to 0.08 mV is left on held at the decision, 40 ns after trk falls (th_step). No current when powered down |
-| driver nfets | lvt | their sources sit at vml, up to 1 V above the substrate, with 1.2 V of drive |
+| Chold | 1 pF MIM, 22.2 x 22.2 um | kT/C 64 uV at 85 C; R2 (Cf + Chold) = 2 ns; settling of a 10 mV step to 1 mV 9.9 ns (th_step, tt) |
+| margin rail | two 2/1 sink units on vbn (28 uA at tt), Rm 14 kohm (high_po 0.35, 14 um) | vm = I Rm: 387 mV at tt, 296 mV at ss_cold, 451 mV at ss_hot, 392 mV at ff_hot (cmp_kick vm_mv; the bias cell's current moves with temperature). Rm x Cml = 7 ns: what a pass gate dumps into vml has settled on held by the decision, 40 ns after trk falls. No current when powered down |
+| plate drive | two cross-coupled NAND gates (s, t) from trkb and its delayed copy trkd; four pfet pass gates 1/0.15 | non-overlapping: on trk's fall s rises (x1 leaves vdd, x2 leaves vml), then t falls (x1 onto vml, x2 onto vdd); every plate moves after the gate is off, and no pass pair ever joins vdd to vml. pfets whose gates swing 0 to vdd have vdd - vm of drive onto vml, where an inverter between vdd and vml (the first cut's lvt drivers) had only vm, too little at vm = 0.39 V |
 | Cw_out | 3 fF | estimated wire load, equal to det's |
 
-Margin budget:
+Margin:
 
 | term | value |
 |---|---|
 | Cm1 (4.0 x 4.0) - Cm2 (2.246 x 5.754), equal perimeters (w + l = 8 um) | 2 fF/um2 x (16 - 12.92) = 6.15 fF, whatever dw |
-| Ctot (hold, switch, dummies, the comparator's 0.14 pF) | ~1.26 pF |
-| margin at ff_hot | about 5.9 mV |
-| margin at the least crossing (ss, poly low) | 5.25 mV |
-| needed by offset, pedestal and kickback | 5.2 mV |
+| Ctot (hold, switch, dummies, margin pair, the comparator's 0.14 pF) | ~1.4 pF, from vm x 6.15 fF / margin |
+| steady margin, cmp_kick (row hold_margin, window 1.2-2.2 mV) | 1.68 mV tt, 1.41 mV ss_cold, 2.06 mV ss_hot, 1.72 mV ff_hot |
+| margin at det's levels, th_step tt | 1.82, 1.69, 1.74, 2.02 and 2.44 mV at det 0.6, 1.0, 1.2, 1.4 V and vdd - 0.2 V (the pedestal's share grows at the top) |
+| droop over 1.3 us, th_step tt | 0.015 mV |
+
+Held floating follows det. While held holds, the comparator's input pair joins it to det: the
+pair's common source follows their mean, and held's share of the input capacitance (0.14 pF of
+about 1.4 pF, driven by half of det's move) moves held by about 6.5 % of each move of det (cal
+at tt, least squares over the slots that kept their code: held_follow_pct 6.5). A decision then
+reads (1 - f) (det_k - det_held) against the margin, so the search's threshold in det is margin /
+(1 - f), 7 % over cmp_kick's figure, and cal's k1_margin_mv reads the margin plus f times det's
+move from code 0 to code 1. That is the loop's ratio of 0.98-1.38 to cmp_kick (design_review.rst
+AZ2): at tt, k1_margin_mv 2.06 mV = 1.68 + 0.065 x 5.46 mV; cal now prints k1_margin_own_mv,
+the loop's margin with held's follow taken out, beside cmp_kick's.
 
 ## comparator (circuits/comparator.spice)
 
 Why det and held see only static gates: a StrongARM on det and held pulled ~0.1 pC at each
 decision and gave it back at reset; det's follower refills a dip at once but drains an excess only
 through its 20 uA sink, so the pair was rectified into a ~21 mV upward shift of det and of a
-tracking held. Now the StrongARM's kickback lands on the preamp's resistive outputs (80 kohm,
-refilled in a few ns) and reaches det and held only through the pair's gate capacitance: a ~3 mV
-common-mode excursion that returns, with a net pump on det of -0.05 mV over 10 strobes (cmp_kick,
-tt).
+tracking held. The StrongARM's kickback now lands on resistive outputs and reaches det and held
+only through the input pair's gates (cmp_kick: det's pump under 0.001 mV over ten strobes at
+every corner, kick_diff 0 mV).
 
-Input pair type: the input common mode runs from 0.87 V (ss_cold) to 1.45 V (ff_hot); a regular
-nfet has Vth ~0.67 V at ss -40 C, and a pfet pair has no headroom at 1.45 V on 1.98 V.
+Auto-zero (architecture.md 6a, design_review.rst AZ1). Two resistively loaded stages, each
+output stored on a series MIM pair into the next stage's gates while az is high (clk low, trk
+high, held = det): what is left at the StrongARM is its own offset and the switches' charge
+mismatch, both over the gain from the input to the StrongARM's gates, A_eff = A1 A2 Caz / (Caz
++ the next gate), 83 at tt and 59 at ss_hot (cmp_trip a_eff at 1.0 V). The StrongARM's pair (4 /
+0.5, ~3.4 mV sigma) then counts 3 x 3.4 / 59 = 0.17 mV at 3 sigma at ss_hot. The floating gates
+return to vl, one level for both stages, and the switches open in order: Caz1's first, then
+Caz2's about 10 ns later, so stage 2 stores stage 1's switch charge and kT/C with its own offset.
 
-Offset: the kit's A_VT(nfet_01v8_lvt) = 5.456 mV um per device, sigma(dVth) = 5.456 sqrt(2 / (W L)).
+Input pair type: the input common mode runs from 0.6 V to vdd - 0.2 V over the tone range (det's
+window, peakdet above); a regular nfet has Vth ~0.67 V at ss -40 C, and a pfet pair has no
+headroom at 1.45 V on 1.98 V.
 
 | element | size | figure |
 |---|---|---|
 | reference switch | 2 / 0.15 | its ~1 kohm on-resistance is nothing against 250 kohm |
-| Rref | 250 um of high_po 0.35 (1 kohm/um) | ~250 kohm, Iref = (vdd - Vgs) / Rref = 4.5 uA at tt; 0.35 um wide: the narrowest, smallest area for 250 kohm |
-| reference diode | 4/1 | 1/2.5 of the tail's width; L = 1 as the tail's |
-| tail | 10/1 (2 fingers of 5 um), 2.5 x the reference | ~11.6 uA at tt (5.8 uA a side); weak to moderate inversion, saturated at ~0.15 V when the pair's sources sit at 0.3 V (input common mode 0.87 V, ss_cold). In weak inversion the gain is the loads' drop over n UT whatever the current, and the pair's Cgs is set by W L, not by the current |
-| input pair | lvt 20 / 2 (nf 4) | W L = 40 um2: sigma(dVth) 1.22 mV (3 sigma 3.66 mV, the rest of the 4.5 mV for the loads and the StrongARM divided by the preamp's gain). Input capacitance ~3.5 fF/um2 from one input with the other held (gate-bulk, half of Cgs, Cgd with its Miller gain): 0.14 pF (cin_ff in cmp_trip), under the 0.2 pF that the hold's margin step tolerates. L = 2 for matching and low Cgd; W/L = 10 at 5.8 uA keeps the pair near weak inversion (gm/Id ~20/V) |
-| loads | 80 um of high_po 0.35, ~80 kohm | 0.46 V drop at 5.8 uA, a differential gain of ~8.6 (gm 0.115 mS a side), so the StrongARM's offset counts about one ninth; outputs at vdd - 0.35..0.55 V, where the StrongARM's nfet pair has full overdrive; 80 kohm x ~30 fF (StrongARM gate, Cgd, wire) = 2.4 ns |
-| StrongARM pair | regular nfet 4 / 0.5 | on the preamp's outputs (vdd - 0.4 V); small, for little kickback; its offset (~3 mV sigma) divided by the preamp's gain |
-| cross-coupled pairs | 2 / 0.5 | offset divided by the pair's and the preamp's gain |
-| reset switches | minimum | the 60 ns reset phase charges some 20 fF |
+| Rref | 250 um of high_po 0.35 (1 kohm/um) | ~250 kohm, Iref = (vdd - Vgs) / Rref = 4.5 uA at tt; the loads' drop follows (vdd - Vgs), not the poly corner |
+| reference diode, tails | 4/1; tails 10/1 (2.5 x) | ~11.6 uA a stage at tt; whole comparator 30 uA at tt, 23.5 uA at ss_hot, 1.6 nA powered down at tt (cmp_trip) |
+| stage 1 pair | lvt 20 / 2 (nf 4) | its offset (1.2 mV sigma) is stored now, so W L is kept for the input capacitance, 0.14 pF (cin_ff 143 fF), and the noise; lvt for the 0.6 V common mode |
+| stage 1 loads | 80 kohm (high_po 0.35, 80 um) | gain ~8; outputs at vdd - 0.46 V |
+| vl | 200 kohm from vdd into a 2/1 copy of the reference | vdd - 0.5 Iref 200 kohm, stage 1's own output level: the gates return where both pairs and the StrongARM keep headroom, and the off pfet switches see 0.4-0.6 V of reverse drive |
+| Caz1, Caz2 | 300 fF MIM (12.25 x 12.25 um) each side | against ~25 fF of the next gate: 0.92 of each stage's gain passes; kT/C of 300 fF at 85 C is 0.13 mV at stage 2's gate, 0.016 mV at the input. Top plate on the floating gate, bottom plate (its substrate parasitic once drawn) on the driven output |
+| az switches | pfet 0.42 / 0.15 to vl | minimum charge; off, their gates at vdd hold 1.1-1.5 V above the channel. Off-leakage droop of the stored level: 1.4 uV over 1.28 us at the input (cmp_trip drift_uv, tt) |
+| stage 2 pair | nfet 4 / 0.5 | its offset (~5 mV sigma) is stored; it stays linear with 3 sigma times ~12 against a 0.9 V differential swing |
+| stage 2 loads | 120 kohm (high_po 0.35, 120 um) | gain ~12, A_eff 59 at ss_hot against the 20 the budget needs; 80 kohm gave A_eff 57 at tt |
+| stage 2 output caps | 150 fF MIM (8.66 x 8.66 um) each side | take the StrongARM's kickback (~17 fC at each clk edge) through Caz2; without them the gates rose to vdd at reset and the off switches leaked the stored level away. 120 kohm x ~175 fF = 21 ns, settled in the 60 ns reset; they also set the noise bandwidth, 10 MHz at ss_hot (cmp_noise) |
+| az drive | NAND(az, pdb) into Caz1's switches; 100 kohm and a 98 fF MIM, two inverters, into Caz2's | ~10 ns between the openings; pd holds both open: powered down nothing is stored and nothing flows |
+| StrongARM | pair 4 / 0.5, cross-coupled 2 / 0.5, tail 4 / 0.15, reset switches 1 / 0.15 | as before az; its offset over A_eff |
+| output | one inverter on each StrongARM output, NOR SR latch, an inverter to out and an equal dummy | a load independent of the latch's state (a NAND latch on op/on gave ~6 mV of hysteresis) |
 
-Other input pairs tried: 24/2 gave 1.11 mV but 0.17 pF; a shorter, wider device only adds Miller
-(48/1: 0.20 pF). Measured over 8 seeds at tt, 1.0 V: sigma 1.43 mV, 3 sigma 4.3 mV (the loads,
-at 0.69 x 165 um: 1.39 mV, so the pair dominates); 3.5 mV would need W L ~60 um2 and ~0.21 pF.
+Noise (cmp_noise on commit 35b5342, 100 kHz to 10 GHz, the StrongARM in reset, referred to the
+input by the gain at 1 MHz): 95.5 uV rms at ss_hot (noise bandwidth 10.1 MHz, gain 35.4 dB) and
+99.4 uV rms at ff_hot (16.3 MHz, 38.6 dB); the poly loads give 5-7 % of it. Below 100 kHz the
+auto-zero, 1.3 us before the last decision, takes it out.
+
+## The search's budget (architecture.md 6a)
+
+Every term input-referred and at 3 sigma, in mV, at each corner; the margin covers their sum, and
+the loss is under (margin / (1 - f) + the sum) / det's slope. Sources: cmp_trip over 8 samples a
+corner (CI's row cmp_trip_mismatch) and ``make az1-run`` (30 samples at ss_hot) for the residual
+offset; ``make az2-run`` (th_step over 30 samples at ss_hot) for the margin's spread; cmp_noise
+for the noise; th_step for pedestal and droop; pd_step for det's ripple and cmp_kick for the
+kickback; pd_step (``make az4-run``) for det's slope.
+
+BUDGET_TABLE
 
 ## coils (circuits/coils.spice)
 

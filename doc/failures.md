@@ -396,3 +396,32 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     slip a designer could make in the split itself, the sidewall diode left out
     (pad_sidewall_dropped), which esd_c_match reads as 10668 ppm and esd_i_match as 13 % at tt
     (`signoff sim` on a patched copy); esd_cross stays as the row that runs the transition.
+
+## The auto-zeroed search (architecture.md 6a)
+
+58. **d1-run's capacitance step missed the bank's new pd port.** Symptom: `make d1-run`'s
+    edit of the top netlist found no `Xbank` line to step the fixed MIM on, since the bank took
+    a pd port (issue of the safe front end). Cause: the run's edit string still matched the
+    bank's old instance line. Fix: the edit string matches `Xbank ... b0 pd capbank`; found while
+    az's port went through the top (commit eaef8eb).
+59. **The az switches leaked the stored level at reset.** Symptom: in the first two-stage cut
+    (stage 2 on bare resistive loads) the StrongARM's gates rose to vdd at each reset and the
+    stored level leaked away over the strobes. Cause: the StrongARM's gates see stage 2's output
+    through Caz2, and its ~17 fC of kickback at each clk edge lifted the gates towards vdd, where
+    the off pfet switches conducted. Fix: 150-200 fF of
+    MIM on each of stage 2's outputs take the kickback; the stored level drifts 1.4 uV over
+    1.28 us at tt (cmp_trip drift_uv).
+60. **cmp_trip's fine steps missed the trip.** Symptom: with the staircase shortened to fine
+    steps of -1 to +1 mV, cmp_trip read +0.41 mV at tt where the longer staircase read -0.003 mV
+    on the same comparator. Cause: det's staircase started before held floated, so held stood
+    at det's -12 mV start and then followed det by 8 % of its climb: det - held ran from -1.9 to
+    -0.05 mV over the fine steps, and the trip fell on the first coarse step. Fix: det stays at
+    held's level until held floats, so det - held is 0.92 of the step and the fine steps
+    (-1.1 to +1.1 mV) straddle the trip: +0.046 mV at tt at all three common modes.
+61. **Eighteen cal transients on eight cores timed out.** Symptom: `signoff sim ... cal` at tt
+    and ff_hot with their 8 samples each (18 runs at once) stopped every run at the bench's 30
+    minutes. Cause: one cal transient takes about 6.5 processor-minutes on this design (1.3 x
+    the design before az: the second stage and the hold's plate drive add nodes), and 18 at once
+    on 8 cores stretched each past 30 minutes. Fix: no more runs at once than cores while
+    working; the reltol 1e-5 reference runs of `make step-run` go through runs/step.toml, whose
+    cal bench allows 90 minutes.
