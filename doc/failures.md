@@ -424,4 +424,6 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     the design before az: the second stage and the hold's plate drive add nodes), and 18 at once
     on 8 cores stretched each past 30 minutes. Fix: no more runs at once than cores while
     working; the reltol 1e-5 reference runs of `make step-run` go through runs/step.toml, whose
-    cal bench allows 90 minutes.
+    cal bench allows 90 minutes; the whole-circuit transients run on ngspice's KLU solver (0.7 us
+    of the cal deck: 270 s against 300 s on the sparse solver, side by side on the same load) and
+    the cal's tail after done is 0.1 us, not 0.2 us.
