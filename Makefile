@@ -175,7 +175,8 @@ e4-run: joined
 # best code and at -25 dBm three codes under it, at tt and ff_hot (runs/step.toml,
 # benches/step_study.py); then the cal bench at tt and ff_hot, nominal and two mismatch samples,
 # at its own settings and at the reference's (CAL_RELTOL=1e-5, the same 15 ps step), through runs/step.toml, whose cal
-# bench allows the reference runs 90 minutes.
+# bench allows the reference runs 90 minutes; `--samples 2` runs the samples alone, so the
+# nominal runs are runs of their own (build/step-run.cal0.C, calref0.C).
 # runs/step_report.py passes when at both corners the cal's setting reads the -25 dBm gain within
 # 0.1 dB of the reference and each search's loss lies within 0.1 dB of the same sample's at the
 # reference.
@@ -186,10 +187,14 @@ step-run: rtl joined $(PYTHON)
 	  signoff sim runs/step.toml step_study --corner $$c --out build/step-run.$$c > build/step-run.$$c.log 2>&1 & \
 	done; wait
 	@for c in tt ff_hot; do \
-	  rm -rf build/step-run.cal.$$c build/step-run.calref.$$c; \
-	  signoff sim runs/step.toml cal --corner $$c --samples 2 -j 1 --out build/step-run.cal.$$c \
+	  rm -rf build/step-run.cal.$$c build/step-run.calref.$$c build/step-run.cal0.$$c build/step-run.calref0.$$c; \
+	  signoff sim runs/step.toml cal --corner $$c --samples 0 --out build/step-run.cal0.$$c \
+	    > build/step-run.cal0.$$c.log 2>&1 & \
+	  signoff sim runs/step.toml cal --corner $$c --samples 2 -j 2 --out build/step-run.cal.$$c \
 	    > build/step-run.cal.$$c.log 2>&1 & \
-	  CAL_RELTOL=1e-5 signoff sim runs/step.toml cal --corner $$c --samples 2 -j 3 \
+	  CAL_RELTOL=1e-5 signoff sim runs/step.toml cal --corner $$c --samples 0 \
+	    --out build/step-run.calref0.$$c > build/step-run.calref0.$$c.log 2>&1 & \
+	  CAL_RELTOL=1e-5 signoff sim runs/step.toml cal --corner $$c --samples 2 -j 2 \
 	    --out build/step-run.calref.$$c > build/step-run.calref.$$c.log 2>&1 & \
 	done; wait
 	@set -o pipefail; python3 runs/step_report.py | tee build/step-run.txt
@@ -232,7 +237,7 @@ az2-run:
 	    > build/az2-run.kick.$$c.log 2>&1 & done; wait
 	@set -o pipefail; python3 runs/az_report.py az2 | tee build/az2-run.txt
 
-# AZ3: the cal bench at ss_hot, nominal and 8 samples, with a seeded Gaussian source in series
+# AZ3: the cal bench at ss_hot over 8 samples, with a seeded Gaussian source in series
 # with the comparator's det input, sized from cmp_noise at ss_hot (doc/design_notes.md, the
 # margin's budget): sigma AZ3_NOISE_UV, a new value every AZ3_NOISE_NS. Through the comparator's
 # 10 MHz noise bandwidth (cmp_noise, ss_hot) a held random sequence of sigma s and period T gives

@@ -6,7 +6,7 @@
     az_report.py az2   th_step over 30 mismatch samples at ss_hot: the hold's margin step at det's
                        low and high levels, mean, sigma and 3 sigma (aim: 3 sigma under 0.3 mV);
                        cmp_kick's steady margin at the four corners
-    az_report.py az3   cal at ss_hot, nominal and 8 samples, with seeded noise on the comparator's
+    az_report.py az3   cal at ss_hot over 8 samples, with seeded noise on the comparator's
                        det input: each run's code and loss (limit 1 dB, aim 0.3 dB)
     az_report.py az4   pd_step at the four corners: det's slope at d's -25 and -35 dBm swings
     az_report.py az5   one cal at ff_hot with warm = 1 from rst_n: the search runs after a whole
@@ -80,9 +80,10 @@ def az2():
 
 def az3():
     ok, losses = True, []
-    for s in range(0, 9):
+    # `--samples 8` runs the 8 samples alone
+    for s in range(1, 9):
         fig, _, why = runlog.read("build/az3-run.log", "build/az3-run", "cal", "ss_hot", s)
-        label = f"sample {s}" if s else "nominal"
+        label = f"sample {s}"
         if why or not {"code", "best_code", "loss_db"} <= fig.keys():
             print(f"az3-run {label}: no result: {why or 'a figure is missing'}")
             ok = False

@@ -18,16 +18,18 @@ def main():
         sys.exit("usage: o2_report.py CORNER N_SAMPLES")
     corner, n = sys.argv[1], int(sys.argv[2])
     losses, failures = [], 0
-    for s in range(n + 1):
+    # `--samples N` runs the N samples alone (the nominal run is CI's)
+    for s in range(1, n + 1):
         fig, _, why = runlog.read("build/o2-run.log", "build/o2-run", "cal", corner, s)
-        label = f"sample {s}" if s else "nominal"
+        label = f"sample {s}"
         if why or not {"code", "best_code", "loss_db", "k1_margin_mv"} <= fig.keys():
             print(f"o2-run {corner} {label}: no result: {why or 'a figure is missing'}")
             failures += 1
             continue
         losses.append((fig["loss_db"], label))
         print(f"o2-run {corner} {label}: code={fig['code']:.0f}, best_code={fig['best_code']:.0f}, "
-              f"loss_db={fig['loss_db']:.3f}, k1_margin_mv={fig['k1_margin_mv']:.3f}")
+              f"loss_db={fig['loss_db']:.3f}, k1_margin_mv={fig['k1_margin_mv']:.3f}, "
+              f"k1_margin_own_mv={fig.get('k1_margin_own_mv', float('nan')):.3f}")
     if losses:
         worst, where = max(losses)
         print(f"o2-run {corner}: worst loss {worst:.3f} dB ({where}) over {len(losses)} runs; "

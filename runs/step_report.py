@@ -38,8 +38,9 @@ def main():
         for s in SAMPLES:
             got = {}
             for tag in ("cal", "calref"):
-                f, _, why = runlog.read(f"build/step-run.{tag}.{c}.log", f"build/step-run.{tag}.{c}",
-                                        "cal", c, s)
+                # `--samples 2` runs the samples alone: the nominal run is a run of its own
+                run = f"step-run.{tag}{'' if s else '0'}.{c}"
+                f, _, why = runlog.read(f"build/{run}.log", f"build/{run}", "cal", c, s)
                 if why or not {"code", "loss_db"} <= f.keys():
                     why = why or "no code or loss_db"
                     print(f"step-run {c} {name(s)}: no result at the {tag} settings: {why}")
