@@ -229,7 +229,9 @@ def top_copy(c, run):
             sources += f"Vos_run det_os {node} DC {run['vos_mv']}m\n"
             node = "det_os"
         if run["noise_uv"]:
-            sources += (f"Vn_run det_n {node} DC 0 TRRANDOM(2 {run['noise_ns']}n 0 "
+            # its values change 5 ns into each period, between the 50 MHz clock's edges: a change
+            # on a clock edge stopped the transient at 60 ns (timestep too small, failures 62)
+            sources += (f"Vn_run det_n {node} DC 0 TRRANDOM(2 {run['noise_ns']}n 5n "
                         f"{run['noise_uv']}u 0)\n")
             node = "det_n"
         edits.append(("Xcmp    vdd vss det held stb az pd dec comparator",

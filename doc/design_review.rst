@@ -13,7 +13,10 @@ Severity: **critical**, the IP fails its job (a row missed by a wide margin, or 
 cannot work); **major**, a row missed or met by luck at some corner, or a check that could pass a
 failing design; **minor**, a figure moves inside its limit.
 
-Runs named below. **Run E** is ``.ci/run`` on a clean clone of commit f885a9f (2026-12-26,
+Runs named below. **Run F** is ``signoff run signoff/bistack_lna.toml -j 4`` in the working
+tree on the design of commit 4f09f68 (the auto-zeroed search; 2026-12-26), run beside the
+recorded runs of this step, so its processor time is not CI's; ``.ci/run`` on a clean clone
+followed it. **Run E** is ``.ci/run`` on a clean clone of commit f885a9f (2026-12-26,
 15.1 minutes and 109 processor-minutes on 8 cores): this issue's design (M2's gate on vcg, the bank's rails, the detector's tap of
 0.8 on vdb with its body on its source, the pad diodes' split sidewall), lna, capbank and bias
 extracted as in run D; the first try of it, on commit 996c091, failed only its faults check
@@ -334,7 +337,11 @@ the end.
        83 at tt (doc/design_notes.md, comparator)
      - rows cmp_trip and cmp_trip_mismatch at every corner; fault cmp_az_never_closes (caught by
        cmp_trip); ``make az1-run`` (cmp_trip over 30 samples at ss_hot)
-     - RES_AZ1
+     - ``make az1-run`` (commit 4f09f68's comparator, 2026-12-26): over 30 samples at
+       ss_hot the trip point after az reads mean +0.05 mV, |mean| + 3 sigma 0.31 mV at 1.0 V,
+       0.41 mV at 0.6 V and 0.35 mV at vdd - 0.2 V (range -0.23 to +0.33 mV): the 0.5 mV aim
+       met. A_eff 59 at ss_hot, 83 at tt. The fault reads -10.2 mV at tt (``signoff sim`` on a
+       patched copy). CI's rows: RES_CMPTRIP
    * - AZ2
      - the margin's own mismatch does not shrink with the margin (Cm1 - Cm2 cut to 1.56 fF at
        1.2 V: 0.33 mV sigma); the loop's margin ran 0.98-1.38 times cmp_kick's, cause not found
@@ -348,7 +355,16 @@ the end.
        k1_margin_own_mv. Row hold_margin's window set from the budget, 1.2-2.2 mV
      - row hold_margin at every corner; ``make az2-run`` (th_step over 30 samples at ss_hot,
        cmp_kick at the four corners); cal's k1_margin_own_mv at every corner
-     - RES_AZ2
+     - the cause of the ratio found and shown at every corner: cal's k1_margin_own_mv
+       (k1_margin_mv less held's follow of det) against cmp_kick's steady margin reads 1.70 /
+       1.68 mV at tt, 1.40 / 1.41 at ss_cold, 2.04 / 2.06 at ss_hot, 1.75 / 1.72 at ff_hot
+       (held_follow_pct 6.5, 5.4, 5.4 and 8.3; run F's nominal cal). The margin's spread is
+       **missed**: ``make az2-run`` (th_step over 30 samples at ss_hot) reads sigma 0.27 mV
+       (3 sigma 0.82 mV against the 0.3 mV aim), 0.99 correlated with vm (465 mV, sigma 51 mV):
+       the two 2/1 sink units that set I in vm = I Rm mirror the bias cell's diode near weak
+       inversion, about 11 % sigma in I. Not the MIMs. Fix named, not built
+       (signoff/pending, hold_margin_spread: vml from a poly divider from vdd, switched by a
+       wide nfet on vbn). Row hold_margin: RES_HOLDMARGIN
    * - AZ3
      - decision noise is not in the budget, and CI's transients cannot see it (about 0.2 mV
        rms by hand at 85 C)
@@ -367,7 +383,12 @@ the end.
        search's budget); the tap of 0.8 kept (E1)
      - ``make az4-run`` (pd_step at the four corners, -25 and -35 dBm swings); ``make range-run``
        at tt and ff_hot; cal prints det_slope_mv_db over the codes
-     - RES_AZ4
+     - ``make az4-run`` (commit 4f09f68's detector, unchanged since E1; 2026-12-26):
+       det's slope at d's -25 dBm swings (0.15 and 0.25 V) 10.4 / 19.9 mV/dB at tt, 11.2 / 20.7
+       at ss_cold, 9.8 / 19.6 at ss_hot, 9.6 / 18.9 at ff_hot; at the -35 dBm swings (0.047 and
+       0.079 V) 1.63 / 3.81, 1.99 / 4.35, 1.06 / 3.42 and 1.39 / 3.39 mV/dB. Over the 16 codes
+       in the nominal cal (-25 dBm): 14.97 (tt), 14.59 (ss_cold), 11.70 (ss_hot), 11.58 mV/dB
+       (ff_hot). Range: RES_RANGE
    * - AZ5
      - a controller that skips az on a warm wake searches on the whole offset when nothing is
        stored (warm = 1 from rst_n) or warm falls during WAIT
@@ -377,7 +398,10 @@ the end.
      - the logic bench (each search's first strobe after a whole az window in the same wake,
        warm = 1 from rst_n, warm toggled in WAIT; az never with a strobe; dropped by pd and
        rst_n); ``make az5-run`` (cal at ff_hot with warm = 1 from rst_n)
-     - RES_AZ5
+     - the logic bench (run F): 0 failures, az checked in every wake. ``make az5-run``
+       (2026-12-26, the design of commit 4f09f68): warm = 1 from rst_n at ff_hot, an az window
+       of 320 ns ending 40 ns before the first strobe, then the search: code 10 against a best
+       of 12, 0.075 dB, wake 1.641 us, as the cold wake with warm = 0
 
 The margin's budget (D1 and case 1)
 -----------------------------------
@@ -417,10 +441,23 @@ the search keeps code 0, 0.43-0.52 dB under the best. Both wait for the auto-zer
 (architecture.md 6a), which cancels the offset and shrinks the margin (signoff/pending,
 d1_loop_margin).
 
+Since the auto-zeroed search (step 6a, AZ1-AZ5): the comparator's offset is stored, the margin is
+about 1.7 mV and its budget, term by term at each corner, is in doc/design_notes.md (the
+search's budget); row hold_margin's window is 1.2-2.2 mV. The loop's margin is explained (AZ2):
+held, floating, follows det through the comparator's input pair by 5-8 % of det's move, and
+k1_margin_mv adds that share of det's move from code 0 to code 1; taken out
+(k1_margin_own_mv), the loop's margin equals cmp_kick's within 0.03 mV at the four corners.
+d1_loop_margin is closed.
+
 Run records
 -----------
 
 Each recorded run below ran once, on the date and the design named with it.
+
+**The auto-zeroed search (step 6a).** Each on the design of commit 4f09f68, 2026-12-26, beside
+run F on the same 8 cores.
+
+RECORDS_6A
 
 ``make b1-run`` (runs/b1.toml and the model bench; this issue's design, on 2026-12-26): the whole
 circuit as transistors on the extracted core at its best code (7 at tt, 3 at ss_cold and ss_hot,

@@ -150,7 +150,7 @@ and vml = vdd - vm, where I is two sink units on the bias cell's vbn and Rm a po
 the comparator's offset stored (below), the margin is sized to the search's budget (the last
 section), no longer to the offset: vm fell from 1.2 V to about 0.39 V, with Cm1 - Cm2 kept at
 6.15 fF, so the MIMs' own mismatch (2.8 % of C over the square root of the area) scales down with
-the margin (about 0.08 mV sigma). Figures from th_step and cmp_kick on commit 35b5342 (signoff
+the margin (about 0.08 mV sigma). Figures from th_step and cmp_kick on commit 4f09f68 (signoff
 sim, 2026-12-26), vbn from the bias cell on the cal bench's 100 uA:
 
 | element | size | figure |
@@ -223,7 +223,7 @@ headroom at 1.45 V on 1.98 V.
 | StrongARM | pair 4 / 0.5, cross-coupled 2 / 0.5, tail 4 / 0.15, reset switches 1 / 0.15 | as before az; its offset over A_eff |
 | output | one inverter on each StrongARM output, NOR SR latch, an inverter to out and an equal dummy | a load independent of the latch's state (a NAND latch on op/on gave ~6 mV of hysteresis) |
 
-Noise (cmp_noise on commit 35b5342, 100 kHz to 10 GHz, the StrongARM in reset, referred to the
+Noise (cmp_noise on commit 4f09f68, 100 kHz to 10 GHz, the StrongARM in reset, referred to the
 input by the gain at 1 MHz): 95.5 uV rms at ss_hot (noise bandwidth 10.1 MHz, gain 35.4 dB) and
 99.4 uV rms at ff_hot (16.3 MHz, 38.6 dB); the poly loads give 5-7 % of it. Below 100 kHz the
 auto-zero, 1.3 us before the last decision, takes it out.

@@ -427,3 +427,9 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     cal bench allows 90 minutes; the whole-circuit transients run on ngspice's KLU solver (0.7 us
     of the cal deck: 270 s against 300 s on the sparse solver, side by side on the same load) and
     the cal's tail after done is 0.1 us, not 0.2 us.
+62. **The seeded noise source stopped the cal transient.** Symptom: `make az3-run`'s first try,
+    every run at ss_hot: "Timestep too small; time = 6e-08 ... trouble with node vpd#branch".
+    Cause: the trrandom source in series with det changed value every 20 ns from t = 0, so one
+    change fell on the clock's falling edge at 60 ns, just after pd's release. Fix: the source's
+    values change 5 ns into each period, between the clock's edges (benches/calbench.py); a
+    0.3 us run of the same deck then ran to its end.
