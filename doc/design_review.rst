@@ -248,7 +248,10 @@ the end.
      - rows cmp_trip (trip within 0.5 mV after az, 10 mV bench offset, worst of three common
        modes), cmp_trip_mismatch (8 samples a corner, 1 mV), cal_loss_aim (0.3 dB over 8 samples
        a corner), wake; the logic bench (az's window before the first strobe)
-     - RES_E2
+     - run F: cal over 8 samples (ff_hot from ``make o2-run``'s samples 1-8, the same
+       seeds): loss 0.02-0.13 dB at tt, 0.04 dB at ss_cold, 0.02 dB at ss_hot, 0.02-0.16 dB at
+       ff_hot, all under row cal_loss_aim's 0.3 dB; wake 1.641-1.655 us; one decision a code,
+       four cycles a code (the logic bench). cmp_trip after az: see AZ1
    * - E3
      - the new modes (low power, gain step) leak into the search: a halved vbn halves the
        hold's margin and slows det; the gain step cuts d's swing below the -35 dBm case
@@ -341,7 +344,11 @@ the end.
        ss_hot the trip point after az reads mean +0.05 mV, |mean| + 3 sigma 0.31 mV at 1.0 V,
        0.41 mV at 0.6 V and 0.35 mV at vdd - 0.2 V (range -0.23 to +0.33 mV): the 0.5 mV aim
        met. A_eff 59 at ss_hot, 83 at tt. The fault reads -10.2 mV at tt (``signoff sim`` on a
-       patched copy). CI's rows: RES_CMPTRIP
+       patched copy). CI's rows: ``signoff sim`` cmp_trip at tt and ff_hot over 8 samples (4f09f68):
+       nominal +0.046 and +0.046 mV at all three common modes, the samples -0.14 to +0.14 and
+       -0.14 to +0.23 mV; ss_cold over 8 samples -0.16 to +0.26 mV (the az-cmp branch's
+       staircase, the same comparator). CI's rows cmp_trip and cmp_trip_mismatch read them at
+       every corner
    * - AZ2
      - the margin's own mismatch does not shrink with the margin (Cm1 - Cm2 cut to 1.56 fF at
        1.2 V: 0.33 mV sigma); the loop's margin ran 0.98-1.38 times cmp_kick's, cause not found
@@ -364,7 +371,11 @@ the end.
        the two 2/1 sink units that set I in vm = I Rm mirror the bias cell's diode near weak
        inversion, about 11 % sigma in I. Not the MIMs. Fix named, not built
        (signoff/pending, hold_margin_spread: vml from a poly divider from vdd, switched by a
-       wide nfet on vbn). Row hold_margin: RES_HOLDMARGIN
+       wide nfet on vbn). Row hold_margin: 1.68, 1.41, 2.06 and 1.72 mV at tt, ss_cold, ss_hot and ff_hot (``make
+       az2-run``'s cmp_kick), inside 1.2-2.2 mV. The budget, term by term, in
+       doc/design_notes.md: E = 1.28, 1.13, 1.69 and 1.43 mV under the margin at every corner;
+       the loss bound (M / (1 - f) + E) / slope 0.21, 0.18, 0.33 and 0.29 dB, ss_hot over 0.3
+       dB through the margin's spread alone, where run F's 8 samples lose 0.02 dB
    * - AZ3
      - decision noise is not in the budget, and CI's transients cannot see it (about 0.2 mV
        rms by hand at 85 C)

@@ -237,7 +237,25 @@ offset; ``make az2-run`` (th_step over 30 samples at ss_hot) for the margin's sp
 for the noise; th_step for pedestal and droop; pd_step for det's ripple and cmp_kick for the
 kickback; pd_step (``make az4-run``) for det's slope.
 
-BUDGET_TABLE
+| term (mV, 3 sigma, input-referred) | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|
+| residual offset after az (plan: <= 0.5) | 0.29 | 0.33 | 0.41 | 0.31 | cmp_trip's worst common mode: 8 samples (tt, ff_hot: range -0.14 to +0.14 and -0.14 to +0.23 mV; ss_cold -0.16 to +0.26 mV on the az-cmp branch's staircase, the same comparator); ss_hot: |mean| + 3 sigma over 30 samples (`make az1-run`) |
+| the margin's own spread (plan: <= 0.3) | 0.55 est. | 0.46 est. | **0.82** | 0.57 est. | `make az2-run`: th_step over 30 samples at ss_hot, sigma 0.27 mV, all but 1 % of it vm's (the sink's mirror, about 11 % sigma); the other corners scaled from it by their margin. Missed: signoff/pending, hold_margin_spread |
+| decision noise | 0.33 | 0.27 | 0.37 | 0.38 | 3 x the root sum of the comparator's input noise (cmp_noise: 82, 65, 96 and 99 uV rms), held's kT/C (64 uV at 85 C, scaled by sqrt(T)) and det's filtered noise (45 uV at 85 C, design-review.md AZ3's hand figure, scaled) |
+| pedestal's change over one search, and droop over 1.3 us | 0.05 | 0.04 | 0.06 | 0.07 | th_step: the pedestal's slope between det 1.0 V and vdd - 0.2 V over det's ~30 mV span in one search, plus droop_mv |
+| det's ripple and kickback | 0.06 | 0.03 | 0.03 | 0.10 | pd_step ripple_mv plus cmp_kick's kick_inp_mv (which returns before the decision) |
+| **sum E** | 1.28 | 1.13 | 1.69 | 1.43 | |
+| margin M (cmp_kick, row hold_margin 1.2-2.2 mV) | 1.68 | 1.41 | 2.06 | 1.72 | M > E at every corner: no error walks the search down |
+| held's follow f (cal) | 6.5 % | 5.4 % | 5.4 % | 8.3 % | cal held_follow_pct, run F nominal |
+| det's slope over the codes at -25 dBm (mV/dB) | 14.97 | 14.59 | 11.70 | 11.58 | cal det_slope_mv_db, run F nominal |
+| loss bound (M / (1 - f) + E) / slope | 0.21 dB | 0.18 dB | 0.33 dB | 0.29 dB | against the 0.3 dB row cal_loss_aim; ss_hot's bound is over it through the margin's spread alone |
+| measured loss, nominal and 8 samples (run F; ff_hot: `make o2-run`'s samples 1-8) | 0.02-0.13 dB | 0.04 dB | 0.02 dB | 0.02-0.16 dB | |
+| det's slope at the -35 dBm swings, 0.047 / 0.079 V (mV/dB) | 1.63 / 3.81 | 1.99 / 4.35 | 1.06 / 3.42 | 1.39 / 3.39 | pd_step (`make az4-run`) |
+
+At -35 dBm det moves about 2.6 mV/dB over the codes at tt (range-run), so a code must lead the
+held one by (M / (1 - f) + E) / 2.6 = 1.2 dB to win: code 7 (1.6 dB over code 0) does, and the
+search stops 0.58 dB under the best (`make range-run`); at ff_hot 0.30 dB. The range's low end
+is carried within the 1 dB limit, not within the 0.3 dB aim at tt.
 
 ## coils (circuits/coils.spice)
 
