@@ -4,7 +4,8 @@ signoff prints a line 'BENCH C: ...' in LOG, the figures or the run's fault; the
 OUT/spec/BENCH/C/command.log holds every 'name = number' figure and its messages on stderr (for
 a deck, ngspice's log OUT/spec/BENCH/C/run.log holds the figures). With
 --samples N, mismatch sample K's own log is OUT/spec/BENCH/C_sample_K/command.log; signoff's line
-in LOG is the nominal run's, so a sample's result is its own log's figures.
+in LOG is the nominal run's ('BENCH C mismatch: ...' alone where --samples ran no nominal run), so
+a sample's result is its own log's figures.
 """
 import pathlib
 import re
@@ -17,7 +18,9 @@ def read(log, out, bench, corner, sample=0):
     """(figures {name: float}, the bench's other lines, None or why there is no result), of the
     nominal run or of mismatch sample `sample` (1, 2, ...)."""
     lines = _lines(log)
-    said = [ln.split(": ", 1)[1] for ln in lines if ln.startswith(f"{bench} {corner}: ")]
+    # the nominal run's line, or with --samples alone (no nominal run) the samples' line
+    said = [ln.split(": ", 1)[1] for ln in lines
+            if ln.startswith(f"{bench} {corner}: ") or (sample and ln.startswith(f"{bench} {corner} mismatch: "))]
     run = f"{corner}_sample_{sample}" if sample else corner
     folder = pathlib.Path(out) / "spec" / bench / run
     # a command bench's own log, or a deck's ngspice log
