@@ -10,6 +10,7 @@ Standard library only, so `python3 benches/cal.py` runs without the project's ve
 import math
 import os
 import pathlib
+import shutil
 import re
 import subprocess
 import sys
@@ -285,6 +286,11 @@ def transient(c, warm, t_warm, t_off, vvp, t_end):
     and falls with warm = 1) and returns its waveform."""
     if not pathlib.Path(vvp).is_file():
         raise BenchError(f"{vvp} is missing: run `make rtl` first")
+    # ngspice lowercases a model's sim_args, so an absolute path with capitals in it (a clone in
+    # /work/ci-G) names no file and the controller never runs (doc/failures.md 63): the run
+    # takes a copy in its own folder, ngspice's working directory, by a lowercase relative name
+    shutil.copyfile(vvp, c["dir"] / "cal_ctrl_cosim.vvp")
+    vvp = "cal_ctrl_cosim.vvp"
     wave_file = c["dir"] / "cal_wave.txt"
     run = recorded_run()
     deck = fill("cal_tran.sp", HEADER=c["header"], NETLIST=c["netlist"], ROOT=ROOT,

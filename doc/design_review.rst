@@ -13,10 +13,15 @@ Severity: **critical**, the IP fails its job (a row missed by a wide margin, or 
 cannot work); **major**, a row missed or met by luck at some corner, or a check that could pass a
 failing design; **minor**, a figure moves inside its limit.
 
-Runs named below. **Run F** is ``signoff run signoff/bistack_lna.toml -j 4`` in the working
-tree on the design of commit 4f09f68 (the auto-zeroed search; 2026-12-26), run beside the
-recorded runs of this step, so its processor time is not CI's; ``.ci/run`` on a clean clone
-followed it. **Run E** is ``.ci/run`` on a clean clone of commit f885a9f (2026-12-26,
+Runs named below. **Run G** is ``.ci/run`` on a clean clone of commit cd8572b (the auto-zeroed
+search, 2026-12-26) in /work/ci-G: it failed, since ngspice lowercased the controller's path and
+no cal or warm transient ran the controller (doc/failures.md 63; fixed after it, not yet re-run
+through CI); its other rows (th_step, cmp_kick, cmp_trip with its samples, pd_step, supply, the
+model, logic and flow) ran. **Run F** is
+``signoff run signoff/bistack_lna.toml -j 4`` in the working tree on the same design (commit
+4f09f68's circuits and benches), beside the recorded runs; it was stopped once its cal
+transients had run at tt, ss_cold and ss_hot (nominal and 8 samples each) and ff_hot (nominal),
+to free the machine for run G, so its figures are those of cal alone. **Run E** is ``.ci/run`` on a clean clone of commit f885a9f (2026-12-26,
 15.1 minutes and 109 processor-minutes on 8 cores): this issue's design (M2's gate on vcg, the bank's rails, the detector's tap of
 0.8 on vdb with its body on its source, the pad diodes' split sidewall), lna, capbank and bias
 extracted as in run D; the first try of it, on commit 996c091, failed only its faults check
@@ -385,7 +390,11 @@ the end.
        run's seed) in series with det into the comparator, sized from it
      - ``signoff sim`` cmp_noise at ss_hot and ff_hot; ``make az3-run`` (cal at ss_hot, nominal
        and 8 samples, 200 uV every 20 ns: 126 uV rms through the 10 MHz noise bandwidth)
-     - RES_AZ3
+     - cmp_noise (4f09f68): 82, 65, 96 and 99 uV rms at the input at tt, ss_cold, ss_hot and
+       ff_hot; with held's kT/C and det's noise, 3 sigma 0.33, 0.27, 0.37 and 0.38 mV, a line of
+       the budget (doc/design_notes.md). ``make az3-run`` (2026-12-26): 8 samples at ss_hot
+       with the seeded noise source, each code 2 against a best of 3 as without it, losses
+       0.015-0.019 dB; its first try stopped at 60 ns (doc/failures.md 62)
    * - AZ4
      - the budget used the old detector's slope; step 4's detector may cut it (7.5 mV/dB at
        ff_hot, -25 dBm; 1.45 mV/dB at tt, -35 dBm by hand)
@@ -399,7 +408,10 @@ the end.
        at ss_cold, 9.8 / 19.6 at ss_hot, 9.6 / 18.9 at ff_hot; at the -35 dBm swings (0.047 and
        0.079 V) 1.63 / 3.81, 1.99 / 4.35, 1.06 / 3.42 and 1.39 / 3.39 mV/dB. Over the 16 codes
        in the nominal cal (-25 dBm): 14.97 (tt), 14.59 (ss_cold), 11.70 (ss_hot), 11.58 mV/dB
-       (ff_hot). Range: RES_RANGE
+       (ff_hot). Range: ``make range-run`` (2026-12-26): within 1 dB at all six powers
+       from -35 to -10 dBm at tt and at ff_hot; the 0.3 dB aim met except at -35 dBm at tt
+       (0.58 dB, det's slope over the codes 2.6 mV/dB) and 0.30 dB at -35 and -30 dBm at ff_hot
+       (1.8 and 5.1 mV/dB). tone_range is closed
    * - AZ5
      - a controller that skips az on a warm wake searches on the whole offset when nothing is
        stored (warm = 1 from rst_n) or warm falls during WAIT
@@ -468,7 +480,35 @@ Each recorded run below ran once, on the date and the design named with it.
 **The auto-zeroed search (step 6a).** Each on the design of commit 4f09f68, 2026-12-26, beside
 run F on the same 8 cores.
 
-RECORDS_6A
+``make az1-run``: cmp_trip over 30 samples at ss_hot after az, |mean| + 3 sigma 0.31 mV
+(1.0 V), 0.41 mV (0.6 V) and 0.35 mV (vdd - 0.2 V); every sample trips once. ``make az2-run``:
+th_step over 30 samples at ss_hot, margin_mv_lo 2.25 mV mean, sigma 0.27 mV; margin_mv_hi 2.55
+mV, sigma 0.31 mV (the 0.3 mV aim missed: vm's spread, signoff/pending hold_margin_spread);
+cmp_kick's steady margin 1.678 (tt), 1.407 (ss_cold), 2.060 (ss_hot) and 1.720 mV (ff_hot), vm
+387, 296, 451 and 392 mV. ``make az4-run``: in the AZ4 row above. ``make az5-run``: in the AZ5
+row above. ``signoff sim`` cmp_noise at the four corners: 82, 65, 96 and 99 uV rms referred to
+the input, noise bandwidth 12.9, 10.6, 10.1 and 16.3 MHz.
+
+``make step-run``: the tone's gain at the cal's settings against the reltol 1e-5 reference at
+-25 dBm 0.033 dB at tt (row cal_settings_error of runs/step.toml); the search, nominal and two
+samples at tt and ff_hot, at CI's settings against reltol 1e-5: tt nominal code 5 / 5 (0.000 dB
+apart), sample 1 5 / 7 (+0.128 dB), sample 2 6 / 5 (-0.100 dB); ff_hot nominal 10 / 11 (+0.055
+dB), sample 1 10 / 10 (0.000), sample 2 10 / 11 (+0.056). Two of six over 0.1 dB
+(signoff/pending, search_code_settings); every loss at both settings under 0.13 dB.
+
+``make range-run``: tt, -35 to -10 dBm in 5 dB steps: codes 3, 6, 5, 5, 6, 6 against a best of
+7, losses 0.578, 0.025, 0.123, 0.123, 0.025, 0.025 dB (det's slope over the codes 2.6, 7.1, 15,
+30, 55, 85 mV/dB); ff_hot: codes 8, 8, 10, 10, 10, 10 against 12, losses 0.300, 0.300, 0.075,
+0.075, 0.075, 0.075 dB (1.8, 5.1, 11.6, 22.7, 40.7, 61.8 mV/dB).
+
+``make o2-run`` (30 samples at ff_hot, the corner of least det slope): codes 9 to 11 against a
+best of 12, worst loss 0.164 dB (sample 5, code 9), every other sample 0.02-0.08 dB;
+k1_margin_own_mv 1.39-2.41 mV. Samples 1-8 carry CI's seeds, so they stand for run F's ff_hot
+samples, which run F did not reach.
+
+``make az3-run`` (8 samples at ss_hot, a trrandom source of 200 uV every 20 ns in series with
+det into the comparator, 126 uV rms through its 10 MHz noise bandwidth): codes 2 against a best
+of 3 in every sample, losses 0.015-0.019 dB, k1_margin_mv 1.84-2.70 mV.
 
 ``make b1-run`` (runs/b1.toml and the model bench; this issue's design, on 2026-12-26): the whole
 circuit as transistors on the extracted core at its best code (7 at tt, 3 at ss_cold and ss_hot,

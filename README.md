@@ -21,12 +21,16 @@ controller), and gives at least 12 dB of gain within 2 us.
 
 ## Results
 
-The whole circuit with the controller in the loop, from `signoff run signoff/bistack_lna.toml`
-in run E (`.ci/run` on a clean clone of commit f885a9f, 2026-12-26). lna, capbank and bias are
+The whole circuit with the controller in the loop. The search's rows (gain, NF, S11, the search's
+loss, wake) are from run F (`signoff run signoff/bistack_lna.toml` in the working tree on commit
+4f09f68's design, 2026-12-26, stopped after its cal transients; ff_hot's samples from `make
+o2-run`); the other rows are still run E's (`.ci/run` on a clean clone of commit f885a9f, the
+design before the auto-zero), since run G, `.ci/run` on this design, ran no controller
+(doc/failures.md 63) and has not been repeated. lna, capbank and bias are
 **extracted** from layout/core.tcl (C only); lna and capbank reach signoff as the project's
 joined netlist (layout/join_fingers.py: each device's fingers one instance, every capacitance
-kept; the same figures as Magic's own netlist to 0.001 dB, `make e4-run`, run on the design
-before this one). The coils, the pad, Rg and the runs between the cells come from the top
+kept; the same figures as Magic's own netlist to 0.001 dB, `make e4-run`, run on an earlier
+design). The coils, the pad, Rg and the runs between the cells come from the top
 netlist; the detector, hold and comparator are still schematic (signoff's table calls every row
 "schematic" for that reason). tt is SKY130 tt, 1.80 V, 27 C. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), has every figure with its minimum, typical and maximum, the
@@ -34,11 +38,11 @@ curves, and the state of sign-off.
 
 | row | limit | tt | worst of the four corners | netlist |
 |---|---|---|---|---|
-| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.61 dB | 26.23 dB (ff_hot) | core extracted |
-| noise figure, calibrated code | <= 5.5 dB | 2.60 dB | 3.35 dB (ss_hot) | core extracted |
-| S11, 2.40-2.48 GHz | <= -7 dB | -19.8 dB | -19.1 dB (ss_cold) | core extracted |
-| search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0.12-0.59 dB | 0.68 dB (ff_hot) | core extracted |
-| wake-up with calibration | <= 2 us | 1.653 us | 1.654 us (ss_hot) | core extracted |
+| gain at 2.44 GHz, calibrated code | >= 12 dB | 26.80 dB | 26.32 dB (ff_hot) | core extracted |
+| noise figure, calibrated code | <= 5.5 dB | 2.61 dB | 3.38 dB (ss_hot) | core extracted |
+| S11, 2.40-2.48 GHz, calibrated code | <= -7 dB | -20.8 dB | -20.2 dB (ff_hot) | core extracted |
+| search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0.02-0.13 dB | 0.16 dB (ff_hot) | core extracted |
+| wake-up with calibration | <= 2 us | 1.653 us | 1.655 us (ss_cold, ss_hot) | core extracted |
 | active supply current | <= 7 mA (tt) | 4.25 mA | | core extracted |
 | powered-down current, reference off | <= 5 uA (ff_hot) | | 0.71 uA (ff_hot) | core extracted |
 | model's peak gain against the transistors' | <= 1 dB | 0.02 dB | 0.04 dB (ff_hot) | model, core extracted |
@@ -48,29 +52,25 @@ curves, and the state of sign-off.
 | input P1dB from the model (stretch) | >= -22 dBm | -6.3 dBm | -7.6 dBm (ss_cold) | model |
 | project row device_voltage: largest MOS gate-drain, gate-source, gate-body or drain-source voltage at the -25 dBm tone | <= 1.98 V | 1.80 V | 1.98 V (ff_hot, the supply itself) | core extracted |
 
-`signoff run` gave SIGNOFF PASS on signoff/bistack_lna.toml (every row met, the project's rows
-among them, the six planted faults caught) and on signoff/core.toml (DRC, LVS and extraction of
-the three drawn cells, their block rows, the layout fault). Best code of the 16: 7 at tt, 3 at
-ss_cold and ss_hot, 12 at ff_hot. No MOS device sees more than 1.98 V at the -25 dBm calibration
-tone at any corner: M2's gate sits at vcg = 0.89 vdd, the bank's on gates at 0.9 vdd and its off
-drains at 0.5 vdd, and the detector's follower takes 0.8 of d's swing on vdb = 0.80 vdd with its
-body on its source (`make b1-run`: every MOS device within 1.98 V up to -12.5 dBm at tt and the
-ss corners and -10 dBm at ff_hot, where M2's drain-source binds; det inside the comparator's
-window from -35 to -10 dBm at every corner; input P1dB of the transistors -8.1 to -8.8 dBm). The
-transients (cal, warm, pdpulse, power_sweep, vstress) run at ngspice's reltol of 1e-3 and at
-most 15 ps a step, chosen by `make step-run`: there the whole circuit's gain at the -25 dBm tone
-and the best code reads 0.03-0.04 dB over a reltol 1e-5 reference at the four corners (project
-row tran_gain_error, run E). Each pad diode's sidewall is simulated as a diode of its own,
-without which ngspice 45 stopped the transient at -15 and -10 dBm (doc/failures.md 43); `make
-range-run` gives the search's loss at tt within 1 dB from -30 to -10 dBm. Open, on
-signoff/pending (none a row of the specification): at -35 dBm no code beats the hold's margin
-(1.61 dB lost); with the detector's tap of 0.8 det's slope is lower, so the search's upper side
-at ff_hot reads 1.08 dB at 3 sigma of offset against the plan's 0.8 dB (0.68 dB over the 8
-samples) and at the ss corners the search keeps code 0, about 0.5 dB under the best; at tt the
-search keeps code 4 where a reltol 1e-5 run kept the best (step-run, not repeated on this
-design); the -10 dBm aim for the largest safe input is met at ff_hot only. The offset's
-cancellation (the auto-zeroed search) is the next step. The review findings, their runs and the
-recorded runs are in doc/design_review.rst.
+Run G gave no verdict on this design that counts (its controller never ran); run E gave SIGNOFF PASS on both configurations for the design before the auto-zero.Best code of the 16: 7 at tt, 3 at ss_cold and ss_hot, 12 at ff_hot.
+The search is auto-zeroed (architecture.md 6a): during WAIT the comparator stores both
+preamplifier stages' offsets on series MIMs, so what is left reads within 0.41 mV at 3 sigma at
+ss_hot (`make az1-run`, 30 samples), and the hold's margin is about 1.7 mV (1.41-2.06 mV over the
+corners, row hold_margin's window 1.2-2.2 mV), sized to the search's budget of residual offset,
+the margin's spread, noise, pedestal and droop, ripple and kickback (doc/design_notes.md). The
+search then stops at most 0.16 dB under the best code over CI's 8 samples at every corner and
+`make o2-run`'s 30 at ff_hot (project row cal_loss_aim, 0.3 dB), against 0.68 dB before; `make
+range-run` keeps it within 1 dB from -35 to -10 dBm at tt and ff_hot (0.58 dB at -35 dBm at tt,
+over the 0.3 dB aim there). No MOS device sees more than 1.98 V at the -25 dBm calibration tone
+at any corner (`make b1-run`, before this step: within 1.98 V up to -12.5 dBm at tt and the ss
+corners and -10 dBm at ff_hot). The transients (cal, warm, pdpulse, power_sweep, vstress) run on
+KLU at ngspice's reltol of 1e-3 and at most 15 ps a step, chosen by `make step-run`; there the
+search's loss lies within 0.1 dB of a reltol 1e-5 run of the same sample in 4 of 6 runs, and
+0.128 dB apart at worst (tt sample 1). Open, on signoff/pending (none a row of the
+specification): the margin's own spread (0.27 mV sigma at ss_hot against a 0.3 mV 3-sigma
+budget; vm's current mirror, the fix named), the search's code at CI's settings against the
+reference (0.128 dB), and the -10 dBm aim for the largest safe input (met at ff_hot only). The
+review findings, their runs and the recorded runs are in doc/design_review.rst.
 
 ## Commands
 
@@ -105,7 +105,13 @@ block's bench at the crossings of runs/crossings.toml).
 `make test` makes a venv (.venv) with the Python packages the project imports (numpy, scipy,
 scikit-rf, pytest, klayout, matplotlib) the first time. `.ci/run` installs the system packages
 (make, patch, python3-venv) and calls `make test` on a clean build, and prints the processor time
-of each configuration and of the whole run. In run E it took 15.1 minutes of wall time and 109
+of each configuration and of the whole run. In run G (this design, 2026-12-26; failed, doc/failures.md
+63) `signoff run signoff/bistack_lna.toml` alone took 219.6 processor-minutes (user 216.7, sys
+2.9) and 65 minutes of wall time on 8 cores, beside recorded runs for its first 20 minutes: over
+the 150 processor-minutes CI may take. On this machine the design before the auto-zero's cal
+transient took 293 s against about 150 s in run E, and this design's takes about 1.3 times as
+long (the comparator's second stage and az drive, the hold's plate drive), so the 36 cal
+transients alone reckon to about 230 processor-minutes here; the budget is open. In run E it took 15.1 minutes of wall time and 109
 processor-minutes (user 108.1, sys 1.1) on 8 cores; on 2 cores that reckons to about 55-60
 minutes (not measured). Its parts: `signoff run signoff/bistack_lna.toml` 108.2
 processor-minutes (14.2 minutes of wall time for its spec group), most of it the 36 cal

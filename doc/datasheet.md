@@ -204,12 +204,14 @@ extracted core). Model bench, run E.
 
 ![Calibration](img/cal_wave.png)
 
-A cold wake at tt: det and held (top), and the bank code with dec and done (bottom, 0 / 15 for
-low / high) against time, pd released at 0.05 us. held follows det through WAIT and slot 0, then
-steps up by the margin each time trk falls and re-tracks each code that wins: codes 2 and 4 win,
-code 7's det (the peak) stays under held plus the margin, and the search keeps code 4 (0.30 dB
-below the best). dec also rises at the k = 0 strobe, a decision the controller does not read (it
-reads dec only in slots 1 to 15). Cal bench, run E.
+A cold wake at tt: det and held (top), and the bank code with dec, done and az (bottom, 0 / 15
+for low / high) against time, pd released at 0.05 us. az is high from WAIT's first edge to its
+last (0.09-0.41 us) while held follows det, and falls 40 ns before slot 0's strobe. Then held
+steps up by the margin (about 1.7 mV) each time trk falls and re-tracks each code that wins:
+codes 1 to 5 win; code 6's det, 0.9 mV over code 5's, stays under held plus the margin, and the
+search keeps code 5, 0.12 dB under the best (code 7). While it holds, held follows det's moves
+by about 6.5 % through the comparator's input pair (its slow fall after 0.95 us). dec also rises
+at the k = 0 strobe, which the controller does not read. Cal bench, run F.
 
 ![Search loss](img/cal_loss.png)
 
@@ -255,20 +257,22 @@ signoff/core.toml` gave **SIGNOFF PASS**: DRC (KLayout and Magic), LVS and extra
 capbank and bias, the four block rows, and the layout fault (bit 1 drawn with three units, caught
 by LVS).
 
+This step's design (the auto-zeroed search) has no whole CI run yet: run G ran no controller in
+its cal and warm transients (doc/failures.md 63, fixed after it). Run F's cal transients at the
+four corners and the recorded runs give the search's figures (README, doc/design_review.rst).
+
 Open, on signoff/pending, which CI prints; none is a row of the specification:
 
-- **d1_loop_margin**: in the loop the hold's margin at the k = 1 decision reads up to 2.25 mV over
-  its steady value (run D), and since the detector's tap of 0.8 det's slope is lower (11.5 mV/dB
-  at ff_hot, run E), so the search's upper side at ff_hot reads 1.08 dB at 3 sigma of offset
-  against the plan's 0.8 dB budget (0.68 dB at worst over run E's 8 samples); at the ss corners
-  the search keeps code 0, about 0.5 dB under the best. The offset is not cancelled yet (the
-  auto-zeroed search is the next step).
+- **hold_margin_spread**: the margin's own spread over 30 samples at ss_hot reads sigma 0.27 mV
+  (`make az2-run`) against the plan's 0.3 mV at 3 sigma: vm = I Rm follows the current mirror's
+  mismatch (about 11 % sigma), not the MIMs'. With it the budget's loss bound at ss_hot is 0.33 dB
+  at 3 sigma against the 0.3 dB row, where the 8 samples lose 0.02 dB. The fix (vml from a poly
+  divider) is not built.
 - **device_stress_aim**: every MOS device stays within 1.98 V at the -25 dBm tone at every corner
   (row device_voltage), and up to -12.5 dBm at tt and the ss corners, -10 dBm at ff_hot; the
   -10 dBm aim is missed at three corners, where M2's drain-source reaches 2.03-2.14 V. The gain
   step (a later step) is the fix.
-- **tone_range**: the search's loss is within 1 dB from -30 to -10 dBm, not at -35 dBm, where
-  det's slope is under the hold's margin.
-- **search_code_settings**: at the solver settings CI can carry, the search at tt kept code 4
-  where a reltol 1e-5 run of the same bench kept 7 (commit 57159bd, `make step-run`, not
-  repeated on this design); reltol 1e-4 gives the reference's codes at 2.5 times the cost.
+- **search_code_settings**: at the solver settings CI can carry, the search's loss lies within
+  0.1 dB of a reltol 1e-5 run of the same sample in 4 of 6 runs (`make step-run` at tt and
+  ff_hot, nominal and two samples); at tt two samples are 0.128 and 0.100 dB apart, where codes
+  5 to 7 lie within 0.12 dB of each other.

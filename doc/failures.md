@@ -433,3 +433,12 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     change fell on the clock's falling edge at 60 ns, just after pd's release. Fix: the source's
     values change 5 ns into each period, between the clock's edges (benches/calbench.py); a
     0.3 us run of the same deck then ran to its end.
+63. **A clone whose path had a capital letter ran no controller.** Symptom: run G (`.ci/run` on
+    a clean clone in /work/ci-G): every cal and warm transient read "done never rose after pd
+    fell", and cal_tran.log said "/work/ci-g/build/rtl/cal_ctrl_cosim.vvp: Unable to open input
+    file". Cause: ngspice lowercases a model line, the d_cosim sim_args path among it, so an
+    absolute path with capitals names no file; every earlier clone's path was lowercase. Fix:
+    each run copies the controller's build into its own folder, ngspice's working directory, and
+    names it there by a lowercase relative name (benches/calbench.py). One warm transient of run
+    G also hung at its start (both of ngspice's threads waiting on a futex, 0.8 s of processor
+    time in 21 minutes); the same deck run by hand ran on, so the hang is not understood.
