@@ -439,6 +439,7 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     file". Cause: ngspice lowercases a model line, the d_cosim sim_args path among it, so an
     absolute path with capitals names no file; every earlier clone's path was lowercase. Fix:
     each run copies the controller's build into its own folder, ngspice's working directory, and
-    names it there by a lowercase relative name (benches/calbench.py). One warm transient of run
+    names it there by a lowercase relative name (benches/calbench.py); `signoff sim` cal at tt in
+    a clone at /work/ci-T then ran the controller (code 5, 0.123 dB, as run F). One warm transient of run
     G also hung at its start (both of ngspice's threads waiting on a futex, 0.8 s of processor
     time in 21 minutes); the same deck run by hand ran on, so the hang is not understood.
