@@ -43,14 +43,22 @@ def az_window(wave, t_stb, vdd):
     return (down[0] - up[-1]) * 1e9, (t_stb - down[0]) * 1e9
 
 
+def lsq_slope(xs, ys):
+    """Least-squares slope of ys against xs, or None when the xs are all equal."""
+    n = len(xs)
+    mx, my = sum(xs) / n, sum(ys) / n
+    sxx = sum((x - mx) ** 2 for x in xs)
+    if sxx == 0:
+        return None
+    return sum((x - mx) * (y - my) for x, y in zip(xs, ys)) / sxx
+
+
 def slope_mv_per_db(det, gain):
     """Least-squares slope of det (mV) against the code's gain (dB), over the 16 codes."""
-    n = len(det)
-    mx, my = sum(gain) / n, sum(det) / n
-    sxx = sum((g - mx) ** 2 for g in gain)
-    if sxx == 0:
+    slope = lsq_slope(gain, det)
+    if slope is None:
         raise cb.BenchError("the 16 codes have one gain: no slope")
-    return 1e3 * sum((g - mx) * (d - my) for g, d in zip(gain, det)) / sxx
+    return 1e3 * slope
 
 
 def main():
@@ -81,14 +89,10 @@ def main():
     # of held's move against det's between strobes k - 1 and k, over the slots where held was
     # not re-tracked (the code before lost). k1_margin less that share of det's move from code 0
     # to code 1 is the hold's own margin in the loop, cmp_kick's figure (design_review.rst AZ2)
-    pairs = [(det[k] - det[k - 1], held[k] - held[k - 1]) for k in range(2, 16) if not dec[k - 1]]
+    kept = [k for k in range(2, 16) if not dec[k - 1]]
     follow = None
-    if len(pairs) >= 3:
-        mx = sum(x for x, _ in pairs) / len(pairs)
-        my = sum(y for _, y in pairs) / len(pairs)
-        sxx = sum((x - mx) ** 2 for x, _ in pairs)
-        if sxx > 0:
-            follow = sum((x - mx) * (y - my) for x, y in pairs) / sxx
+    if len(kept) >= 3:
+        follow = lsq_slope([det[k] - det[k - 1] for k in kept], [held[k] - held[k - 1] for k in kept])
 
     # vg's error at the end of WAIT: the pad's DC level over the 10 ns before the
     # first search slot (two cycles before the first stb rise) against its final level.

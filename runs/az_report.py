@@ -80,7 +80,7 @@ def az2():
 
 def az3():
     ok, losses = True, []
-    # `--samples 8` runs the 8 samples alone
+    # the 8 samples only
     for s in range(1, 9):
         fig, _, why = runlog.read("build/az3-run.log", "build/az3-run", "cal", "ss_hot", s)
         label = f"sample {s}"

@@ -18,7 +18,7 @@ def main():
         sys.exit("usage: o2_report.py CORNER N_SAMPLES")
     corner, n = sys.argv[1], int(sys.argv[2])
     losses, failures = [], 0
-    # `--samples N` runs the N samples alone (the nominal run is CI's)
+    # the N samples only; the nominal run's figures are CI's rows
     for s in range(1, n + 1):
         fig, _, why = runlog.read("build/o2-run.log", "build/o2-run", "cal", corner, s)
         label = f"sample {s}"
