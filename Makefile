@@ -280,10 +280,13 @@ test: rtl layout pytest signoff pending
 pytest: $(PYTHON) joined
 	$(PYTHON) -m pytest -q tests
 
-# each configuration's processor time (user, sys) is printed after it, from bash's `times`
+# each configuration's processor time (user, sys) is printed after it, from bash's `times`.
+# Half the cores, at least two: eight cal transients at once on eight cores take 1.5 times the
+# processor time of one alone, four at once 1.24 times, two 1.09 (doc/failures.md 64)
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : 2 )))
 signoff: rtl layout $(PYTHON) joined
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; \
-	  bash -c "signoff run $$c; rc=\$$?; echo \"== processor time of signoff run $$c (user, sys; the shell, then its children):\"; \
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c -j $(SIGNOFF_JOBS)"; \
+	  bash -c "signoff run $$c -j $(SIGNOFF_JOBS); rc=\$$?; echo \"== processor time of signoff run $$c (user, sys; the shell, then its children):\"; \
 	    times; exit \$$rc"; done
 
 pending:

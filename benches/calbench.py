@@ -269,10 +269,36 @@ def std_cells(rundir, names):
         m = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends\b", text, re.M | re.S | re.I)
         if not m:
             raise BenchError(f"{STD_CELLS} has no .subckt {name}")
-        blocks.append(m.group(0))
+        blocks.append(merge_fingers(m.group(0)))
     out = rundir / "std_cells.spice"
-    out.write_text(f"* from {STD_CELLS}\n" + "\n".join(blocks) + "\n")
+    out.write_text(f"* from {STD_CELLS}, parallel fingers merged (calbench.merge_fingers)\n"
+                   + "\n".join(blocks) + "\n")
     return out
+
+
+def merge_fingers(block):
+    """One device with m = n for each set of n equal fingers in parallel (the same gate, bulk,
+    model and size, drain and source either way round): buf_4's output stage is four fingers a
+    side, the same current and charge as one device of m = 4, and each instance costs the same
+    to evaluate at every timepoint (doc/failures.md 64). As in layout/join_fingers.py, the merged
+    device carries mult = n too, which the kit's mismatch reads (sigma over sqrt(l w mult))."""
+    lines = block.splitlines()
+    merged, order = {}, []
+    rest = []
+    for line in lines:
+        f = line.split()
+        if len(f) >= 6 and f[0][0] in "xX" and "fet" in f[5] and all("=" in x for x in f[6:]):
+            d, g, s, b = f[1:5]
+            key = (tuple(sorted((d, s))), g, b, f[5], tuple(sorted(f[6:])))
+            if key not in merged:
+                merged[key] = [f, 0]
+                order.append(key)
+            merged[key][1] += 1
+        else:
+            rest.append(line)
+    devices = [" ".join(merged[k][0] + ([f"m={merged[k][1]}", f"mult={merged[k][1]}"] if merged[k][1] > 1 else []))
+               for k in order]
+    return "\n".join(rest[:1] + devices + rest[1:])
 
 
 def tone_emf(p_dbm):

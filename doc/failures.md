@@ -443,3 +443,15 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     a clone at /work/ci-T then ran the controller (code 5, 0.123 dB, as run F). One warm transient of run
     G also hung at its start (both of ngspice's threads waiting on a futex, 0.8 s of processor
     time in 21 minutes); the same deck run by hand ran on, so the hang is not understood.
+64. **The signoff run took 276 processor-minutes.** Symptom: the CI run of commit e361b9b
+    printed 276 processor-minutes (user and sys) for `signoff run signoff/bistack_lna.toml`,
+    against .ci/run's 150 for everything. Causes, measured on the first 0.4 us of the tt cal
+    deck with `rusage all` (ngspice run by hand, one thread): 68 % of the time is the devices'
+    evaluation (80030 Newton iterations over 27079 timepoints), and the routed controller's
+    eight buf_4 output buffers were 80 of about 200 MOS instances, four equal fingers a side
+    each; and one run alone took 41 s, two at once 44.8 s each, four 51 s and eight 62 s, so
+    signoff's default of every core cost 1.5 times the processor time. Fix: the buffers'
+    parallel fingers are one instance with m (and mult) each (benches/calbench.py
+    merge_fingers): 41.9 s against 59.2 s for the same 0.4 us, with the same iterations and
+    timepoints, and the whole cal at tt keeps code 5, loss 0.123 dB, wake 1.653 us; and
+    `make signoff` runs signoff on half the cores, at least two (SIGNOFF_JOBS).
