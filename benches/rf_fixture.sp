@@ -8,7 +8,11 @@ Iref vdd iref dc 100u                             ; bench reference, fed from vd
 Vpd pd 0 0
 Vstb stb 0 0
 Vtrk trk 0 0
-Vaz az 0 0
+* az as a wake leaves it: high at a transient's operating point, so the comparator's stored nodes
+* (the latch's gates behind Caz2, stage 2's behind Caz1) start at the levels az sets, and low from
+* 1 ns; an .op or .ac takes the dc value, az low (a node that floats from the operating point
+* drifts for tens of ns: doc/failures.md 65)
+Vaz az 0 dc 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 Vb3 b3 0 {vdd*floor(code/8)}
 Vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}

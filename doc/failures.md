@@ -455,3 +455,11 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     merge_fingers): 41.9 s against 59.2 s for the same 0.4 us, with the same iterations and
     timepoints, and the whole cal at tt keeps code 5, loss 0.123 dB, wake 1.653 us; and
     `make signoff` runs signoff on half the cores, at least two (SIGNOFF_JOBS).
+65. **device_voltage read a drifting node.** Symptom: run G and the CI run of e361b9b: vstress
+    at tt and one more corner stopped with "not settled: the largest MOS voltage reads 2.122 V
+    and 2.165 V over the kept window's halves" (the StrongARM's input device xm1, gate to body).
+    Cause: benches/rf_fixture.sp held az low from the operating point, so the latch's gates
+    behind Caz2 (and stage 2's behind Caz1) floated from a level that no wake leaves and drifted
+    through the 30 ns transient. Fix: the fixture's az is high at a transient's operating point
+    and falls at 1 ns, as a wake leaves it (its dc value, for .op and .ac, stays low); vstress
+    then reads vdd, on the bank's gate drivers, at all four corners (1.8, 1.62, 1.62, 1.98 V).
