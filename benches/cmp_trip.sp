@@ -1,54 +1,20 @@
-* cmp_trip: the comparator's trip point after auto-zero, with the real source impedances, at three common modes
-* inp = det through r_det (the peak detector's filter) with c_det to vss, and a 10 mV source of the
-* bench in series (the offset that auto-zero must remove); inn = held, a floating c_hold. As in the
-* search: powered down, then az high for 300 ns with held tracking (the bench's ideal switch) and
-* clk low, then az falls, a strobe every 80 ns (20 ns high), held floats after strobe 0. det then
-* climbs a staircase about held's level, one step 5 ns after each strobe's fall so that it has settled through
-* both stages by the next: 2 mV a step from -12 to -2 mV, 0.1 mV a step from -1.1 to +1.1 mV,
-* then 2 mV a step to +12 mV (held, floating, follows det through the input pair by about 8 % of
-* det's move: dv is read as det - held). Common modes: 0.6 V (det's lowest), 1.0 V, and vdd - 0.2 V (det's highest). A fourth copy keeps det 0.5 mV under held
-* after az, for the stored level's drift; a fifth, clk high, gives the input capacitance from inn.
-.param r_det=1.5k c_det=1p c_hold=1p v_os=10m
-.param t_pd=250n t_az=550n t_per=80n t_hi=20n
-.param t_s0={t_az+30n}
-
-Vpd pd 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd+0.2n} 0)                  ; powered down until t_pd
-Vaz az 0 pwl(0 0 {t_pd} 0 {t_pd+0.2n} {vdd} {t_az} {vdd} {t_az+0.2n} 0) ; az from pd's release
-Vclk clk 0 pulse(0 {vdd} {t_s0} 0.2n 0.2n {t_hi-0.2n} {t_per})     ; strobes from t_s0
-Vtrk trkc 0 pwl(0 1 {t_s0+30n} 1 {t_s0+30.1n} 0)                   ; held floats after strobe 0
-.model trk_sw sw vt=0.5 vh=0 ron=1k roff=1e15
-
-* one comparator, its source network (det at held's level until held floats, then the staircase,
-* or a still level dlvl with stair=0); the staircase's index is the next strobe's
-.subckt cmpbench vsup vss clk az pd trkc out params: vcm=1 stair=1 dlvl=0
-Vmeas vsup vd 0
-Bdet dets vss V = {vcm + (time < t_s0+31n ? 0 : dlvl + stair*pwl(max(1, floor((time - t_s0 - 25n)/t_per) + 1),
-+ 1,-12m, 6,-2m, 7,-1.1m, 29,1.1m, 30,2m, 35,12m))}
-Rdet dets det {r_det}
-Cdet det vss {c_det}
-Vos inp det {v_os}
-Vheld heldsrc vss {vcm}
-Sheld heldsrc inn trkc 0 trk_sw
-Chold inn vss {c_hold}
-Xc vd vss inp inn clk az pd out comparator
-.ends cmpbench
-
+* cmp_trip: the comparator's trip point after auto-zero, with the real source impedances, at three
+* common modes: 0.6 V (det's lowest), 1.0 V, and vdd - 0.2 V (det's highest). The sources and
+* timing are benches/cmpbench.sp's. The stored level's drift and the input capacitance, figures of
+* the design notes and no row's, are benches/cmp_drift.sp's: two more copies of the comparator in
+* this transient cost each of CI's 36 runs two fifths of its time (doc/failures.md 64).
+.include $ROOT/benches/cmpbench.sp
 Vdd vdd 0 {vdd}
 Xcm1p0 vdd 0 clk az pd trkc out_cm1p0 cmpbench vcm=1.0
 Xcmlo vdd 0 clk az pd trkc out_cmlo cmpbench vcm=0.6
 Xcmhi vdd 0 clk az pd trkc out_cmhi cmpbench vcm={vdd-0.2}
-Xdr vdd 0 clk az pd trkc out_dr cmpbench vcm=1.0 stair=0 dlvl=-0.5m
-* input capacitance: inn driven by an ac source, inp still, clk high, az low, at 1.0 V
-Vcp cinp 0 1.0
-Vcn cinn 0 dc 1.0 ac 1
-Xcin vdd 0 cinp cinn vdd 0 0 out_cin comparator
 
 .control
 set num_threads=1
-save vdd clk out_cm1p0 out_cmlo out_cmhi out_dr
-save xcm1p0.det xcm1p0.inn xcmlo.det xcmlo.inn xcmhi.det xcmhi.inn xdr.det xdr.inn
-save xcm1p0.xc.g3p xcm1p0.xc.g3n xcmlo.xc.g3p xcmlo.xc.g3n xcmhi.xc.g3p xcmhi.xc.g3n xdr.xc.g3p xdr.xc.g3n
-save v.xcm1p0.vmeas#branch v.xcmlo.vmeas#branch v.xcmhi.vmeas#branch vcn#branch
+save vdd clk out_cm1p0 out_cmlo out_cmhi
+save xcm1p0.det xcm1p0.inn xcmlo.det xcmlo.inn xcmhi.det xcmhi.inn
+save xcm1p0.xc.g3p xcm1p0.xc.g3n xcmlo.xc.g3p xcmlo.xc.g3n xcmhi.xc.g3p xcmhi.xc.g3n
+save v.xcm1p0.vmeas#branch v.xcmlo.vmeas#branch v.xcmhi.vmeas#branch
 tran 0.05n 3.42u 0 0.5n
 linearize
 let tstep = 0.05n
@@ -67,7 +33,6 @@ let ib_cmhi = v.xcmhi.vmeas#branch
 let g3_cm1p0 = v(xcm1p0.xc.g3p) - v(xcm1p0.xc.g3n)
 let g3_cmlo = v(xcmlo.xc.g3p) - v(xcmlo.xc.g3n)
 let g3_cmhi = v(xcmhi.xc.g3p) - v(xcmhi.xc.g3n)
-let g3_dr = v(xdr.xc.g3p) - v(xdr.xc.g3n)
 * per common mode (vectors on the linearized 0.05 ns grid, an index truncates): sample det - held
 * at each clk rise and out 19 ns later; the trip is the mean of the last input decided 0 and the
 * first decided 1; flips counts every change of out. Strobe 0, 6 ns after det's step, is not
@@ -120,11 +85,6 @@ foreach cm cm1p0 cmlo cmhi
   let dvv = dv_$cm
   let a_eff_$cm = (gv[ib - 20] - gv[ia - 20])/(dvv[ib] - dvv[ia])
 end
-* the stored level's drift over 1.28 us: det still, g3 before strobe 3 (269 ns after az, det's
-* step settled) and before strobe 19
-let i2 = (ts0 + 3*tper)/tstep + 0.5 - 20
-let i3 = (ts0 + 19*tper)/tstep + 0.5 - 20
-let drift_uv = (g3_dr[i3] - g3_dr[i2])/a_eff_cm1p0*1e6
 * powered down: the supply current before t_pd
 let ip0 = 200n/tstep + 0.5
 let ip1 = 245n/tstep + 0.5
@@ -153,10 +113,5 @@ echo "i_pd_na = $&i_pd_na"
 echo "a_eff = $&a_eff_cm1p0"
 echo "a_eff_cmlo = $&a_eff_cmlo"
 echo "a_eff_cmhi = $&a_eff_cmhi"
-echo "drift_uv = $&drift_uv"
-* input capacitance from inn (held) with inp (det) still, clk high, at 1 MHz
-ac lin 1 1meg 1meg
-let cin_ff = -imag(vcn#branch)/(2*pi*1e6)*1e15
-echo "cin_ff = $&cin_ff"
 .endc
 .end

@@ -30,6 +30,8 @@ ROWS = {
     "nf": ("noise figure, calibrated code", "extracted core"),
     "s11": ("S11, worst over 2.40-2.48 GHz", "extracted core"),
     "cal_loss": ("search loss against the best code (8 mismatch samples a corner)", "extracted core"),
+    "cal_loss_aim": ("search loss, the auto-zeroed search's aim (8 mismatch samples a corner)",
+                     "extracted core"),
     "wake": ("wake-up with calibration", "extracted core"),
     "idd": ("active supply current (tt)", "extracted core"),
     "idd_pd": ("powered-down current, reference off (ff_hot)", "extracted core"),
@@ -38,7 +40,8 @@ ROWS = {
     "p1db": ("input P1dB at the best code (stretch)", "model"),
     "bank_centre": ("best of the 16 codes", "extracted core"),
     "hold_margin": ("hold's margin as the comparator sees it", "schematic"),
-    "cmp_trip": ("comparator trip point", "schematic"),
+    "cmp_trip": ("comparator trip point after auto-zero, 10 mV offset source", "schematic"),
+    "cmp_trip_mismatch": ("the same over 8 mismatch samples a corner", "schematic"),
     "det_pump": ("det's shift over ten strobes", "schematic"),
     "hold_settle": ("hold settling to 1 mV", "schematic"),
     "det_settle": ("detector settling from power-down", "schematic"),
@@ -246,7 +249,8 @@ def plot_core(gds):
 def main():
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--run", required=True, help="build/signoff of a whole `make test`")
-    p.add_argument("--b1", required=True, help="the folder holding `make b1-run`'s runs")
+    p.add_argument("--b1", required=True, help="the folder holding `make b1-run`'s runs, or "
+                   "'keep': doc/img/gain_pin.png stays as its own run drew it, and this says so")
     p.add_argument("--gds", required=True, help="the built core, build/layout/core.gds")
     p.add_argument("--label", required=True, help="the run's name, printed beside each figure")
     a = p.parse_args()
@@ -256,7 +260,11 @@ def main():
     plot_nf_s11(run)
     plot_cal_wave(run)
     plot_cal_loss(run)
-    plot_gain_pin(pathlib.Path(a.b1))
+    if a.b1 == "keep":
+        print("datasheet: gain_pin.png kept as drawn from its own run (its label names it); "
+              "`make b1-run` was not run for this one")
+    else:
+        plot_gain_pin(pathlib.Path(a.b1))
     plot_core(a.gds)
     print(f"datasheet: doc/img/*.png and the characteristics of {SHEET.name} from {a.label}")
 

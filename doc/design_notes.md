@@ -211,11 +211,11 @@ headroom at 1.45 V on 1.98 V.
 | reference switch | 2 / 0.15 | its ~1 kohm on-resistance is nothing against 250 kohm |
 | Rref | 250 um of high_po 0.35 (1 kohm/um) | ~250 kohm, Iref = (vdd - Vgs) / Rref = 4.5 uA at tt; the loads' drop follows (vdd - Vgs), not the poly corner |
 | reference diode, tails | 4/1; tails 10/1 (2.5 x) | ~11.6 uA a stage at tt; whole comparator 30 uA at tt, 23.5 uA at ss_hot, 1.6 nA powered down at tt (cmp_trip) |
-| stage 1 pair | lvt 20 / 2 (nf 4) | its offset (1.2 mV sigma) is stored now, so W L is kept for the input capacitance, 0.14 pF (cin_ff 143 fF), and the noise; lvt for the 0.6 V common mode |
+| stage 1 pair | lvt 20 / 2 (nf 4) | its offset (1.2 mV sigma) is stored now, so W L is kept for the input capacitance, 0.14 pF (cin_ff 143 fF, benches/cmp_drift.sp), and the noise; lvt for the 0.6 V common mode |
 | stage 1 loads | 80 kohm (high_po 0.35, 80 um) | gain ~8; outputs at vdd - 0.46 V |
 | vl | 200 kohm from vdd into a 2/1 copy of the reference | vdd - 0.5 Iref 200 kohm, stage 1's own output level: the gates return where both pairs and the StrongARM keep headroom, and the off pfet switches see 0.4-0.6 V of reverse drive |
 | Caz1, Caz2 | 300 fF MIM (12.25 x 12.25 um) each side | against ~25 fF of the next gate: 0.92 of each stage's gain passes; kT/C of 300 fF at 85 C is 0.13 mV at stage 2's gate, 0.016 mV at the input. Top plate on the floating gate, bottom plate (its substrate parasitic once drawn) on the driven output |
-| az switches | pfet 0.42 / 0.15 to vl | minimum charge; off, their gates at vdd hold 1.1-1.5 V above the channel. Off-leakage droop of the stored level: 1.4 uV over 1.28 us at the input (cmp_trip drift_uv, tt) |
+| az switches | pfet 0.42 / 0.15 to vl | minimum charge; off, their gates at vdd hold 1.1-1.5 V above the channel. Off-leakage droop of the stored level: 1.5 uV over 1.28 us at the input (cmp_drift drift_uv at tt, 1.48 uV) |
 | stage 2 pair | nfet 4 / 0.5 | its offset (~5 mV sigma) is stored; it stays linear with 3 sigma times ~12 against a 0.9 V differential swing |
 | stage 2 loads | 120 kohm (high_po 0.35, 120 um) | gain ~12, A_eff 59 at ss_hot against the 20 the budget needs; 80 kohm gave A_eff 57 at tt |
 | stage 2 output caps | 150 fF MIM (8.66 x 8.66 um) each side | take the StrongARM's kickback (~17 fC at each clk edge) through Caz2; without them the gates rose to vdd at reset and the off switches leaked the stored level away. 120 kohm x ~175 fF = 21 ns, settled in the 60 ns reset; they also set the noise bandwidth, 10 MHz at ss_hot (cmp_noise) |
