@@ -1,7 +1,7 @@
 * trackhold: transmission-gate track-and-hold of det, with an explicit positive margin
 * trk high: held follows det. trk falls: the gate opens, then a delayed pair of edges drives two
 * margin capacitors and pushes held up, so a later code must beat the held level by that margin.
-* margin = vm (Cm1 - Cm2) / Ctot with vm = I Rm, whatever vdd: the loop's budget once the
+* margin = vm (Cm1 - Cm2) / Ctot with vm a fixed fraction of vdd: the loop's budget once the
 * comparator's offset is auto-zeroed
 .subckt trackhold vdd vss in out trk vbn
 * switch nfet: lvt conducts at low det; W for Ron * (Chold + the comparator's input) under 2 ns
@@ -17,11 +17,17 @@ XMIN trkb trk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24
 XMIP trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * hold capacitor: equal to peakdet's Cf; small kT/C and gate charge
 XCH out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-* margin rail vml = vdd - vm, vm = I Rm whatever vdd: two 2/1 sink units on vbn (28 uA from the
-* bias cell at tt), and Rm's length sets vm (0.39 V at l = 14); Rm Cml 7 ns, so what a pass gate
+* margin rail vml = vdd - vm, vm = vdd Rt / (Rt + Rb): a ratio of two poly resistors of one width,
+* 0.39 V at 1.8 V, with no temperature term and about 1 % of mismatch (a mirror's current into one
+* resistor spread vm by 11 % sigma: doc/failures.md 66); vm, and so the margin, moves with vdd
+* by +-10 %, inside hold_margin's window. 28 uA at tt. Rt || Rb Cml 5 ns, so what a pass gate
 * dumps into vml has settled on held by the decision, 40 ns after trk falls
-XMSM vml vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XRM vdd vml vss sky130_fd_pr__res_high_po_0p35 l=14
+XRT vdd vml vss sky130_fd_pr__res_high_po_0p35 l=14
+XRB vml nsw vss sky130_fd_pr__res_high_po_0p35 l=50.6
+* the divider's foot: off in power-down (vbn at vss, vml then at vdd and vm = 0); on, deep in
+* triode (10/0.5, about five times the 28 uA at vbn's saturation), so its few mV of vds move vm
+* by a fifth of that
+XMSW nsw vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XCML vml vdd sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * plate drive, non-overlapping: trkd follows trkb, then s rises (x1 leaves vdd, x2 leaves vml)
 * and t falls (x1 onto vml, x2 onto vdd), so every plate moves after the gate is off and no

@@ -359,7 +359,9 @@ the end.
        1.2 V: 0.33 mV sigma); the loop's margin ran 0.98-1.38 times cmp_kick's, cause not found
        (pending d1_loop_margin)
      - major
-     - Cm1 - Cm2 kept at 6.15 fF, vm lowered to 0.39 V (two sink units, Rm 14 kohm), the plates
+     - Cm1 - Cm2 kept at 6.15 fF, vm lowered to 0.39 V, now a ratio of two poly resistors
+       (vdd Rt / (Rt + Rb), cut in power-down by an nfet on vbn; first two sink units into Rm,
+       whose mirror spread it: doc/failures.md 66), the plates
        switched by pfet pass gates from a non-overlapping pair; cmp_kick takes vbn from the bias
        cell. Cause of the ratio found: held, floating, follows det through the comparator's
        input pair by f = 6.5 % of det's move, and k1_margin_mv adds f times det's move from code
@@ -370,17 +372,16 @@ the end.
      - the cause of the ratio found and shown at every corner: cal's k1_margin_own_mv
        (k1_margin_mv less held's follow of det) against cmp_kick's steady margin reads 1.70 /
        1.68 mV at tt, 1.40 / 1.41 at ss_cold, 2.04 / 2.06 at ss_hot, 1.75 / 1.72 at ff_hot
-       (held_follow_pct 6.5, 5.4, 5.4 and 8.3; run F's nominal cal). The margin's spread is
-       **missed**: ``make az2-run`` (th_step over 30 samples at ss_hot) reads sigma 0.27 mV
-       (3 sigma 0.82 mV against the 0.3 mV aim), 0.99 correlated with vm (465 mV, sigma 51 mV):
-       the two 2/1 sink units that set I in vm = I Rm mirror the bias cell's diode near weak
-       inversion, about 11 % sigma in I. Not the MIMs. Fix named, not built
-       (signoff/pending, hold_margin_spread: vml from a poly divider from vdd, switched by a
-       wide nfet on vbn). Row hold_margin: 1.68, 1.41, 2.06 and 1.72 mV at tt, ss_cold, ss_hot and ff_hot (``make
-       az2-run``'s cmp_kick), inside 1.2-2.2 mV. The budget, term by term, in
-       doc/design_notes.md: E = 1.28, 1.13, 1.69 and 1.43 mV under the margin at every corner;
-       the loss bound (M / (1 - f) + E) / slope 0.21, 0.18, 0.33 and 0.29 dB, ss_hot over 0.3
-       dB through the margin's spread alone, where run F's 8 samples lose 0.02 dB
+       (held_follow_pct 6.5, 5.4, 5.4 and 8.3; run F's nominal cal); with the divider 1.75 /
+       1.74, 1.71 / 1.72, 1.57 / 1.59 and 1.97 / 1.94 mV (``signoff sim`` cal, nominal). The
+       margin's spread: ``make az2-run`` (th_step over 30 samples at ss_hot) first read sigma
+       0.27 mV (3 sigma 0.82 mV against the 0.3 mV aim), 0.99 correlated with vm, whose mirror
+       moved I in vm = I Rm by about 11 % sigma; with the divider, sigma 0.042 mV at det 0.6 V
+       and 0.092 mV at vdd - 0.2 V (3 sigma 0.125 and 0.277 mV: the aim met), vm sigma 3.2 mV.
+       Row hold_margin: 1.74, 1.72, 1.59 and 1.94 mV at tt, ss_cold, ss_hot and ff_hot
+       (``make az2-run``'s cmp_kick), inside 1.2-2.2 mV. The budget, term by term, in
+       doc/design_notes.md: E = 1.01, 0.95, 1.15 and 1.14 mV under the margin at every corner;
+       the loss bound (M / (1 - f) + E) / slope 0.19, 0.19, 0.24 and 0.28 dB, under 0.3 dB
    * - AZ3
      - decision noise is not in the budget, and CI's transients cannot see it (about 0.2 mV
        rms by hand at 85 C)
@@ -483,9 +484,12 @@ run F on the same 8 cores.
 ``make az1-run``: cmp_trip over 30 samples at ss_hot after az, |mean| + 3 sigma 0.31 mV
 (1.0 V), 0.41 mV (0.6 V) and 0.35 mV (vdd - 0.2 V); every sample trips once. ``make az2-run``:
 th_step over 30 samples at ss_hot, margin_mv_lo 2.25 mV mean, sigma 0.27 mV; margin_mv_hi 2.55
-mV, sigma 0.31 mV (the 0.3 mV aim missed: vm's spread, signoff/pending hold_margin_spread);
-cmp_kick's steady margin 1.678 (tt), 1.407 (ss_cold), 2.060 (ss_hot) and 1.720 mV (ff_hot), vm
-387, 296, 451 and 392 mV. ``make az4-run``: in the AZ4 row above. ``make az5-run``: in the AZ5
+mV, sigma 0.31 mV (the 0.3 mV aim missed: vm's spread); cmp_kick's steady margin 1.678 (tt),
+1.407 (ss_cold), 2.060 (ss_hot) and 1.720 mV (ff_hot), vm 387, 296, 451 and 392 mV. Again on
+the trackhold with vm from a divider (2026-12-26, after run H): margin_mv_lo 1.70 mV mean, sigma
+0.042 mV; margin_mv_hi 2.00 mV, sigma 0.092 mV (3 sigma 0.277 mV: the aim met); vm 351-365 mV,
+sigma 3.2 mV; cmp_kick's steady margin 1.736, 1.719, 1.589 and 1.937 mV, vm 397.6, 357.7, 357.8
+and 435.7 mV. ``make az4-run``: in the AZ4 row above. ``make az5-run``: in the AZ5
 row above. ``signoff sim`` cmp_noise at the four corners: 82, 65, 96 and 99 uV rms referred to
 the input, noise bandwidth 12.9, 10.6, 10.1 and 16.3 MHz.
 

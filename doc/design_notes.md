@@ -145,13 +145,17 @@ below -35 dBm det's slope falls with the square of the swing.
 
 ## trackhold (circuits/trackhold.spice)
 
-The margin is vm (Cm1 - Cm2) / Ctot with vm = I Rm, whatever vdd: the plates swing between vdd
-and vml = vdd - vm, where I is two sink units on the bias cell's vbn and Rm a poly resistor. With
+The margin is vm (Cm1 - Cm2) / Ctot with vm = vdd Rt / (Rt + Rb): the plates swing between vdd
+and vml = vdd - vm, where Rt and Rb are two poly resistors of one width, so vm is a ratio with no
+temperature term and about 1 % of mismatch, and follows vdd (+-10 %). With
 the comparator's offset stored (below), the margin is sized to the search's budget (the last
 section), no longer to the offset: vm fell from 1.2 V to about 0.39 V, with Cm1 - Cm2 kept at
 6.15 fF, so the MIMs' own mismatch (2.8 % of C over the square root of the area) scales down with
-the margin (about 0.08 mV sigma). Figures from th_step and cmp_kick on commit 4f09f68 (signoff
-sim, 2026-12-26), vbn from the bias cell on the cal bench's 100 uA:
+the margin (about 0.08 mV sigma). Until this divider, vm was I Rm from two sink units mirroring
+the bias cell's vbn: their mismatch spread the margin by 0.27 mV sigma at ss_hot and the bias
+current's temperature term moved vm from 296 to 451 mV across the corners (doc/failures.md 66).
+Figures from th_step and cmp_kick with the divider (signoff sim, 2026-12-26, `make az2-run`'s
+runs), vbn from the bias cell on the cal bench's 100 uA:
 
 | element | size | figure |
 |---|---|---|
@@ -160,7 +164,7 @@ sim, 2026-12-26), vbn from the bias cell on the cal bench's 100 uA:
 | dummies | half the switch's W | in and out both see about 1 pF, so the channel charge splits near half; the pedestal stays a few tenths of a mV: -0.11, -0.24 and +0.50 mV at det 0.6 V, 1.0 V and vdd - 0.2 V (th_step, tt) |
 | trkb inverter | nfet 0.84, pfet 2 um wide | drives about 25 fF: tens of ps edges |
 | Chold | 1 pF MIM, 22.2 x 22.2 um | kT/C 64 uV at 85 C; R2 (Cf + Chold) = 2 ns; settling of a 10 mV step to 1 mV 9.9 ns (th_step, tt) |
-| margin rail | two 2/1 sink units on vbn (28 uA at tt), Rm 14 kohm (high_po 0.35, 14 um) | vm = I Rm: 387 mV at tt, 296 mV at ss_cold, 451 mV at ss_hot, 392 mV at ff_hot (cmp_kick vm_mv; the bias cell's current moves with temperature). Rm x Cml = 7 ns: what a pass gate dumps into vml has settled on held by the decision, 40 ns after trk falls. No current when powered down |
+| margin rail | divider Rt 14 um over Rb 50.6 um (high_po 0.35, about 14 and 51 kohm; 28 uA at tt) to a 10/0.5 nfet on vbn | vm = vdd Rt / (Rt + Rb): 397.6 mV at tt, 357.7 mV at ss_cold, 357.8 mV at ss_hot, 435.7 mV at ff_hot (th_step vm_mv), sigma 3.2 mV over 30 samples at ss_hot. The nfet is deep in triode when on (about five times its 28 uA at vbn's saturation), so its few mV of vds move vm by a fifth of that; off in power-down (vbn at vss), vml then at vdd: no current, 0.95 uA of ff_hot's powered-down current in all (supply). Rt Rb / (Rt + Rb) x Cml = 5 ns: what a pass gate dumps into vml has settled on held by the decision, 40 ns after trk falls |
 | plate drive | two cross-coupled NAND gates (s, t) from trkb and its delayed copy trkd; four pfet pass gates 1/0.15 | non-overlapping: on trk's fall s rises (x1 leaves vdd, x2 leaves vml), then t falls (x1 onto vml, x2 onto vdd); every plate moves after the gate is off, and no pass pair ever joins vdd to vml. pfets whose gates swing 0 to vdd have vdd - vm of drive onto vml, where an inverter between vdd and vml (the first cut's lvt drivers) had only vm, too little at vm = 0.39 V |
 | Cw_out | 3 fF | estimated wire load, equal to det's |
 
@@ -170,8 +174,9 @@ Margin:
 |---|---|
 | Cm1 (4.0 x 4.0) - Cm2 (2.246 x 5.754), equal perimeters (w + l = 8 um) | 2 fF/um2 x (16 - 12.92) = 6.15 fF, whatever dw |
 | Ctot (hold, switch, dummies, margin pair, the comparator's 0.14 pF) | ~1.4 pF, from vm x 6.15 fF / margin |
-| steady margin, cmp_kick (row hold_margin, window 1.2-2.2 mV) | 1.68 mV tt, 1.41 mV ss_cold, 2.06 mV ss_hot, 1.72 mV ff_hot |
-| margin at det's levels, th_step tt | 1.82, 1.69, 1.74, 2.02 and 2.44 mV at det 0.6, 1.0, 1.2, 1.4 V and vdd - 0.2 V (the pedestal's share grows at the top) |
+| steady margin, cmp_kick (row hold_margin, window 1.2-2.2 mV) | 1.74 mV tt, 1.72 mV ss_cold, 1.59 mV ss_hot, 1.94 mV ff_hot |
+| margin at det's levels, th_step tt | 1.87, 1.75, 1.79, 2.07 and 2.49 mV at det 0.6, 1.0, 1.2, 1.4 V and vdd - 0.2 V (the pedestal's share grows at the top) |
+| margin's spread, th_step over 30 samples at ss_hot (`make az2-run`) | sigma 0.042 mV at det 0.6 V, 0.092 mV at vdd - 0.2 V (the pedestal's spread at the top) |
 | droop over 1.3 us, th_step tt | 0.015 mV |
 
 Held floating follows det. While held holds, the comparator's input pair joins it to det: the
@@ -240,21 +245,22 @@ kickback; pd_step (``make az4-run``) for det's slope.
 | term (mV, 3 sigma, input-referred) | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|
 | residual offset after az (plan: <= 0.5) | 0.29 | 0.33 | 0.41 | 0.31 | cmp_trip's worst common mode: 8 samples (tt, ff_hot: range -0.14 to +0.14 and -0.14 to +0.23 mV; ss_cold -0.16 to +0.26 mV on the az-cmp branch's staircase, the same comparator); ss_hot: |mean| + 3 sigma over 30 samples (`make az1-run`) |
-| the margin's own spread (plan: <= 0.3) | 0.55 est. | 0.46 est. | **0.82** | 0.57 est. | `make az2-run`: th_step over 30 samples at ss_hot, sigma 0.27 mV, all but 1 % of it vm's (the sink's mirror, about 11 % sigma); the other corners scaled from it by their margin. Missed: signoff/pending, hold_margin_spread |
+| the margin's own spread (plan: <= 0.3) | 0.28 est. | 0.28 est. | 0.28 | 0.28 est. | `make az2-run`: th_step over 30 samples at ss_hot, 3 sigma 0.125 mV at det 0.6 V and 0.277 mV at vdd - 0.2 V, the larger taken; vm is a ratio of resistors and the MIMs do not move with the corner, so the other corners are taken equal (not run). Before the divider: 0.82 mV at ss_hot (failures 66) |
 | decision noise | 0.33 | 0.27 | 0.37 | 0.38 | 3 x the root sum of the comparator's input noise (cmp_noise: 82, 65, 96 and 99 uV rms), held's kT/C (64 uV at 85 C, scaled by sqrt(T)) and det's filtered noise (45 uV at 85 C, design-review.md AZ3's hand figure, scaled) |
 | pedestal's change over one search, and droop over 1.3 us | 0.05 | 0.04 | 0.06 | 0.07 | th_step: the pedestal's slope between det 1.0 V and vdd - 0.2 V over det's ~30 mV span in one search, plus droop_mv |
 | det's ripple and kickback | 0.06 | 0.03 | 0.03 | 0.10 | pd_step ripple_mv plus cmp_kick's kick_inp_mv (which returns before the decision) |
-| **sum E** | 1.28 | 1.13 | 1.69 | 1.43 | |
-| margin M (cmp_kick, row hold_margin 1.2-2.2 mV) | 1.68 | 1.41 | 2.06 | 1.72 | M > E at every corner: no error walks the search down |
-| held's follow f (cal) | 6.5 % | 5.4 % | 5.4 % | 8.3 % | cal held_follow_pct, run F nominal |
-| det's slope over the codes at -25 dBm (mV/dB) | 14.97 | 14.59 | 11.70 | 11.58 | cal det_slope_mv_db, run F nominal |
-| loss bound (M / (1 - f) + E) / slope | 0.21 dB | 0.18 dB | 0.33 dB | 0.29 dB | against the 0.3 dB row cal_loss_aim; ss_hot's bound is over it through the margin's spread alone |
+| **sum E** | 1.01 | 0.95 | 1.15 | 1.14 | |
+| margin M (cmp_kick, row hold_margin 1.2-2.2 mV) | 1.74 | 1.72 | 1.59 | 1.94 | M > E at every corner: no error walks the search down |
+| held's follow f (cal) | 6.7 % | 5.5 % | 5.5 % | 8.3 % | cal held_follow_pct, nominal (signoff sim, with the divider) |
+| det's slope over the codes at -25 dBm (mV/dB) | 14.97 | 14.59 | 11.70 | 11.59 | cal det_slope_mv_db, nominal (the same runs) |
+| loss bound (M / (1 - f) + E) / slope | 0.19 dB | 0.19 dB | 0.24 dB | 0.28 dB | under the 0.3 dB row cal_loss_aim at every corner |
 | measured loss, nominal and 8 samples (run F; ff_hot: `make o2-run`'s samples 1-8) | 0.02-0.13 dB | 0.04 dB | 0.02 dB | 0.02-0.16 dB | |
 | det's slope at the -35 dBm swings, 0.047 / 0.079 V (mV/dB) | 1.63 / 3.81 | 1.99 / 4.35 | 1.06 / 3.42 | 1.39 / 3.39 | pd_step (`make az4-run`) |
 
 At -35 dBm det moves about 2.6 mV/dB over the codes at tt (range-run), so a code must lead the
-held one by (M / (1 - f) + E) / 2.6 = 1.2 dB to win: code 7 (1.6 dB over code 0) does, and the
-search stops 0.58 dB under the best (`make range-run`); at ff_hot 0.30 dB. The range's low end
+held one by (M / (1 - f) + E) / 2.6 = 1.1 dB to win (1.2 dB before the divider): code 7 (1.6 dB
+over code 0) does, and the search stops 0.58 dB under the best (`make range-run`, run on the
+design before the divider and not repeated since); at ff_hot 0.30 dB. The range's low end
 is carried within the 1 dB limit, not within the 0.3 dB aim at tt.
 
 ## coils (circuits/coils.spice)

@@ -463,3 +463,13 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     through the 30 ns transient. Fix: the fixture's az is high at a transient's operating point
     and falls at 1 ns, as a wake leaves it (its dc value, for .op and .ac, stays low); vstress
     then reads vdd, on the bank's gate drivers, at all four corners (1.8, 1.62, 1.62, 1.98 V).
+66. **The hold's margin spread with its rail's mirror.** Symptom: `make az2-run` on commit
+    4f09f68's trackhold: the margin over 30 samples at ss_hot read sigma 0.27 mV (3 sigma 0.82
+    mV) against the search budget's 0.3 mV at 3 sigma, and vm read 296 mV at ss_cold against 451
+    mV at ss_hot. Cause: vm = I Rm, where I was two 2/1 sink units mirroring the bias cell's
+    diode near weak inversion: their threshold mismatch moved I by about 11 % sigma (the margin
+    followed vm with a correlation of 0.99), and the bias current's temperature term moved vm
+    by a third across the corners. Fix: vm is a ratio, vdd Rt / (Rt + Rb), of two poly
+    resistors of one width (14 and 50.6 um), cut in power-down by a 10/0.5 nfet on vbn at the
+    divider's foot: vm 397.6, 357.7, 357.8 and 435.7 mV (vdd's own spread), and over the same 30
+    samples sigma 0.042 mV (margin_mv_lo) and 0.092 mV (margin_mv_hi), vm sigma 3.2 mV.
