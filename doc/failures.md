@@ -473,3 +473,8 @@ Runs are `signoff sim signoff/bistack_lna.toml BENCH --corner CORNER` unless a l
     resistors of one width (14 and 50.6 um), cut in power-down by a 10/0.5 nfet on vbn at the
     divider's foot: vm 397.6, 357.7, 357.8 and 435.7 mV (vdd's own spread), and over the same 30
     samples sigma 0.042 mV (margin_mv_lo) and 0.092 mV (margin_mv_hi), vm sigma 3.2 mV.
+67. **Two project rows judged tt alone.** Symptom: run I's values.csv held cal_loss_aim and
+    cmp_trip_mismatch at tt only (8 values each), while their texts, and the issue, ask for every
+    corner. Cause: a [[spec]] row with samples and no corners list is judged at tt; cal_loss has
+    its own list, these two had none. Fix: both rows list the four corners; cal_loss_aim reads
+    cal_loss's own runs, cmp_trip_mismatch adds 24 runs of about 16 s.
