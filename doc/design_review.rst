@@ -13,7 +13,16 @@ Severity: **critical**, the IP fails its job (a row missed by a wide margin, or 
 cannot work); **major**, a row missed or met by luck at some corner, or a check that could pass a
 failing design; **minor**, a figure moves inside its limit.
 
-Runs named below. **Run G** is ``.ci/run`` on a clean clone of commit cd8572b (the auto-zeroed
+Runs named below. **Run J** is ``.ci/run`` on a clean clone of commit 0bbe4c6 (2026-12-26): the
+circuits and benches of run I, with the project rows cal_loss_aim and cmp_trip_mismatch judged
+at every corner (doc/failures.md 67). **Run I** is ``.ci/run`` on a clean clone of commit aa0cfda
+(2026-12-26, 59.5 minutes and 228.6 processor-minutes on 8 cores): the auto-zeroed search with
+the margin's rail from a divider (doc/failures.md 66), SIGNOFF PASS on both configurations (29 of
+29 spec items, 7 of 7 faults; core 6 checks). **Run H** is ``.ci/run`` on a clean clone of commit
+c5fb725 (53.4 minutes and 202.5 processor-minutes): the auto-zeroed search with the margin's
+mirror-fed rail, after the controller's path (failures 63), the drifting comparator nodes of the
+device_voltage bench (failures 65) and the output buffers' fingers (failures 64) were mended:
+SIGNOFF PASS on both configurations. **Run G** is ``.ci/run`` on a clean clone of commit cd8572b (the auto-zeroed
 search, 2026-12-26) in /work/ci-G: it failed, since ngspice lowercased the controller's path and
 no cal or warm transient ran the controller (doc/failures.md 63; fixed after it, not yet re-run
 through CI); its other rows (th_step, cmp_kick, cmp_trip with its samples, pd_step, supply, the
@@ -253,10 +262,12 @@ the end.
      - rows cmp_trip (trip within 0.5 mV after az, 10 mV bench offset, worst of three common
        modes), cmp_trip_mismatch (8 samples a corner, 1 mV), cal_loss_aim (0.3 dB over 8 samples
        a corner), wake; the logic bench (az's window before the first strobe)
-     - run F: cal over 8 samples (ff_hot from ``make o2-run``'s samples 1-8, the same
-       seeds): loss 0.02-0.13 dB at tt, 0.04 dB at ss_cold, 0.02 dB at ss_hot, 0.02-0.16 dB at
-       ff_hot, all under row cal_loss_aim's 0.3 dB; wake 1.641-1.655 us; one decision a code,
-       four cycles a code (the logic bench). cmp_trip after az: see AZ1
+     - run I (the margin's divider): cal over 8 samples a corner, loss 0.024-0.13 dB at tt,
+       0.04 dB at ss_cold, 0.016-0.16 dB at ss_hot (samples 5 and 8: 0.160 and 0.165 dB),
+       0.07-0.08 dB at ff_hot, all under row cal_loss_aim's 0.3 dB (judged at every corner from
+       run J, doc/failures.md 67); wake 1.641-1.654 us; one decision a code, four cycles a code
+       (the logic bench). Run F (the mirror-fed rail): 0.02-0.13, 0.04, 0.02 and 0.02-0.16 dB
+       (ff_hot from ``make o2-run``'s samples 1-8). cmp_trip after az: see AZ1
    * - E3
      - the new modes (low power, gain step) leak into the search: a halved vbn halves the
        hold's margin and slows det; the gain step cuts d's swing below the -35 dBm case

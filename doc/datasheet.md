@@ -34,7 +34,8 @@ mixer's 100 fF.
 **Bias.** The bench's 100 uA into iref feeds MB1, drawn from one of M1's fingers (40:1), whose
 gate voltage reaches the pad through Rb (6.2 kohm). Rb times all that hangs on the gate (the DC
 block included) is 46 ns, so the gate has settled within the controller's 0.32 us WAIT. The bias
-block also gives vbn, the 10 uA reference of the detector's and the hold's sinks, and from one
+block also gives vbn, the 10 uA reference of the detector's sinks (and the switch that cuts the
+hold's margin divider in power-down), and from one
 60 uA divider that power-down turns off, vcg = 0.89 vdd (M2's gate) and vdb = 0.80 vdd (the
 detector's gate bias).
 
@@ -43,7 +44,7 @@ its own 10 um nfet switch to vss; b = 1 adds capacitance, so code 15 is the lowe
 bank makes two rails from its own divider, on while pd is low: an on switch's gate sits at
 vsw = 0.9 vdd and an off switch's drain at voff = 0.5 vdd through 100 kohm, so no device in the
 bank sees vdd plus d's swing, and no DC flows in either state. The bank spans +-19.6 to +-21.7 % of the
-tank's MIM share over the corners (core_bank, run E), wider than the MIM's own spread of +13.6 /
+tank's MIM share over the corners (core_bank, run I), wider than the MIM's own spread of +13.6 /
 -13 %. A 46 pF vdd-vss MIM decap in the bank's cell closes the tank's RF loop on chip.
 
 **Calibration sensing.** A source follower (the peak detector) whose gate takes 0.8 of d's swing
@@ -51,7 +52,8 @@ through a MIM tap, on vdb's DC level, and whose body sits on its source, gives d
 two RC poles to under 0.1 mV of ripple; det stays inside the comparator's window from -35 to
 -10 dBm at every corner. The track-and-hold keeps the best det so far on 1 pF, and when
 it opens adds a margin of about 1.7 mV (two MIMs whose plates pfet pass gates move between vdd
-and vdd - 0.39 V, so the margin does not follow vdd). The StrongARM comparator, behind a
+and vdd - vm, vm = 0.22 vdd from a divider of two poly resistors: the margin follows vdd by
++-10 % and spreads by under 0.1 mV sigma, 1.59-1.94 mV over the corners). The StrongARM comparator, behind a
 continuous two-stage preamplifier whose static gates take no switching charge from det or held,
 decides det > held at each strobe; during WAIT (az high, held = det) each preamplifier stage's
 output offset is stored on series MIMs, so what is left of the comparator's offset, divided by
@@ -114,42 +116,44 @@ blocks' own benches; "model": model/lna_model.py with parameters from block runs
 
 | parameter | limit | min | typ (tt) | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| gain at 2.44 GHz, calibrated code | at least 12 | 26.23 | 26.61 | 26.95 | dB | extracted core | run E |
-| noise figure, calibrated code | at most 5.5 | 2.277 | 2.601 | 3.354 | dB | extracted core | run E |
-| S11, worst over 2.40-2.48 GHz | at most -7 | -19.76 | -19.76 | -19.08 | dB | extracted core | run E |
-| search loss against the best code (8 mismatch samples a corner) | at most 1 | 0.02035 | 0.1188 to 0.5864 | 0.6803 | dB | extracted core | run E |
-| wake-up with calibration | at most 2 | 1.641 | 1.653 | 1.654 | us | extracted core | run E |
-| active supply current (tt) | at most 7 | 4.247 | 4.247 | 4.247 | mA | extracted core | run E |
-| powered-down current, reference off (ff_hot) | at most 5 | 0.7145 |  | 0.7145 | uA | extracted core | run E |
-| warm wake onto the stored code (stretch) | at most 1 (stretch) | 0.3613 | 0.3727 | 0.3731 | us | extracted core | run E |
-| model's peak gain against the transistors' | at most 1 | 0.00903 | 0.02459 | 0.04103 | dB | model and extracted core | run E |
-| input P1dB at the best code (stretch) | at least -22 (stretch) | -7.585 | -6.271 | -6.271 | dBm | model | run E |
-| best of the 16 codes | at least 2, at most 13 | 3 | 7 | 12 | code | extracted core | run E |
-| hold's margin as the comparator sees it | at least 5.2 | 5.612 | 6.144 | 6.681 | mV | schematic | run E |
-| comparator trip point | at least -1, at most 1 | -0.01132 | -0.003943 | 0.01778 | mV | schematic | run E |
-| det's shift over ten strobes | at least -0.5, at most 0.5 | -0.0561 | -0.04679 | -0.03452 | mV | schematic | run E |
-| hold settling to 1 mV | at most 15 | 7.425 | 9.975 | 14.18 | ns | schematic | run E |
-| detector settling from power-down | at most 320 | 173.2 | 179.4 | 230.5 | ns | schematic | run E |
-| detector decay to a lower level | at most 40 | 16.93 | 18.64 | 23.48 | ns | schematic | run E |
-| secondary self-resonance with its loads | at least 3.66 | 4.42 | 4.42 | 4.42 | GHz | lumped model | run E |
-| largest MOS gate-drain, gate-source, gate-body or drain-source voltage, -25 dBm, best code | at most 1.98 | 1.62 | 1.8 | 1.98 | V | extracted core | run E |
-| pad diodes' capacitance against the kit's whole devices | at most 100 | 0.0283 | 0.03042 | 1.238 | ppm | kit models | run E |
-| pad diodes' DC current against the kit's whole devices | at most 1 | 9.029e-05 | 0.003834 | 0.1455 | % | kit models | run E |
-| transient's gain at the tone, best code, less a reltol 1e-5 reference's | at least -0.1, at most 0.1 | 0.0303 | 0.0334 | 0.0427 | dB | extracted core | run E |
-| logic bench failures | at most 0 | 0 | 0 | 0 | count | RTL | run E |
-| unknown outputs after reset | at most 0 | 0 | 0 | 0 | count | RTL | run E |
-| routing violations | at most 0 | 0 | 0 | 0 | count | routed controller | run E |
-| setup slack, slow and fast, 5% derate | at least 0 | 1.708 | 1.708 | 1.708 | ns | routed controller | run E |
-| hold slack, slow and fast, 5% derate | at least 0 | 0.134 | 0.134 | 0.134 | ns | routed controller | run E |
+| gain at 2.44 GHz, calibrated code | at least 12 | 26.32 | 26.89 | 27.41 | dB | extracted core | run I |
+| noise figure, calibrated code | at most 5.5 | 2.291 | 2.614 | 3.377 | dB | extracted core | run I |
+| S11, worst over 2.40-2.48 GHz | at most -7 | -22 | -22 | -20.2 | dB | extracted core | run I |
+| search loss against the best code (8 mismatch samples a corner) | at most 1 | 0.01578 | 0.02447 to 0.125 | 0.1649 | dB | extracted core | run I |
+| search loss, the auto-zeroed search's aim (8 mismatch samples a corner) | at most 0.3 | 0.02447 | 0.02447 to 0.125 | 0.125 | dB | extracted core | run I |
+| wake-up with calibration | at most 2 | 1.641 | 1.653 | 1.654 | us | extracted core | run I |
+| active supply current (tt) | at most 7 | 4.219 | 4.219 | 4.219 | mA | extracted core | run I |
+| powered-down current, reference off (ff_hot) | at most 5 | 0.9459 |  | 0.9459 | uA | extracted core | run I |
+| warm wake onto the stored code (stretch) | at most 1 (stretch) | 0.3613 | 0.3731 | 0.3731 | us | extracted core | run I |
+| model's peak gain against the transistors' | at most 1 | 0.00903 | 0.02459 | 0.04103 | dB | model and extracted core | run I |
+| input P1dB at the best code (stretch) | at least -22 (stretch) | -7.585 | -6.271 | -6.271 | dBm | model | run I |
+| best of the 16 codes | at least 2, at most 13 | 3 | 7 | 12 | code | extracted core | run I |
+| hold's margin as the comparator sees it | at least 1.2, at most 2.2 | 1.589 | 1.736 | 1.937 | mV | schematic | run I |
+| comparator trip point after auto-zero, 10 mV offset source | at least -0.5, at most 0.5 | 0.04568 | 0.04617 | 0.04667 | mV | schematic | run I |
+| the same over 8 mismatch samples a corner | at least -1, at most 1 | -0.1392 | -0.1392 to 0.1388 | 0.1388 | mV | schematic | run I |
+| det's shift over ten strobes | at least -0.5, at most 0.5 | -0.0004219 | -0.0003514 | -0.0002437 | mV | schematic | run I |
+| hold settling to 1 mV | at most 15 | 7.425 | 9.925 | 14.12 | ns | schematic | run I |
+| detector settling from power-down | at most 320 | 173.2 | 179.4 | 230 | ns | schematic | run I |
+| detector decay to a lower level | at most 40 | 16.93 | 18.64 | 23.48 | ns | schematic | run I |
+| secondary self-resonance with its loads | at least 3.66 | 4.42 | 4.42 | 4.42 | GHz | lumped model | run I |
+| largest MOS gate-drain, gate-source, gate-body or drain-source voltage, -25 dBm, best code | at most 1.98 | 1.62 | 1.8 | 1.98 | V | extracted core | run I |
+| pad diodes' capacitance against the kit's whole devices | at most 100 | 0.0283 | 0.03042 | 1.238 | ppm | kit models | run I |
+| pad diodes' DC current against the kit's whole devices | at most 1 | 9.029e-05 | 0.003834 | 0.1455 | % | kit models | run I |
+| transient's gain at the tone, best code, less a reltol 1e-5 reference's | at least -0.1, at most 0.1 | 0.0293 | 0.0325 | 0.042 | dB | extracted core | run I |
+| logic bench failures | at most 0 | 0 | 0 | 0 | count | RTL | run I |
+| unknown outputs after reset | at most 0 | 0 | 0 | 0 | count | RTL | run I |
+| routing violations | at most 0 | 0 | 0 | 0 | count | routed controller | run I |
+| setup slack, slow and fast, 5% derate | at least 0 | 1.708 | 1.708 | 1.708 | ns | routed controller | run I |
+| hold slack, slow and fast, 5% derate | at least 0 | 0.113 | 0.113 | 0.113 | ns | routed controller | run I |
 
 The drawn core alone (signoff/core.toml):
 
 | parameter | limit | min | typ (tt) | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| lna alone into its lumped tank, peak gain | at least 20 | 27.45 | 27.9 | 28.32 | dB | extracted | run E |
-| bank half-span of the tank's MIM share | at least 15 | 19.59 | 20.64 | 21.65 | % | extracted | run E |
-| bank Q, codes 0 and 15 | at least 10 | 27.67 | 47.19 | 48.26 |  | extracted | run E |
-| M1's current from the bias into a replica finger | at least 3, at most 6.65 | 4.696 | 5.125 | 5.986 | mA | extracted | run E |
+| lna alone into its lumped tank, peak gain | at least 20 | 27.45 | 27.9 | 28.32 | dB | extracted | run I |
+| bank half-span of the tank's MIM share | at least 15 | 19.59 | 20.64 | 21.65 | % | extracted | run I |
+| bank Q, codes 0 and 15 | at least 10 | 27.67 | 47.19 | 48.26 |  | extracted | run I |
+| M1's current from the bias into a replica finger | at least 3, at most 6.65 | 4.696 | 5.125 | 5.986 | mA | extracted | run I |
 
 <!-- end of generated characteristics -->
 
@@ -162,7 +166,7 @@ The drawn core alone (signoff/core.toml):
 | largest input at which every MOS device stays within 1.98 V (gate-drain, gate-source, gate-body, drain-source) | -12.5 dBm | -12.5 dBm | -12.5 dBm | -10.0 dBm | `make b1-run` |
 | the device and pair that first exceed 1.98 V | M2 drain-source, 2.04 V at -10 dBm | M2 drain-source, 2.14 V at -10 dBm | M2 drain-source, 2.03 V at -10 dBm | M2 drain-source, 2.14 V at -7.5 dBm | `make b1-run` |
 | det at -35 / -10 dBm (inside the comparator's window) | 0.844 / 1.616 V | 0.624 / 1.470 V | 0.692 / 1.451 V | 1.071 / 1.743 V | `make b1-run` |
-| search's loss against the best code, at -35 / -30 / -25 / -20 / -15 / -10 dBm | 1.61 dB (missed) / 0.31 / 0.31 / 0.31 / 0.12 / 0.12 dB | | | | `make range-run` |
+| search's loss against the best code, at -35 / -30 / -25 / -20 / -15 / -10 dBm | 0.578 / 0.025 / 0.123 / 0.123 / 0.025 / 0.025 dB | | | 0.300 / 0.300 / 0.075 / 0.075 / 0.075 / 0.075 dB | `make range-run` (before the margin's divider) |
 
 `make b1-run` ran once on 2026-12-26 on this issue's design (the tree of the commit that carries
 this datasheet's figures, before its documents): the whole circuit as transistors (extracted
@@ -178,45 +182,49 @@ body is 0.89 vdd plus a few mV; the bank's off drains sit at voff = 0.5 vdd and 
 swing, and its on gates sit at vsw = 0.9 vdd; the detector's follower takes 0.8 of the swing on
 vdb with its body on its source. At the -25 dBm calibration tone the largest such voltage is
 1.80 V at tt, 1.62 V at the ss corners and 1.98 V at ff_hot, a bank inverter across the supply
-itself (project row device_voltage, run E). What binds at large input is M2's drain-source, d's
+itself (project row device_voltage, run I). What binds at large input is M2's drain-source, d's
 crest less M1's drain: within 1.98 V up to -12.5 dBm at tt and the ss corners and -10 dBm at
 ff_hot. MIMs and junctions are not MOS devices: the fixed MIM from d to vss sees vdd plus the
 swing (2.02 V at -35 dBm at ff_hot), as any capacitor on the tank must.
 
-Tone range: the search needs det to move by more than the hold's margin (about 6-8 mV) between
-codes. At -35 dBm det's slope over the codes is 2.7 mV/dB, no code wins and the search keeps code
-0 (1.61 dB lost). From -30 to -10 dBm the loss stays within 1 dB: 0.31, 0.31, 0.31, 0.12 and
-0.12 dB, det's slope reaching 85 mV/dB at -10 dBm, where det sits 0.18 V under vdd. `make
-range-run` ran once on 2026-12-26, three powers at a time, on this design before bank bit k's
-first inverter widened (no figure of the search moves with it).
+Tone range: a code wins when its det leads held by the margin and the search's errors, about
+2.9 mV at tt (doc/design_notes.md, the search's budget). `make range-run` (2026-12-26, the
+auto-zeroed search with the margin's earlier mirror-fed rail, not repeated since the divider):
+at tt the search stops 0.578, 0.025, 0.123, 0.123, 0.025 and 0.025 dB under the best code at
+-35, -30, -25, -20, -15 and -10 dBm (det's slope over the codes 2.6 mV/dB at -35 dBm, 85 mV/dB
+at -10 dBm), at ff_hot 0.300, 0.300, 0.075, 0.075, 0.075 and 0.075 dB: within 1 dB over the
+whole range, and within the 0.3 dB aim except at -35 dBm at tt.
 
 ## Curves
 
 ![Gain at the 16 codes](img/gain_freq.png)
 
 Gain against frequency at the 16 codes at tt: transistors (solid, the whole circuit's .ac on the
-extracted core) and the model (dashed); the band 2.40-2.48 GHz shaded. Model bench, run E.
+extracted core) and the model (dashed); the band 2.40-2.48 GHz shaded. Model bench, run I.
 
 ![NF and S11](img/nf_s11_freq.png)
 
 NF and S11 against frequency at each corner's best code (the whole circuit's .noise and .ac, the
-extracted core). Model bench, run E.
+extracted core). Model bench, run I.
 
 ![Calibration](img/cal_wave.png)
 
 A cold wake at tt: det and held (top), and the bank code with dec, done and az (bottom, 0 / 15
 for low / high) against time, pd released at 0.05 us. az is high from WAIT's first edge to its
 last (0.09-0.41 us) while held follows det, and falls 40 ns before slot 0's strobe. Then held
-steps up by the margin (about 1.7 mV) each time trk falls and re-tracks each code that wins:
-codes 1 to 5 win; code 6's det, 0.9 mV over code 5's, stays under held plus the margin, and the
-search keeps code 5, 0.12 dB under the best (code 7). While it holds, held follows det's moves
-by about 6.5 % through the comparator's input pair (its slow fall after 0.95 us). dec also rises
-at the k = 0 strobe, which the controller does not read. Cal bench, run F.
+steps up by the margin (about 1.7 mV) each time trk falls, and re-tracks each code that wins:
+codes 1 to 4 and 6 win. Code 5's det led held by 0.62 mV 1 ns before its strobe, still rising
+(0.24 mV in its last 10 ns: det's filter and the preamplifier settle through the 80 ns slot), and
+lost; code 6 led by 1.47 mV and won; code 7, 0.025 dB over code 6, stood 1.67 mV under held, and
+the search keeps code 6, 0.025 dB under the best. While it holds, held follows det's moves by
+about 6.7 % through the comparator's input pair (its slow fall after 1.1 us). dec's first high
+level is the comparator's output before slot 0, which the controller does not read. Cal bench,
+run I.
 
 ![Search loss](img/cal_loss.png)
 
 The search's loss against the best of the 16 codes over 8 mismatch samples at each corner
-(signoff's values.csv, run E).
+(signoff's values.csv, run I).
 
 ![Gain against input power](img/gain_pin.png)
 
@@ -245,34 +253,30 @@ its 46 pF decap (right), placed as the floorplan of layout/core.tcl.
 
 ## State of sign-off
 
-Run E: `signoff run signoff/bistack_lna.toml` gave **SIGNOFF PASS**: every row of the
-specification (the binding rows at every corner, cal_loss over 8 mismatch samples at each
-corner, the model, logic and flow rows, the stretch rows) and the project's rows (28 items in
-all, the device_voltage row at every corner among them) measured and met, the lock equal, and
-the six planted faults of that configuration caught (a comparator reference switch on vss,
-caught by idd_pd; the transformer's winding capacitance ten times too large, caught by
-xfmr_srf; the stored code written at every slot's end, caught by the logic bench; the spiral
-model's two; the pad's sidewall diode left out, caught by esd_c_match). `signoff run
-signoff/core.toml` gave **SIGNOFF PASS**: DRC (KLayout and Magic), LVS and extraction of lna,
+Run J: `.ci/run` on a clean clone of commit 0bbe4c6 (the auto-zeroed search with the margin's
+divider, 2026-12-26): `signoff run signoff/bistack_lna.toml` gave **SIGNOFF PASS**: every row of
+the specification (the binding rows at every corner, cal_loss over 8 mismatch samples at each
+corner, the model, logic and flow rows, the stretch rows) and the project's rows (cal_loss_aim
+and cmp_trip_mismatch over 8 samples at each corner, cmp_trip, hold_margin, device_voltage and
+the rest) measured and met, the lock equal, and the seven planted faults of that configuration
+caught (a comparator reference switch on vss, caught by idd_pd; the transformer's winding
+capacitance ten times too large, caught by xfmr_srf; the stored code written at every slot's
+end, caught by the logic bench; the spiral model's two; the pad's sidewall diode left out,
+caught by esd_c_match; the comparator's az switches never closing, caught by cmp_trip). `signoff
+run signoff/core.toml` gave **SIGNOFF PASS**: DRC (KLayout and Magic), LVS and extraction of lna,
 capbank and bias, the four block rows, and the layout fault (bit 1 drawn with three units, caught
-by LVS).
-
-This step's design (the auto-zeroed search) has no whole CI run yet: run G ran no controller in
-its cal and warm transients (doc/failures.md 63, fixed after it). Run F's cal transients at the
-four corners and the recorded runs give the search's figures (README, doc/design_review.rst).
+by LVS). The generated table above is run I's (commit aa0cfda, the same circuits and benches;
+its two project rows with samples were judged at tt alone, doc/failures.md 67).
 
 Open, on signoff/pending, which CI prints; none is a row of the specification:
 
-- **hold_margin_spread**: the margin's own spread over 30 samples at ss_hot reads sigma 0.27 mV
-  (`make az2-run`) against the plan's 0.3 mV at 3 sigma: vm = I Rm follows the current mirror's
-  mismatch (about 11 % sigma), not the MIMs'. With it the budget's loss bound at ss_hot is 0.33 dB
-  at 3 sigma against the 0.3 dB row, where the 8 samples lose 0.02 dB. The fix (vml from a poly
-  divider) is not built.
 - **device_stress_aim**: every MOS device stays within 1.98 V at the -25 dBm tone at every corner
   (row device_voltage), and up to -12.5 dBm at tt and the ss corners, -10 dBm at ff_hot; the
   -10 dBm aim is missed at three corners, where M2's drain-source reaches 2.03-2.14 V. The gain
   step (a later step) is the fix.
 - **search_code_settings**: at the solver settings CI can carry, the search's loss lies within
   0.1 dB of a reltol 1e-5 run of the same sample in 4 of 6 runs (`make step-run` at tt and
-  ff_hot, nominal and two samples); at tt two samples are 0.128 and 0.100 dB apart, where codes
-  5 to 7 lie within 0.12 dB of each other.
+  ff_hot, nominal and two samples, before the margin's divider); at tt two samples are 0.128 and
+  0.100 dB apart, where codes 5 to 7 lie within 0.12 dB of each other.
+- **ci_time**: `.ci/run` takes about 200-230 processor-minutes on this machine against the 150 it
+  may take (runs H and I), most of it the specification's 36 whole-circuit cal transients.

@@ -254,7 +254,8 @@ kickback; pd_step (``make az4-run``) for det's slope.
 | held's follow f (cal) | 6.7 % | 5.5 % | 5.5 % | 8.3 % | cal held_follow_pct, nominal (signoff sim, with the divider) |
 | det's slope over the codes at -25 dBm (mV/dB) | 14.97 | 14.59 | 11.70 | 11.59 | cal det_slope_mv_db, nominal (the same runs) |
 | loss bound (M / (1 - f) + E) / slope | 0.19 dB | 0.19 dB | 0.24 dB | 0.28 dB | under the 0.3 dB row cal_loss_aim at every corner |
-| measured loss, nominal and 8 samples (run F; ff_hot: `make o2-run`'s samples 1-8) | 0.02-0.13 dB | 0.04 dB | 0.02 dB | 0.02-0.16 dB | |
+| measured loss, nominal and 8 samples (run I) | 0.02-0.13 dB | 0.04 dB | 0.02-0.16 dB | 0.07-0.08 dB | every one under its bound |
+| det still rising at the strobe (not in E) | code 5 of run I's nominal tt cal led held by 0.62 mV 1 ns before its strobe, rising 0.24 mV in the last 10 ns, and lost | | | | a lag of det's filter and the preamplifier within the 80 ns slot: it only ever makes a code lose, so it adds to the margin, not to E |
 | det's slope at the -35 dBm swings, 0.047 / 0.079 V (mV/dB) | 1.63 / 3.81 | 1.99 / 4.35 | 1.06 / 3.42 | 1.39 / 3.39 | pd_step (`make az4-run`) |
 
 At -35 dBm det moves about 2.6 mV/dB over the codes at tt (range-run), so a code must lead the
