@@ -296,8 +296,10 @@ def merge_fingers(block):
             merged[key][1] += 1
         else:
             rest.append(line)
-    devices = [" ".join(merged[k][0] + ([f"m={merged[k][1]}", f"mult={merged[k][1]}"] if merged[k][1] > 1 else []))
-               for k in order]
+    devices = []
+    for k in order:
+        f, n = merged[k]
+        devices.append(" ".join(f + ([f"m={n}", f"mult={n}"] if n > 1 else [])))
     return "\n".join(rest[:1] + devices + rest[1:])
 
 

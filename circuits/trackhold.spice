@@ -24,9 +24,9 @@ XCH out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * dumps into vml has settled on held by the decision, 40 ns after trk falls
 XRT vdd vml vss sky130_fd_pr__res_high_po_0p35 l=14
 XRB vml nsw vss sky130_fd_pr__res_high_po_0p35 l=50.6
-* the divider's foot: off in power-down (vbn at vss, vml then at vdd and vm = 0); on, deep in
-* triode (10/0.5, about five times the 28 uA at vbn's saturation), so its few mV of vds move vm
-* by a fifth of that
+* the divider's foot: off in power-down (vbn at vss, vml then at vdd and vm = 0); on, in triode
+* (W/L 20 on vbn, five times the former 4/1 sink that sank the same 28 uA in saturation), so its
+* vds is a fraction of a saturation voltage and moves vm by 0.22 of itself
 XMSW nsw vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XCML vml vdd sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * plate drive, non-overlapping: trkd follows trkb, then s rises (x1 leaves vdd, x2 leaves vml)

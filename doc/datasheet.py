@@ -229,8 +229,10 @@ def plot_cal_loss(run):
         ys = [v for w, v, _ in vals if w.split()[0] == corner]
         ax.plot([i] * len(ys), ys, "o", ms=4, alpha=0.7)
     ax.axhline(1.0, color="r", lw=0.8)
+    ax.axhline(0.3, color="r", lw=0.8, ls="--")        # project row cal_loss_aim
     ax.set_xticks(range(len(CORNERS)), CORNERS)
-    ax.set(ylabel="loss (dB)", title="Search loss, 8 mismatch samples a corner (limit 1 dB)")
+    ax.set(ylabel="loss (dB)",
+           title="Search loss, 8 mismatch samples a corner (limit 1 dB, aim 0.3 dB dashed)")
     ax.grid(alpha=0.3)
     save(fig, "cal_loss.png")
 

@@ -164,7 +164,7 @@ runs), vbn from the bias cell on the cal bench's 100 uA:
 | dummies | half the switch's W | in and out both see about 1 pF, so the channel charge splits near half; the pedestal stays a few tenths of a mV: -0.11, -0.24 and +0.50 mV at det 0.6 V, 1.0 V and vdd - 0.2 V (th_step, tt) |
 | trkb inverter | nfet 0.84, pfet 2 um wide | drives about 25 fF: tens of ps edges |
 | Chold | 1 pF MIM, 22.2 x 22.2 um | kT/C 64 uV at 85 C; R2 (Cf + Chold) = 2 ns; settling of a 10 mV step to 1 mV 9.9 ns (th_step, tt) |
-| margin rail | divider Rt 14 um over Rb 50.6 um (high_po 0.35, about 14 and 51 kohm; 28 uA at tt) to a 10/0.5 nfet on vbn | vm = vdd Rt / (Rt + Rb): 397.6 mV at tt, 357.7 mV at ss_cold, 357.8 mV at ss_hot, 435.7 mV at ff_hot (th_step vm_mv), sigma 3.2 mV over 30 samples at ss_hot. The nfet is deep in triode when on (about five times its 28 uA at vbn's saturation), so its few mV of vds move vm by a fifth of that; off in power-down (vbn at vss), vml then at vdd: no current, 0.95 uA of ff_hot's powered-down current in all (supply). Rt Rb / (Rt + Rb) x Cml = 5 ns: what a pass gate dumps into vml has settled on held by the decision, 40 ns after trk falls |
+| margin rail | divider Rt 14 um over Rb 50.6 um (high_po 0.35, about 14 and 51 kohm; 28 uA at tt) to a 10/0.5 nfet on vbn | vm = vdd Rt / (Rt + Rb): 397.6 mV at tt, 357.7 mV at ss_cold, 357.8 mV at ss_hot, 435.7 mV at ff_hot (th_step vm_mv), sigma 3.2 mV over 30 samples at ss_hot. The nfet is in triode when on (W/L 20 on vbn, five times the former 4/1 sink that sank the same 28 uA in saturation), so its vds, a fraction of a saturation voltage, moves vm by 0.22 of itself; off in power-down (vbn at vss), vml then at vdd: no current, 0.95 uA of ff_hot's powered-down current in all (supply). Rt Rb / (Rt + Rb) x Cml = 5 ns: what a pass gate dumps into vml has settled on held by the decision, 40 ns after trk falls |
 | plate drive | two cross-coupled NAND gates (s, t) from trkb and its delayed copy trkd; four pfet pass gates 1/0.15 | non-overlapping: on trk's fall s rises (x1 leaves vdd, x2 leaves vml), then t falls (x1 onto vml, x2 onto vdd); every plate moves after the gate is off, and no pass pair ever joins vdd to vml. pfets whose gates swing 0 to vdd have vdd - vm of drive onto vml, where an inverter between vdd and vml (the first cut's lvt drivers) had only vm, too little at vm = 0.39 V |
 | Cw_out | 3 fF | estimated wire load, equal to det's |
 
