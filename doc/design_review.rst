@@ -509,7 +509,16 @@ the input, noise bandwidth 12.9, 10.6, 10.1 and 16.3 MHz.
 samples at tt and ff_hot, at CI's settings against reltol 1e-5: tt nominal code 5 / 5 (0.000 dB
 apart), sample 1 5 / 7 (+0.128 dB), sample 2 6 / 5 (-0.100 dB); ff_hot nominal 10 / 11 (+0.055
 dB), sample 1 10 / 10 (0.000), sample 2 10 / 11 (+0.056). Two of six over 0.1 dB
-(signoff/pending, search_code_settings); every loss at both settings under 0.13 dB.
+(signoff/pending, search_code_settings); every loss at both settings under 0.13 dB. Again with
+the margin's divider (commit aa0cfda's circuits, 2026-12-26, beside run J): the tone's gain
+0.033 dB (tt) and 0.029 dB (ff_hot) from the reference; the search at CI's settings against
+reltol 1e-5: tt nominal code 6 / 5 (-0.098 dB), sample 1 6 / 5 (-0.101 dB), sample 2 6 / 5
+(-0.100 dB, over by its unrounded figure); ff_hot nominal 10 / 11 (+0.055 dB), sample 1 10 / 11
+(+0.057), sample 2 10 / 10 (0.000). Two of six just over 0.1 dB, CI's settings the closer to the
+best code at tt. The step study's tone gain at code 4 reads 0.116 dB (tt) and 0.079 dB (ff_hot)
+from the reference, against 0.033 and 0.029 dB at the best code: the solver's error moves from
+code to code by about 0.08 dB, as much as the top codes' spacing, which is why it picks among
+them.
 
 ``make range-run``: tt, -35 to -10 dBm in 5 dB steps: codes 3, 6, 5, 5, 6, 6 against a best of
 7, losses 0.578, 0.025, 0.123, 0.123, 0.025, 0.025 dB (det's slope over the codes 2.6, 7.1, 15,

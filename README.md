@@ -64,9 +64,9 @@ from -35 to -10 dBm at tt and ff_hot (0.58 dB at -35 dBm at tt, over the 0.3 dB 
 MOS device sees more than 1.98 V at the -25 dBm calibration tone at any corner (`make b1-run`,
 before this step: within 1.98 V up to -12.5 dBm at tt and the ss corners and -10 dBm at ff_hot).
 The transients (cal, warm, pdpulse, power_sweep, vstress) run on KLU at ngspice's reltol of 1e-3
-and at most 15 ps a step, chosen by `make step-run`; there the search's loss lay within 0.1 dB of
-a reltol 1e-5 run of the same sample in 4 of 6 runs, and 0.128 dB apart at worst (tt sample 1,
-before the margin's divider). Open, on signoff/pending (none a row of the specification): the
+and at most 15 ps a step, chosen by `make step-run`; there the search's loss lies within 0.1 dB of
+a reltol 1e-5 run of the same sample in 4 of 6 runs, and 0.101 dB apart at worst (tt sample 1:
+code 6 at CI's settings, code 5 at the reference; 0.128 dB before the margin's divider). Open, on signoff/pending (none a row of the specification): the
 search's code at CI's settings against the reference, the -10 dBm aim for the largest safe input
 (met at ff_hot only), and CI's processor time (about 200-230 minutes against 150). The review
 findings, their runs and the recorded runs are in doc/design_review.rst.

@@ -276,7 +276,8 @@ Open, on signoff/pending, which CI prints; none is a row of the specification:
   step (a later step) is the fix.
 - **search_code_settings**: at the solver settings CI can carry, the search's loss lies within
   0.1 dB of a reltol 1e-5 run of the same sample in 4 of 6 runs (`make step-run` at tt and
-  ff_hot, nominal and two samples, before the margin's divider); at tt two samples are 0.128 and
-  0.100 dB apart, where codes 5 to 7 lie within 0.12 dB of each other.
+  ff_hot, nominal and two samples, with the margin's divider); at tt CI's settings keep code 6 and
+  the reference code 5, 0.098-0.101 dB apart, the two codes' det levels about 1.5 mV apart
+  against the 1.7 mV margin.
 - **ci_time**: `.ci/run` takes about 200-230 processor-minutes on this machine against the 150 it
   may take (runs H and I), most of it the specification's 36 whole-circuit cal transients.
