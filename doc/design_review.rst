@@ -13,9 +13,12 @@ Severity: **critical**, the IP fails its job (a row missed by a wide margin, or 
 cannot work); **major**, a row missed or met by luck at some corner, or a check that could pass a
 failing design; **minor**, a figure moves inside its limit.
 
-Runs named below. **Run J** is ``.ci/run`` on a clean clone of commit 0bbe4c6 (2026-12-26): the
-circuits and benches of run I, with the project rows cal_loss_aim and cmp_trip_mismatch judged
-at every corner (doc/failures.md 67). **Run I** is ``.ci/run`` on a clean clone of commit aa0cfda
+Runs named below. **Run J** is ``.ci/run`` on a clean clone of commit 0bbe4c6 (2026-12-26; 86
+minutes and 276.3 processor-minutes, beside ``make step-run``'s twelve cal transients for most of
+it): the circuits and benches of run I, with the project rows cal_loss_aim and cmp_trip_mismatch
+judged at every corner (doc/failures.md 67); SIGNOFF PASS on both configurations (29 of 29 spec
+items, 7 of 7 faults; core 6 checks), cal_loss_aim 0.016-0.165 dB and cmp_trip_mismatch -0.23 to
++0.32 mV over 32 samples each. **Run I** is ``.ci/run`` on a clean clone of commit aa0cfda
 (2026-12-26, 59.5 minutes and 228.6 processor-minutes on 8 cores): the auto-zeroed search with
 the margin's rail from a divider (doc/failures.md 66), SIGNOFF PASS on both configurations (29 of
 29 spec items, 7 of 7 faults; core 6 checks). **Run H** is ``.ci/run`` on a clean clone of commit

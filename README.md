@@ -24,7 +24,9 @@ controller), and gives at least 12 dB of gain within 2 us.
 The whole circuit with the controller in the loop, from run I (`.ci/run` on a clean clone of
 commit aa0cfda, 2026-12-26: SIGNOFF PASS on both configurations) and run J (`.ci/run` on commit
 0bbe4c6, the same circuits and benches, with the project rows cal_loss_aim and
-cmp_trip_mismatch judged at every corner). lna, capbank and bias are
+cmp_trip_mismatch judged at every corner: SIGNOFF PASS on both configurations, the search's loss
+0.016-0.165 dB and the comparator's trip after az -0.23 to +0.32 mV over 8 samples at each
+corner). lna, capbank and bias are
 **extracted** from layout/core.tcl (C only); lna and capbank reach signoff as the project's
 joined netlist (layout/join_fingers.py: each device's fingers one instance, every capacitance
 kept; the same figures as Magic's own netlist to 0.001 dB, `make e4-run`, run on an earlier
@@ -108,7 +110,9 @@ of each configuration and of the whole run. In run I (this design, 2026-12-26) `
 took 59.5 minutes of wall time and 228.6 processor-minutes (user 224.8, sys 3.8) on 8 cores, in
 run H (commit c5fb725, the margin's rail still mirror-fed) 53.4 minutes and 202.5 (user 199.4,
 sys 3.2): over the 150 processor-minutes CI may take (signoff/pending, ci_time). The same benches
-took 10-19 % longer in run I than in run H, the flow among them, whose input did not change. Of
+took 10-19 % longer in run I than in run H, the flow among them, whose input did not change;
+run J (86 minutes, 276.3 processor-minutes) ran beside `make step-run`'s twelve cal transients,
+so its time is not the design's. Of
 run H's signoff run (200.8), the 36 cal transients took about 141 processor-minutes (each run's
 wall time summed, one thread a run, four at once), the 4 warm
 transients 24.5, cmp_kick 9.4, tran_gain 7.7, cmp_trip 7.2 (3.1 in run I, its drift and

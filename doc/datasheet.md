@@ -116,44 +116,44 @@ blocks' own benches; "model": model/lna_model.py with parameters from block runs
 
 | parameter | limit | min | typ (tt) | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| gain at 2.44 GHz, calibrated code | at least 12 | 26.32 | 26.89 | 27.41 | dB | extracted core | run I |
-| noise figure, calibrated code | at most 5.5 | 2.291 | 2.614 | 3.377 | dB | extracted core | run I |
-| S11, worst over 2.40-2.48 GHz | at most -7 | -22 | -22 | -20.2 | dB | extracted core | run I |
-| search loss against the best code (8 mismatch samples a corner) | at most 1 | 0.01578 | 0.02447 to 0.125 | 0.1649 | dB | extracted core | run I |
-| search loss, the auto-zeroed search's aim (8 mismatch samples a corner) | at most 0.3 | 0.02447 | 0.02447 to 0.125 | 0.125 | dB | extracted core | run I |
-| wake-up with calibration | at most 2 | 1.641 | 1.653 | 1.654 | us | extracted core | run I |
-| active supply current (tt) | at most 7 | 4.219 | 4.219 | 4.219 | mA | extracted core | run I |
-| powered-down current, reference off (ff_hot) | at most 5 | 0.9459 |  | 0.9459 | uA | extracted core | run I |
-| warm wake onto the stored code (stretch) | at most 1 (stretch) | 0.3613 | 0.3731 | 0.3731 | us | extracted core | run I |
-| model's peak gain against the transistors' | at most 1 | 0.00903 | 0.02459 | 0.04103 | dB | model and extracted core | run I |
-| input P1dB at the best code (stretch) | at least -22 (stretch) | -7.585 | -6.271 | -6.271 | dBm | model | run I |
-| best of the 16 codes | at least 2, at most 13 | 3 | 7 | 12 | code | extracted core | run I |
-| hold's margin as the comparator sees it | at least 1.2, at most 2.2 | 1.589 | 1.736 | 1.937 | mV | schematic | run I |
-| comparator trip point after auto-zero, 10 mV offset source | at least -0.5, at most 0.5 | 0.04568 | 0.04617 | 0.04667 | mV | schematic | run I |
-| the same over 8 mismatch samples a corner | at least -1, at most 1 | -0.1392 | -0.1392 to 0.1388 | 0.1388 | mV | schematic | run I |
-| det's shift over ten strobes | at least -0.5, at most 0.5 | -0.0004219 | -0.0003514 | -0.0002437 | mV | schematic | run I |
-| hold settling to 1 mV | at most 15 | 7.425 | 9.925 | 14.12 | ns | schematic | run I |
-| detector settling from power-down | at most 320 | 173.2 | 179.4 | 230 | ns | schematic | run I |
-| detector decay to a lower level | at most 40 | 16.93 | 18.64 | 23.48 | ns | schematic | run I |
-| secondary self-resonance with its loads | at least 3.66 | 4.42 | 4.42 | 4.42 | GHz | lumped model | run I |
-| largest MOS gate-drain, gate-source, gate-body or drain-source voltage, -25 dBm, best code | at most 1.98 | 1.62 | 1.8 | 1.98 | V | extracted core | run I |
-| pad diodes' capacitance against the kit's whole devices | at most 100 | 0.0283 | 0.03042 | 1.238 | ppm | kit models | run I |
-| pad diodes' DC current against the kit's whole devices | at most 1 | 9.029e-05 | 0.003834 | 0.1455 | % | kit models | run I |
-| transient's gain at the tone, best code, less a reltol 1e-5 reference's | at least -0.1, at most 0.1 | 0.0293 | 0.0325 | 0.042 | dB | extracted core | run I |
-| logic bench failures | at most 0 | 0 | 0 | 0 | count | RTL | run I |
-| unknown outputs after reset | at most 0 | 0 | 0 | 0 | count | RTL | run I |
-| routing violations | at most 0 | 0 | 0 | 0 | count | routed controller | run I |
-| setup slack, slow and fast, 5% derate | at least 0 | 1.708 | 1.708 | 1.708 | ns | routed controller | run I |
-| hold slack, slow and fast, 5% derate | at least 0 | 0.113 | 0.113 | 0.113 | ns | routed controller | run I |
+| gain at 2.44 GHz, calibrated code | at least 12 | 26.32 | 26.89 | 27.41 | dB | extracted core | run J |
+| noise figure, calibrated code | at most 5.5 | 2.291 | 2.614 | 3.377 | dB | extracted core | run J |
+| S11, worst over 2.40-2.48 GHz | at most -7 | -22 | -22 | -20.2 | dB | extracted core | run J |
+| search loss against the best code (8 mismatch samples a corner) | at most 1 | 0.01578 | 0.02447 to 0.125 | 0.1649 | dB | extracted core | run J |
+| search loss, the auto-zeroed search's aim (8 mismatch samples a corner) | at most 0.3 | 0.01578 | 0.02447 to 0.125 | 0.1649 | dB | extracted core | run J |
+| wake-up with calibration | at most 2 | 1.641 | 1.653 | 1.654 | us | extracted core | run J |
+| active supply current (tt) | at most 7 | 4.219 | 4.219 | 4.219 | mA | extracted core | run J |
+| powered-down current, reference off (ff_hot) | at most 5 | 0.9459 |  | 0.9459 | uA | extracted core | run J |
+| warm wake onto the stored code (stretch) | at most 1 (stretch) | 0.3613 | 0.3731 | 0.3731 | us | extracted core | run J |
+| model's peak gain against the transistors' | at most 1 | 0.00903 | 0.02459 | 0.04103 | dB | model and extracted core | run J |
+| input P1dB at the best code (stretch) | at least -22 (stretch) | -7.585 | -6.271 | -6.271 | dBm | model | run J |
+| best of the 16 codes | at least 2, at most 13 | 3 | 7 | 12 | code | extracted core | run J |
+| hold's margin as the comparator sees it | at least 1.2, at most 2.2 | 1.589 | 1.736 | 1.937 | mV | schematic | run J |
+| comparator trip point after auto-zero, 10 mV offset source | at least -0.5, at most 0.5 | 0.04568 | 0.04617 | 0.04667 | mV | schematic | run J |
+| the same over 8 mismatch samples a corner | at least -1, at most 1 | -0.2322 | -0.1392 to 0.1388 | 0.3226 | mV | schematic | run J |
+| det's shift over ten strobes | at least -0.5, at most 0.5 | -0.0004219 | -0.0003514 | -0.0002437 | mV | schematic | run J |
+| hold settling to 1 mV | at most 15 | 7.425 | 9.925 | 14.12 | ns | schematic | run J |
+| detector settling from power-down | at most 320 | 173.2 | 179.4 | 230 | ns | schematic | run J |
+| detector decay to a lower level | at most 40 | 16.93 | 18.64 | 23.48 | ns | schematic | run J |
+| secondary self-resonance with its loads | at least 3.66 | 4.42 | 4.42 | 4.42 | GHz | lumped model | run J |
+| largest MOS gate-drain, gate-source, gate-body or drain-source voltage, -25 dBm, best code | at most 1.98 | 1.62 | 1.8 | 1.98 | V | extracted core | run J |
+| pad diodes' capacitance against the kit's whole devices | at most 100 | 0.0283 | 0.03042 | 1.238 | ppm | kit models | run J |
+| pad diodes' DC current against the kit's whole devices | at most 1 | 9.029e-05 | 0.003834 | 0.1455 | % | kit models | run J |
+| transient's gain at the tone, best code, less a reltol 1e-5 reference's | at least -0.1, at most 0.1 | 0.0293 | 0.0325 | 0.042 | dB | extracted core | run J |
+| logic bench failures | at most 0 | 0 | 0 | 0 | count | RTL | run J |
+| unknown outputs after reset | at most 0 | 0 | 0 | 0 | count | RTL | run J |
+| routing violations | at most 0 | 0 | 0 | 0 | count | routed controller | run J |
+| setup slack, slow and fast, 5% derate | at least 0 | 1.708 | 1.708 | 1.708 | ns | routed controller | run J |
+| hold slack, slow and fast, 5% derate | at least 0 | 0.113 | 0.113 | 0.113 | ns | routed controller | run J |
 
 The drawn core alone (signoff/core.toml):
 
 | parameter | limit | min | typ (tt) | max | unit | netlist | run |
 |---|---|---|---|---|---|---|---|
-| lna alone into its lumped tank, peak gain | at least 20 | 27.45 | 27.9 | 28.32 | dB | extracted | run I |
-| bank half-span of the tank's MIM share | at least 15 | 19.59 | 20.64 | 21.65 | % | extracted | run I |
-| bank Q, codes 0 and 15 | at least 10 | 27.67 | 47.19 | 48.26 |  | extracted | run I |
-| M1's current from the bias into a replica finger | at least 3, at most 6.65 | 4.696 | 5.125 | 5.986 | mA | extracted | run I |
+| lna alone into its lumped tank, peak gain | at least 20 | 27.45 | 27.9 | 28.32 | dB | extracted | run J |
+| bank half-span of the tank's MIM share | at least 15 | 19.59 | 20.64 | 21.65 | % | extracted | run J |
+| bank Q, codes 0 and 15 | at least 10 | 27.67 | 47.19 | 48.26 |  | extracted | run J |
+| M1's current from the bias into a replica finger | at least 3, at most 6.65 | 4.696 | 5.125 | 5.986 | mA | extracted | run J |
 
 <!-- end of generated characteristics -->
 
@@ -224,7 +224,7 @@ run I.
 ![Search loss](img/cal_loss.png)
 
 The search's loss against the best of the 16 codes over 8 mismatch samples at each corner
-(signoff's values.csv, run I).
+(signoff's values.csv, run J); the dashed line is the project row cal_loss_aim's 0.3 dB.
 
 ![Gain against input power](img/gain_pin.png)
 
@@ -265,8 +265,8 @@ end, caught by the logic bench; the spiral model's two; the pad's sidewall diode
 caught by esd_c_match; the comparator's az switches never closing, caught by cmp_trip). `signoff
 run signoff/core.toml` gave **SIGNOFF PASS**: DRC (KLayout and Magic), LVS and extraction of lna,
 capbank and bias, the four block rows, and the layout fault (bit 1 drawn with three units, caught
-by LVS). The generated table above is run I's (commit aa0cfda, the same circuits and benches;
-its two project rows with samples were judged at tt alone, doc/failures.md 67).
+by LVS). The generated table above is run J's; the curves' captions name their run (run I,
+commit aa0cfda, the same circuits and benches).
 
 Open, on signoff/pending, which CI prints; none is a row of the specification:
 
