@@ -440,6 +440,13 @@ the end.
        (2026-12-26, the design of commit 4f09f68): warm = 1 from rst_n at ff_hot, an az window
        of 320 ns ending 40 ns before the first strobe, then the search: code 10 against a best
        of 12, 0.075 dB, wake 1.641 us, as the cold wake with warm = 0
+   * - PD1
+     - clk running while pd is high: the controller's flops switch; powered-down current
+       over 5 uA
+     - major
+     - datasheet, Ports: clk stopped while pd is high
+     - row idd_pd, controller cosimulated (draws no current)
+     - clock stopped: 0.95 uA, run J; running: fails
 
 The margin's budget (D1 and case 1)
 -----------------------------------

@@ -44,7 +44,7 @@ curves, and the state of sign-off.
 | search loss against the best code, 8 mismatch samples at each corner | <= 1 dB | 0.02-0.13 dB | 0.16 dB (ss_hot) | core extracted |
 | wake-up with calibration | <= 2 us | 1.653 us | 1.654 us (ss_cold, ss_hot) | core extracted |
 | active supply current | <= 7 mA (tt) | 4.22 mA | | core extracted |
-| powered-down current, reference off | <= 5 uA (ff_hot) | | 0.95 uA (ff_hot) | core extracted |
+| powered-down current, reference off, controller's clock stopped | <= 5 uA (ff_hot) | | 0.95 uA (ff_hot) | core extracted |
 | model's peak gain against the transistors' | <= 1 dB | 0.02 dB | 0.04 dB (ff_hot) | model, core extracted |
 | controller: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL |
 | controller routed on sky130hd: violations, setup and hold slack (slow and fast, 5% derate) | 0, >= 0, >= 0 | 0, 1.71 ns, 0.11 ns | | routed |

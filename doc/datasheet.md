@@ -97,12 +97,13 @@ the 16 codes at every corner (the model row).
 | trk | input | 0 / vdd | track-and-hold: 1 tracks |
 | az | input | 0 / vdd | comparator auto-zero: 1 stores the preamplifier's offset (with clk low and trk high); pd opens its switches whatever az |
 | dec | output | 0 / vdd | the comparator's decision, det > held at stb's rise, held until the next |
-| controller: clk, rst_n, warm | input | 0 / vdd | 50 MHz clock, power-on reset (low), warm wake |
+| controller: clk, rst_n, warm | input | 0 / vdd | 50 MHz clock, stopped while pd is high; power-on reset (low); warm wake |
 | controller: done | output | 0 / vdd | the code is final |
 
 The controller's outputs reach the analog blocks through sky130_fd_sc_hd__buf_4 cells, the drivers
 that the routed controller places at its ports; the cal and warm benches simulate them as
-transistors.
+transistors. The controller's clock must be stopped while pd is high: with the clock running, the
+controller's flops keep switching, and the powered-down current misses the specification's 5 uA.
 
 ## Electrical characteristics
 
@@ -123,7 +124,7 @@ blocks' own benches; "model": model/lna_model.py with parameters from block runs
 | search loss, the auto-zeroed search's aim (8 mismatch samples a corner) | at most 0.3 | 0.01578 | 0.02447 to 0.125 | 0.1649 | dB | extracted core | run J |
 | wake-up with calibration | at most 2 | 1.641 | 1.653 | 1.654 | us | extracted core | run J |
 | active supply current (tt) | at most 7 | 4.219 | 4.219 | 4.219 | mA | extracted core | run J |
-| powered-down current, reference off (ff_hot) | at most 5 | 0.9459 |  | 0.9459 | uA | extracted core | run J |
+| powered-down current, reference off, controller's clock stopped (ff_hot) | at most 5 | 0.9459 |  | 0.9459 | uA | extracted core | run J |
 | warm wake onto the stored code (stretch) | at most 1 (stretch) | 0.3613 | 0.3731 | 0.3731 | us | extracted core | run J |
 | model's peak gain against the transistors' | at most 1 | 0.00903 | 0.02459 | 0.04103 | dB | model and extracted core | run J |
 | input P1dB at the best code (stretch) | at least -22 (stretch) | -7.585 | -6.271 | -6.271 | dBm | model | run J |
